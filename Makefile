@@ -1,0 +1,39 @@
+# ============================================================================
+# Makefile                  DIGSOS simulation, tests and sign-off
+# ============================================================================
+
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac500 ac8k thd2k tone8k noise8k offset500 power8k step8k startup \
+           ota_char bias_char
+
+.PHONY: setup sim test pytest signoff $(BENCHES)
+
+# environment
+setup:
+	bash .ci/setup
+
+# main job: the whole section at one corner
+sim: ac8k tone8k
+
+# one bench at one corner, for example: make ac500 CORNER=fast_hot
+$(BENCHES):
+	signoff sim signoff/digsos.toml $@ --corner $(CORNER)
+
+# measurement tests
+pytest:
+	python3 -m pytest -q tests
+
+# every configuration, whole, then the open list
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; \
+	cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff

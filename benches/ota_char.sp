@@ -1,0 +1,151 @@
+* DIGSOS ota_char: wide-range OTA characterisation
+* ============================================================================
+* ota_char.sp               wide_ota and wide_ota_q on the real bias chain
+* ============================================================================
+
+.include $ROOT/benches/settings.spice
+
+* setting 0 is 500 Hz, setting 1 is 8 kHz
+.param setting = 0
+.param i_f     = {setting == 0 ? if_500 : if_8k}
+.param i_q     = {setting == 0 ? iq_500 : iq_8k}
+
+* supply
+Vdd      vdd      0        {vdd}
+
+* ----------------------------------------------------------------------------
+* Bias chains
+* ----------------------------------------------------------------------------
+
+* Chain A feeds the gm cells and the wide_ota follower, chain B the
+* wide_ota_q follower. Its tail1 and tail2 are left open.
+
+* chain A pins
+Iifa     0        ifa_src  {i_f}
+Rifa     ifa_src  0        {5/i_f}
+Cifa     ifa_src  0        1p
+Vifa     ifa_src  ifa      0
+Iiqa     0        iqa_src  {i_q}
+Riqa     iqa_src  0        {5/i_q}
+Ciqa     iqa_src  0        1p
+Viqa     iqa_src  iqa      0
+
+xbiasa   ifa iqa fa qa 0                          bias_ref
+xtailsa  vdd fa qa tail1a tail2a tailqa           tail_bank
+
+* chain B pins
+Iifb     0        ifb_src  {i_f}
+Rifb     ifb_src  0        {5/i_f}
+Cifb     ifb_src  0        1p
+Vifb     ifb_src  ifb      0
+Iiqb     0        iqb_src  {i_q}
+Riqb     iqb_src  0        {5/i_q}
+Ciqb     iqb_src  0        1p
+Viqb     iqb_src  iqb      0
+
+xbiasb   ifb iqb fb qb 0                          bias_ref
+xtailsb  vdd fb qb tail1b tail2b tailqb           tail_bank
+
+* ----------------------------------------------------------------------------
+* gm cells, output held at 0.5 V
+* ----------------------------------------------------------------------------
+
+Vgp      gp       0        dc 0.5 ac 0.5
+Vgn      gn       0        dc 0.5 ac 0.5 180
+Vgout    gout     0        dc 0.5 ac 0
+Vgqout   gqout    0        dc 0.5 ac 0
+
+xgm      gp gn gout tail1a vdd 0                  wide_ota
+xgmq     gp gn gqout tailqa vdd 0                 wide_ota_q
+
+* ----------------------------------------------------------------------------
+* Followers for offset and noise
+* ----------------------------------------------------------------------------
+
+Vfin     fin      0        dc 0.5 ac 1
+xfol     fin fout tail2a vdd 0                    follower_integrator
+
+Vfqin    fqin     0        dc 0.5 ac 1
+xfolq    fqin fqout fqout tailqb vdd 0            wide_ota_q
+xcqvdd1  fqout    vdd      cap_cmim w=28.82u l=28.82u
+xcqvdd2  fqout    vdd      cap_cmim w=28.82u l=28.82u
+xcqvdd3  fqout    vdd      cap_cmim w=28.82u l=28.82u
+xcqvdd4  fqout    vdd      cap_cmim w=28.82u l=28.82u
+xcqvss1  fqout    0        cap_cmim w=28.82u l=28.82u
+xcqvss2  fqout    0        cap_cmim w=28.82u l=28.82u
+xcqvss3  fqout    0        cap_cmim w=28.82u l=28.82u
+xcqvss4  fqout    0        cap_cmim w=28.82u l=28.82u
+
+.control
+set num_threads=1
+
+* node capacitance for f0, and the two noise frequencies
+let c_node  = 11e-12
+let f_white = 0
+let f_flick = 10
+
+foreach tag 500 8k
+  if $tag eq 8k
+    alterparam setting = 1
+    reset
+  end
+
+  * operating point
+  op
+  let vgsa      = 1000*v(xgm.da)
+  let vgsb      = 1000*v(xgm.db)
+  let vgsaq     = 1000*v(xgmq.da)
+  let vgsbq     = 1000*v(xgmq.db)
+  let vgspair   = 1000*(v(tail1a) - 0.5)
+  let vgspairq  = 1000*(v(tailqa) - 0.5)
+  let offset    = 1000*(v(fout) - v(fin))
+  let offsetq   = 1000*(v(fqout) - v(fqin))
+  echo "vgsa_{$tag}_mv = $&vgsa"
+  echo "vgsb_{$tag}_mv = $&vgsb"
+  echo "vgsaq_{$tag}_mv = $&vgsaq"
+  echo "vgsbq_{$tag}_mv = $&vgsbq"
+  echo "vgspair_{$tag}_mv = $&vgspair"
+  echo "vgspairq_{$tag}_mv = $&vgspairq"
+  echo "offset_{$tag}_mv = $&offset"
+  echo "offsetq_{$tag}_mv = $&offsetq"
+
+  * gm at 1 Hz, which sets f0
+  ac lin 1 1 1
+  let gm   = real(i(vgout))
+  let gmq  = real(i(vgqout))
+  let f0   = gm/(2*pi*c_node)
+  let gm_ns  = 1e9*gm
+  let gmq_ns = 1e9*gmq
+  echo "gm_{$tag}_ns = $&gm_ns"
+  echo "gmq_{$tag}_ns = $&gmq_ns"
+
+  * gm phase at f0
+  ac lin 1 $&f0 $&f0
+  let lag  = -180/pi*ph(i(vgout))
+  let lagq = -180/pi*ph(i(vgqout))
+  echo "lag_{$tag}_deg = $&lag"
+  echo "lagq_{$tag}_deg = $&lagq"
+
+  * output conductance, from the held output
+  alter vgp acmag = 0
+  alter vgn acmag = 0
+  alter vgout acmag = 1
+  alter vgqout acmag = 1
+  ac lin 1 1 1
+  let go_ps  = -1e12*real(i(vgout))
+  let goq_ps = -1e12*real(i(vgqout))
+  echo "go_{$tag}_ps = $&go_ps"
+  echo "goq_{$tag}_ps = $&goq_ps"
+  alter vgp acmag = 0.5
+  alter vgn acmag = 0.5
+  alter vgout acmag = 0
+  alter vgqout acmag = 0
+
+  * input noise
+  noise v(fout) vfin dec 5 1 100k
+  print inoise_spectrum
+  noise v(fqout) vfqin dec 5 1 100k
+  print inoise_spectrum
+end
+.endc
+.end

@@ -1,0 +1,26 @@
+* ============================================================================
+* section.spice             section fixture shared by the benches
+* ============================================================================
+
+* The bench sets i_f and i_q, drives node src and supplies node vdd.
+
+.include $ROOT/spice/follower_integrator.spice
+.include $ROOT/spice/digsos.spice
+
+* input through the driver resistance
+Rin      src      in       10k
+
+* bias pins, each a mirror output: Early voltage 5 V, pad 1 pF
+Iif      0        if_src   {i_f}
+Rif      if_src   0        {5/i_f}
+Cif      if_src   0        1p
+Vif      if_src   if       0
+Iiq      0        iq_src   {i_q}
+Riq      iq_src   0        {5/i_q}
+Ciq      iq_src   0        1p
+Viq      iq_src   iq       0
+
+* section and its loads
+xdut     in lp bp if iq vdd 0   digsos
+Clp      lp       0        1p
+Cbp      bp       0        1p

@@ -1,0 +1,149 @@
+.. ===========================================================================
+.. design_review.rst          findings against the DIGSOS plan
+.. ===========================================================================
+
+=========================
+DIGSOS plan design review
+=========================
+
+1. Scope
+========
+
+The plan was read against the specification by reviewers who had no part in
+it and were given only the requirements and the plan. They worked cases by
+hand at the worst corner with real loads, recomputed the budgets and
+reported only faults that they could show with a failing case. The plan was
+then fixed. No limit of the specification was eased. A second reading of the
+fixed plan added the case in section 3.
+
+2. Findings
+===========
+
+The table below gives each finding with its failing case, its severity, the
+fix made to the plan and the test or run that covers it. Where the covering
+part is not built yet, the row of ``signoff/pending`` that holds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Q mismatch at tt, 500 Hz setting. dQ/Q = -1.5 dG1/G1 - 1.5 dG2/G2 +
+       3 dG3/G3, and the OTA mirrors at the first sizes gave 2.6 to 2.7 % of
+       gm spread, so mean +- 3 sigma reached about 1.25 to 2.8.
+     - Serious
+     - One budget for the ratio and the OTAs, sigma(Q)/Q =
+       sqrt(9 sr^2 + 13.5 sg^2) <= 8 %, with sr <= 1.5 % and sg <= 1.9 %.
+       OTAQ is three units against two.
+     - q_mismatch (ac500, 30 seeds). The split runs with mismatch on the
+       OTAs alone and on the bias chain alone are listed as
+       ``q_mismatch_split`` in the pending list.
+   * - R2
+     - Built-in offset of the wide-range OTA. With an Early voltage of 5 V
+       the unequal mirror drain voltages give 3.4 to 5.5 mV per OTA of one
+       sign, so LP carries about twice that before mismatch.
+     - Serious
+     - Each OTA at most 1 mV of systematic offset at every corner (equal
+       drain voltages, Early voltage of 20 V or more). Offset is budgeted
+       as mean + 3 sigma.
+     - ota_char (built-in offset at every corner), offset500 without
+       mismatch at every corner, offset_lp.
+   * - R3
+     - Stability and start-up figures read the DC offset. A stable section
+       has BP - LP = -e2 and LP - IN = 2e, so a 1 mV residual limit fails a
+       good part and a dead section (BP - LP = 0) passes.
+     - Serious
+     - Residuals are peak-to-peak, settling is to each signal's own final
+       value, and a section that does not respond or ends with LP more than
+       30 mV from IN prints no figure.
+     - Tests of measure.step and measure.settle: a ring on a 5 mV level, a
+       steady tone, a dead trace and a stuck trace.
+   * - R4
+     - Large-signal stability. While all OTAs slew, BP - LP grows by
+       r(r - 1)/((2 - r)(1 + r)) a half cycle, which reaches 1 at
+       r = IQ/IF = 1.618 (Q = 2.62), inside the Q window.
+     - Serious
+     - Q held at or below 2.5 at every corner and at mean + 3 sigma, and
+       step8k starts the section with BP and LP 0.4 V apart.
+     - step8k at every corner, q_mismatch.
+   * - R5
+     - Mirror poles near 10 f0 lower 1/Q by about 3 w0/p, so Q reaches 5 at
+       IQ/IF = 1.5, and a tanh model without the lag runs at another Q.
+     - Serious
+     - At most 6 degrees of gm lag at f0 in each OTA, IQ/IF chosen at tt with
+       the lag in place, and the model carries each OTA's measured lag.
+     - ota_char (gm lag at f0, every corner, both settings). The model's
+       part is listed as ``model`` in the pending list.
+   * - R6
+     - Noise at fast_hot. White noise rises with U_T/C to 130 to 137 uVrms
+       and the kit's flicker adds about 70 uVrms at the first sizes, 143 to
+       152 uVrms against 150.
+     - Serious
+     - White at most 115 uVrms at fast_hot and Q = 2.3 (OTA mirrors toward
+       moderate inversion at 8 kHz), flicker at most 50 uVrms, Q spread 1.7
+       to 2.3.
+     - noise8k at every corner, printed below and above 1 kHz. The ff,
+       70 C, cap bcs crossing is listed as ``crossings``.
+   * - R7
+     - An NMOS mirror diode at W/L = 1/20 sits near 1 U_T at fast_hot on the
+       500 Hz setting and copies 1.58 times too much, so f0 reaches 790 Hz.
+     - Serious
+     - Plain NMOS mirror diodes at VGS >= 2.5 U_T there (W/L about 1/60 or
+       less), and OTAQ at 3:2 unit widths so that density effects cancel.
+     - ac500 at fast_hot, ota_char diode VGS. The ff, 70 C, 1.08 V crossing
+       is listed as ``crossings``.
+   * - M1
+     - OTAQ with swapped inputs gives Q = 1/3.5 = 0.29, not 0.4.
+     - Minor
+     - Fault text corrected.
+     - The planted fault is listed as ``fault_otaq_swapped``.
+   * - M2
+     - THD is set by OTA2 and OTAQ, which see 0.21 of the input at 400 Hz,
+       not by OTA1, so tanh distortion is near -70 dBc.
+     - Minor
+     - Budget corrected.
+     - thd_lp (thd2k).
+   * - M3
+     - The 8 kHz sweep must pass 30 kHz to find the upper -3 dB point at
+       the fast corners.
+     - Minor
+     - Sweeps reach at least 5 f0.
+     - ac8k sweeps to 300 kHz, ac500 to 20 kHz.
+   * - M4
+     - The bias pins sit near 0.75 V (two stacked VGS), not 0.5 V.
+     - Minor
+     - Power budget of 0.50 uW.
+     - power (power8k).
+
+3. Second reading
+=================
+
+The case below came from a second reading of the fixed plan, again without
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Corner spread and mismatch add in 1/Q. A corner at Q = 2.3 with a
+       +2 sigma part (8 % at Q = 2 is 0.04 in 1/Q) reaches Q = 2.8 and, with
+       little OTA lag, G3/G = 1.645, above the 1.618 at which a large
+       disturbance grows into a limit cycle. Even at tt a +3 sigma part
+       reaches Q = 2.63. ac500, ac8k and step8k ran without mismatch, and
+       q_mismatch ran at tt alone.
+     - Serious
+     - Budget corner and mismatch together in 1/Q, so that G3/G stays below
+       1.618 at each corner's 3 sigma.
+     - Project rows q_mismatch_corners (ac500, 30 seeds, every corner) and
+       stability_mismatch (step8k, 30 seeds, every corner).

@@ -1,0 +1,53 @@
+# ============================================================================
+# ac.py                     bandpass f0, Q and peak gain
+# ============================================================================
+
+import numpy as np
+
+from measure import data
+
+HALF_POWER_DB = 10 * np.log10(2)
+
+
+def interpolate(decade, level, target, first, second):
+    share = (target - level[first]) / (level[second] - level[first])
+    return decade[first] + share * (decade[second] - decade[first])
+
+
+def measure(frequency, bandpass):
+    if np.any(frequency <= 0) or np.any(bandpass <= 0):
+        raise data.MeasureError("frequency and bp_mag must be positive")
+    decade = np.log10(frequency)
+    level = 20 * np.log10(bandpass)
+
+    # peak, parabola in log f
+    top = int(np.argmax(level))
+    if top in (0, len(level) - 1):
+        raise data.MeasureError(f"bandpass peak at the end of the sweep ({frequency[top]:g} Hz)")
+    curve = np.polyfit(decade[top - 1:top + 2], level[top - 1:top + 2], 2)
+    if curve[0] >= 0:
+        raise data.MeasureError(f"bandpass peak near {frequency[top]:g} Hz is flat")
+    centre = -curve[1] / (2 * curve[0])
+    peak = np.polyval(curve, centre)
+
+    # half-power points
+    edge = peak - HALF_POWER_DB
+    below = np.flatnonzero(level[:top] < edge)
+    above = top + 1 + np.flatnonzero(level[top + 1:] < edge)
+    if not below.size or not above.size:
+        raise data.MeasureError("a -3 dB point of the bandpass lies outside the sweep")
+    low = interpolate(decade, level, edge, below[-1], below[-1] + 1)
+    high = interpolate(decade, level, edge, above[0] - 1, above[0])
+
+    f0 = 10 ** centre
+    return {"f0_hz": f0, "q": f0 / (10 ** high - 10 ** low), "peak_gain": 10 ** (peak / 20)}
+
+
+def main(arguments):
+    options = data.parser().parse_args(arguments)
+    frequency, bandpass, _ = data.load(options, "ac.dat", ["frequency", "bp_mag", "lp_mag"])
+    return measure(frequency, bandpass)
+
+
+if __name__ == "__main__":
+    data.run(main)

@@ -1,0 +1,105 @@
+# ============================================================================
+# test_step.py              bandpass residual after input steps
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from measure import step
+
+EVENTS = [0.0, 5e-3, 10e-3]
+AMPLITUDES = [0.4, 0.02, -0.1]
+STOP = 15e-3
+WINDOW = 0.5e-3
+OMEGA = 2 * np.pi * 8000
+ARGUMENTS = "step --events 0,5e-3,10e-3 --amplitudes 0.4,0.02,-0.1 --window 5e-4"
+
+
+def difference(time, decays, tone=0.0, rings=AMPLITUDES):
+    # rings on a 5 mV level, the first from the initial condition
+    result = 0.005 + tone * np.sin(2 * np.pi * 3000 * time)
+    for number, (event, amplitude, decay) in enumerate(zip(EVENTS, rings, decays)):
+        age = np.clip(time - event, 0, None)
+        shape = np.cos(OMEGA * age) if number == 0 else np.sin(OMEGA * age)
+        result = result + np.where(time >= event, amplitude * np.exp(-age / decay) * shape, 0)
+    return result
+
+
+def record(uneven, decays, tone=0.0, gap=0.002, rings=AMPLITUDES):
+    # the simulator places a time point at every source corner
+    time = np.union1d(uneven(STOP, 1 / (8000 * 40)), EVENTS)
+    vin = 0.5 + 0.02 * np.clip((time - EVENTS[1]) / 1e-5, 0, 1) - 0.1 * np.clip((time - EVENTS[2]) / 1e-5, 0, 1)
+    lp = vin + gap
+    return {"time": time, "in": vin, "bp": lp + difference(time, decays, tone, rings), "lp": lp}
+
+
+def expected(decays, tone=0.0):
+    ends = EVENTS[1:] + [STOP]
+    return [np.ptp(difference(np.linspace(end - WINDOW, end, 200001), decays, tone)) * 1e3 for end in ends]
+
+
+def run(columns):
+    return step.measure(columns["time"], columns["in"], columns["bp"], columns["lp"], EVENTS, AMPLITUDES, WINDOW)
+
+
+@pytest.mark.parametrize("decays, worst", [((1e-3, 5e-4, 5e-4), 1), ((5e-4, 5e-4, 1e-3), 3)])
+def test_worst_interval(uneven, decays, worst):
+    figures = run(record(uneven, decays))
+    residuals = expected(decays)
+    assert max(residuals) == residuals[worst - 1]
+    assert figures["bp_residual_mv"] == pytest.approx(residuals[worst - 1], rel=0.01)
+    for number, value in enumerate(residuals, 1):
+        assert figures[f"residual_{number}_mv"] == pytest.approx(value, rel=0.01)
+
+
+def test_command(command, uneven):
+    decays = (1e-3, 5e-4, 5e-4)
+    figures = command(ARGUMENTS, files={"tran.dat": record(uneven, decays)}).figures()
+    assert list(figures) == ["bp_residual_mv", "residual_1_mv", "residual_2_mv", "residual_3_mv"]
+    assert figures["bp_residual_mv"] == pytest.approx(max(expected(decays)), rel=0.01)
+
+
+def test_steady_tone_is_not_hidden(command, uneven):
+    decays = (5e-4, 5e-4, 5e-4)
+    figures = command(ARGUMENTS, files={"tran.dat": record(uneven, decays, tone=0.001)}).figures()
+    assert figures["bp_residual_mv"] == pytest.approx(max(expected(decays, tone=0.001)), rel=0.01)
+    assert figures["bp_residual_mv"] > 1.9
+
+
+# ----------------------------------------------------------------------------
+# Records that print nothing
+# ----------------------------------------------------------------------------
+
+def test_dead_section_prints_nothing(command, uneven):
+    columns = record(uneven, (1e-3, 5e-4, 5e-4))
+    columns["bp"] = columns["lp"] + 0.005
+    assert "does not respond" in command(ARGUMENTS, files={"tran.dat": columns}).reason()
+
+
+def test_dead_after_start_prints_nothing(command, uneven):
+    columns = record(uneven, (1e-3, 5e-4, 5e-4), rings=[0.4, 0, 0])
+    assert "event 2" in command(ARGUMENTS, files={"tran.dat": columns}).reason()
+
+
+def test_weak_step_response_prints_nothing(command, uneven):
+    columns = record(uneven, (1e-3, 5e-4, 5e-4))
+    arguments = "step --events 0,5e-3,10e-3 --amplitudes 0.4,0.2,-0.1 --window 5e-4"
+    assert "event 2" in command(arguments, files={"tran.dat": columns}).reason()
+
+
+@pytest.mark.parametrize("gap", [0.040, -0.040])
+def test_stuck_prints_nothing(command, uneven, gap):
+    columns = record(uneven, (1e-3, 5e-4, 5e-4), gap=gap)
+    assert "stuck" in command(ARGUMENTS, files={"tran.dat": columns}).reason()
+
+
+@pytest.mark.parametrize("arguments, reason", [
+    ("--events 0,5e-3 --amplitudes 0.4,0.02,-0.1 --window 5e-4", "same"),
+    ("--events 0,10e-3,5e-3 --amplitudes 0.4,0.02,-0.1 --window 5e-4", "rise"),
+    ("--events 0,5e-3,10e-3 --amplitudes 0.4,0.02,-0.1 --window 6e-3", "window"),
+    ("--events 0,5e-3,16e-3 --amplitudes 0.4,0.02,-0.1 --window 5e-4", "window"),
+    ("--events 0,5e-3,x --amplitudes 0.4,0.02,-0.1 --window 5e-4", "events"),
+])
+def test_bad_events_print_nothing(command, uneven, arguments, reason):
+    columns = record(uneven, (1e-3, 5e-4, 5e-4))
+    assert reason in command(f"step {arguments}", files={"tran.dat": columns}).reason()
