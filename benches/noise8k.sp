@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 
 * KLU breaks .noise, so this deck keeps the default Sparse solver.
-noise v(lp) vin dec 50 1 80k
+noise v(lp) vin dec 50 1 100k
 setplot noise1
 wrdata noise.dat onoise_spectrum
 .endc

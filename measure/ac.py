@@ -40,7 +40,8 @@ def measure(frequency, bandpass):
     high = interpolate(decade, level, edge, above[0] - 1, above[0])
 
     f0 = 10 ** centre
-    return {"f0_hz": f0, "q": f0 / (10 ** high - 10 ** low), "peak_gain": 10 ** (peak / 20)}
+    bandwidth = 10 ** high - 10 ** low
+    return {"f0_hz": f0, "q": f0 / bandwidth, "q_inverse": bandwidth / f0, "peak_gain": 10 ** (peak / 20)}
 
 
 def main(arguments):

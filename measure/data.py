@@ -23,7 +23,7 @@ class Parser(argparse.ArgumentParser):
 
 
 def parser():
-    result = Parser()
+    result = Parser(allow_abbrev=False)
     result.add_argument("--file")
     return result
 

@@ -2,11 +2,13 @@
 # conftest.py               data files and command runs for the tests
 # ============================================================================
 
+import importlib
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 import pytest
@@ -18,10 +20,28 @@ FIGURE = re.compile(r"^(\w+) = (-?\d+(\.\d*)?(e[-+]?\d+)?)$")
 # plain pytest from the root
 sys.path.insert(0, str(ROOT))
 
+from measure import data  # noqa: E402
+
 
 def write(path, columns):
     names = " ".join(columns)
     np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.8e", header=names, comments="")
+
+
+class Requested(Exception):
+    pass
+
+
+def inputs(arguments):
+    # Stops the command at its data.load call, so the file name and columns
+    # come from the script itself rather than from a second list here.
+    module, *options = arguments.split()
+    main = importlib.import_module(f"measure.{module}").main
+    with mock.patch.object(data, "load", side_effect=Requested) as load:
+        with pytest.raises(Requested):
+            main(options)
+    _, name, columns = load.call_args.args
+    return name, columns
 
 
 class Result:

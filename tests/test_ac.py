@@ -24,6 +24,7 @@ def test_known_section():
     figures = ac.measure(columns["frequency"], columns["bp_mag"])
     assert figures["f0_hz"] == pytest.approx(F0, rel=0.005)
     assert figures["q"] == pytest.approx(Q, rel=0.01)
+    assert figures["q_inverse"] == pytest.approx(1 / Q, rel=0.01)
     assert figures["peak_gain"] == pytest.approx(Q, rel=0.01)
 
 
@@ -36,7 +37,7 @@ def test_other_q(quality):
 
 def test_command(command):
     figures = command("ac", files={"ac.dat": sweep(10.3, 1e5)}).figures()
-    assert figures.keys() == {"f0_hz", "q", "peak_gain"}
+    assert figures.keys() == {"f0_hz", "q", "q_inverse", "peak_gain"}
     assert figures["f0_hz"] == pytest.approx(F0, rel=0.005)
     assert figures["q"] == pytest.approx(Q, rel=0.01)
 

@@ -7,7 +7,7 @@ import os
 import numpy as np
 import pytest
 
-from conftest import CASES
+from conftest import CASES, inputs
 from measure import data
 
 COMMANDS = [
@@ -89,6 +89,28 @@ def test_missing_file_prints_nothing(command, arguments):
     assert "not found" in command(arguments).reason()
 
 
+def readable(columns, count=10):
+    values = [[row * 1e-4] + [0.5] * (len(columns) - 1) for row in range(count)]
+    return " ".join(columns) + "\n" + "".join(" ".join(f"{value:e}" for value in row) + "\n" for row in values)
+
+
+@pytest.mark.parametrize("arguments", COMMANDS)
+def test_garbled_field_prints_nothing(command, tmp_path, arguments):
+    name, columns = inputs(arguments)
+    lines = readable(columns).splitlines()
+    lines[6] = lines[6][:-1] + "x"
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    assert "line 7 does not parse" in command(arguments).reason()
+
+
+@pytest.mark.parametrize("arguments", COMMANDS)
+def test_each_missing_column_prints_nothing(command, tmp_path, arguments):
+    name, columns = inputs(arguments)
+    for missing in columns:
+        (tmp_path / name).write_text(readable([column for column in columns if column != missing]))
+        assert f"column {missing} missing" in command(arguments).reason()
+
+
 def test_no_run_folder_prints_nothing(command):
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     assert "SIGNOFF_DIR" in command("offset --window 1e-3", environment=environment).reason()
@@ -98,3 +120,4 @@ def test_bad_option_prints_nothing(command):
     command("offset --window 1e-3", files={"tran.dat": {"time": [0, 1, 2, 3], "in": [0.5] * 4, "lp": [0.5] * 4}}).figures()
     assert command("offset --window").reason()
     assert command("offset --window 1e-3 --extra 1").reason()
+    assert command("offset --win 1e-3").reason()
