@@ -7,6 +7,6 @@
 * 5 V/I output resistance, so the pin takes slightly less.
 
 *             setting    IF            IQ
-.param        if_500   = 2.4n    iq_500 = 3.6n
-.param        if_2k    = 9.5n    iq_2k  = 14n
-.param        if_8k    = 38n     iq_8k  = 57n
+.param        if_500   = 2.29n    iq_500 = 3.37n
+.param        if_2k    = 9.38n    iq_2k  = 13.34n
+.param        if_8k    = 39.2n     iq_8k  = 52.0n

@@ -1,0 +1,31 @@
+* DIGSOS ac2k: bandpass response, 2 kHz setting
+* ============================================================================
+* ac2k.sp                   bandpass and lowpass response, 2 kHz
+* ============================================================================
+
+.include $ROOT/benches/settings.spice
+.param i_f = {if_2k}  i_q = {iq_2k}
+.include $ROOT/benches/section.spice
+
+Vdd      vdd      0        {vdd}
+Vin      src      0        dc 0.5 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* bias in use
+op
+let iq_over_if = i(viq) / i(vif)
+let if_pin_na = i(vif) * 1e9
+let iq_pin_na = i(viq) * 1e9
+print iq_over_if if_pin_na iq_pin_na
+
+* response to beyond 5 f0
+ac dec 100 80 80k
+let bp_mag = mag((v(bp) - v(lp)) / v(in))
+let lp_mag = mag(v(lp) / v(in))
+wrdata ac.dat bp_mag lp_mag
+.endc
+.end
