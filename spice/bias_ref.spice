@@ -1,0 +1,82 @@
+* ============================================================================
+* bias_ref.spice            cascoded 1:1 NMOS pin mirrors
+* ============================================================================
+
+.subckt bias_ref if_pin iq_pin f_sink q_sink vss
+
+* Long-channel sg13_lv NMOS conducts about 25 nA per unit W/L at VGS = 0 at
+* fast_hot. Each bottom device is therefore a stack of eight 10 um devices,
+* which brings W/L down to 1/20 and keeps the bottom VDS near 2 U_T at
+* 2.4 nA there. The Q side is 1.5 times as wide as the F side, so both
+* mirrors run at nearly the same density and their copy errors cancel in IQ/IF.
+* The bottom area is set by the IQ/IF matching budget.
+
+* ----------------------------------------------------------------------------
+* IF mirror
+* ----------------------------------------------------------------------------
+
+* cascodes, W/L 1/40 so the input one stays near saturation
+xfcin1     if_pin    if_pin    fcin_1    vss  sg13_lv_nmos w=1u l=10u
+xfcin2     fcin_1    if_pin    fcin_2    vss  sg13_lv_nmos w=1u l=10u
+xfcin3     fcin_2    if_pin    fcin_3    vss  sg13_lv_nmos w=1u l=10u
+xfcin4     fcin_3    if_pin    f_gate    vss  sg13_lv_nmos w=1u l=10u
+xfcout1    f_sink    if_pin    fcout_1   vss  sg13_lv_nmos w=1u l=10u
+xfcout2    fcout_1   if_pin    fcout_2   vss  sg13_lv_nmos w=1u l=10u
+xfcout3    fcout_2   if_pin    fcout_3   vss  sg13_lv_nmos w=1u l=10u
+xfcout4    fcout_3   if_pin    f_mid     vss  sg13_lv_nmos w=1u l=10u
+
+* input diode, 320 um^2
+xfin1      f_gate    f_gate    fin_1     vss  sg13_lv_nmos w=4u l=10u
+xfin2      fin_1     f_gate    fin_2     vss  sg13_lv_nmos w=4u l=10u
+xfin3      fin_2     f_gate    fin_3     vss  sg13_lv_nmos w=4u l=10u
+xfin4      fin_3     f_gate    fin_4     vss  sg13_lv_nmos w=4u l=10u
+xfin5      fin_4     f_gate    fin_5     vss  sg13_lv_nmos w=4u l=10u
+xfin6      fin_5     f_gate    fin_6     vss  sg13_lv_nmos w=4u l=10u
+xfin7      fin_6     f_gate    fin_7     vss  sg13_lv_nmos w=4u l=10u
+xfin8      fin_7     f_gate    vss       vss  sg13_lv_nmos w=4u l=10u
+
+* output
+xfout1     f_mid     f_gate    fout_1    vss  sg13_lv_nmos w=4u l=10u
+xfout2     fout_1    f_gate    fout_2    vss  sg13_lv_nmos w=4u l=10u
+xfout3     fout_2    f_gate    fout_3    vss  sg13_lv_nmos w=4u l=10u
+xfout4     fout_3    f_gate    fout_4    vss  sg13_lv_nmos w=4u l=10u
+xfout5     fout_4    f_gate    fout_5    vss  sg13_lv_nmos w=4u l=10u
+xfout6     fout_5    f_gate    fout_6    vss  sg13_lv_nmos w=4u l=10u
+xfout7     fout_6    f_gate    fout_7    vss  sg13_lv_nmos w=4u l=10u
+xfout8     fout_7    f_gate    vss       vss  sg13_lv_nmos w=4u l=10u
+
+* ----------------------------------------------------------------------------
+* IQ mirror
+* ----------------------------------------------------------------------------
+
+* cascodes, 1.5 times the IF width
+xqcin1     iq_pin    iq_pin    qcin_1    vss  sg13_lv_nmos w=1.5u l=10u
+xqcin2     qcin_1    iq_pin    qcin_2    vss  sg13_lv_nmos w=1.5u l=10u
+xqcin3     qcin_2    iq_pin    qcin_3    vss  sg13_lv_nmos w=1.5u l=10u
+xqcin4     qcin_3    iq_pin    q_gate    vss  sg13_lv_nmos w=1.5u l=10u
+xqcout1    q_sink    iq_pin    qcout_1   vss  sg13_lv_nmos w=1.5u l=10u
+xqcout2    qcout_1   iq_pin    qcout_2   vss  sg13_lv_nmos w=1.5u l=10u
+xqcout3    qcout_2   iq_pin    qcout_3   vss  sg13_lv_nmos w=1.5u l=10u
+xqcout4    qcout_3   iq_pin    q_mid     vss  sg13_lv_nmos w=1.5u l=10u
+
+* input diode, 480 um^2
+xqin1      q_gate    q_gate    qin_1     vss  sg13_lv_nmos w=6u l=10u
+xqin2      qin_1     q_gate    qin_2     vss  sg13_lv_nmos w=6u l=10u
+xqin3      qin_2     q_gate    qin_3     vss  sg13_lv_nmos w=6u l=10u
+xqin4      qin_3     q_gate    qin_4     vss  sg13_lv_nmos w=6u l=10u
+xqin5      qin_4     q_gate    qin_5     vss  sg13_lv_nmos w=6u l=10u
+xqin6      qin_5     q_gate    qin_6     vss  sg13_lv_nmos w=6u l=10u
+xqin7      qin_6     q_gate    qin_7     vss  sg13_lv_nmos w=6u l=10u
+xqin8      qin_7     q_gate    vss       vss  sg13_lv_nmos w=6u l=10u
+
+* output
+xqout1     q_mid     q_gate    qout_1    vss  sg13_lv_nmos w=6u l=10u
+xqout2     qout_1    q_gate    qout_2    vss  sg13_lv_nmos w=6u l=10u
+xqout3     qout_2    q_gate    qout_3    vss  sg13_lv_nmos w=6u l=10u
+xqout4     qout_3    q_gate    qout_4    vss  sg13_lv_nmos w=6u l=10u
+xqout5     qout_4    q_gate    qout_5    vss  sg13_lv_nmos w=6u l=10u
+xqout6     qout_5    q_gate    qout_6    vss  sg13_lv_nmos w=6u l=10u
+xqout7     qout_6    q_gate    qout_7    vss  sg13_lv_nmos w=6u l=10u
+xqout8     qout_7    q_gate    vss       vss  sg13_lv_nmos w=6u l=10u
+
+.ends bias_ref
