@@ -42,7 +42,8 @@ part is not built yet, the row of ``signoff/pending`` that holds it is named.
        OTAQ is three units against two.
      - q_mismatch (ac500, 30 seeds). The split runs with mismatch on the
        OTAs alone and on the bias chain alone are listed as
-       ``q_mismatch_split`` in the pending list.
+       ``q_mismatch_split`` in the pending list, and the Q margin across
+       corners is held by q_margin_mismatch (S1).
    * - R2
      - Built-in offset of the wide-range OTA. With an Early voltage of 5 V
        the unequal mirror drain voltages give 3.4 to 5.5 mV per OTA of one
@@ -70,7 +71,8 @@ part is not built yet, the row of ``signoff/pending`` that holds it is named.
      - Serious
      - Q held at or below 2.5 at every corner and at mean + 3 sigma, and
        step8k starts the section with BP and LP 0.4 V apart.
-     - step8k at every corner, q_mismatch.
+     - step8k at every corner, q_mismatch, and the project rows
+       q_margin_mismatch and stability_mismatch (S1).
    * - R5
      - Mirror poles near 10 f0 lower 1/Q by about 3 w0/p, so Q reaches 5 at
        IQ/IF = 1.5, and a tanh model without the lag runs at another Q.
@@ -101,7 +103,7 @@ part is not built yet, the row of ``signoff/pending`` that holds it is named.
      - OTAQ with swapped inputs gives Q = 1/3.5 = 0.29, not 0.4.
      - Minor
      - Fault text corrected.
-     - The planted fault is listed as ``fault_otaq_swapped``.
+     - Planted fault otaq_swapped, which must fail q_8k (Q of 0.30 at tt).
    * - M2
      - THD is set by OTA2 and OTAQ, which see 0.21 of the input at 400 Hz,
        not by OTA1, so tanh distortion is near -70 dBc.
@@ -144,6 +146,8 @@ simulation.
        q_mismatch ran at tt alone.
      - Serious
      - Budget corner and mismatch together in 1/Q, so that G3/G stays below
-       1.618 at each corner's 3 sigma.
-     - Project rows q_mismatch_corners (ac500, 30 seeds, every corner) and
-       stability_mismatch (step8k, 30 seeds, every corner).
+       1.618 at each corner's 3 sigma. The project holds 1/Q at 0.4 or more
+       (Q at most 2.5) at mean less 3 sigma in every corner.
+     - Project rows q_margin_mismatch (ac500 1/Q, 30 seeds, every corner)
+       and stability_mismatch (step8k, 30 seeds, every corner). The first
+       cut misses q_margin_mismatch, which stands in the pending list.
