@@ -9,14 +9,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac500 ac8k thd2k tone8k noise8k offset500 power8k step8k startup \
            ota_char bias_char
 
-.PHONY: setup sim test pytest signoff $(BENCHES)
+.PHONY: setup sim netlists test pytest signoff $(BENCHES)
 
 # environment
 setup:
 	bash .ci/setup
 
 # main job: the whole section at one corner
-sim: ac8k tone8k
+sim: ac500 ac8k tone8k
+
+# leaf netlists typed out from their sizes
+netlists:
+	python3 spice/cells.py
 
 # one bench at one corner, for example: make ac500 CORNER=fast_hot
 $(BENCHES):

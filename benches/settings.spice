@@ -2,11 +2,12 @@
 * settings.spice            pin currents of the three f0 settings
 * ============================================================================
 
-* Chosen once at tt, 1.2 V, 27 C, then held at every corner.
-* The values are the bench source currents; each source also has its
-* 5 V/I output resistance, so the pin takes slightly less.
+* Chosen once at tt, 1.2 V and 27 C for f0 within 2 % and Q within 5 % of
+* nominal, then held at every corner. These are the bench source currents.
+* Each source also has its 5 V/I output resistance, so the pin takes 6 to
+* 11 % less, and IQ/IF at the pins is what ac500, ac2k and ac8k print.
 
-*             setting    IF            IQ
-.param        if_500   = 2.29n    iq_500 = 3.37n
-.param        if_2k    = 9.38n    iq_2k  = 13.34n
-.param        if_8k    = 39.2n     iq_8k  = 52.0n
+*             setting          IF                  IQ
+.param        if_500 = 2.32n   iq_500 = 3.35n
+.param        if_2k  = 9.45n   iq_2k  = 13.13n
+.param        if_8k  = 39.4n   iq_8k  = 49.7n

@@ -1,13 +1,14 @@
 * ============================================================================
 * bias_ref.spice            cascoded 1:1 NMOS pin mirrors
+* typed out by spice/cells.py, do not edit
 * ============================================================================
 
 .subckt bias_ref if_pin iq_pin f_sink q_sink vss
 
 * Long-channel sg13_lv NMOS conducts about 25 nA per unit W/L at VGS = 0 at
-* fast_hot. Each bottom device is therefore a stack of eight 10 um devices,
-* which brings W/L down to 1/20 and keeps the bottom VDS near 2 U_T at
-* 2.4 nA there. The Q side is 1.5 times as wide as the F side, so both
+* fast_hot. Each bottom device is therefore a stack of twelve 10 um devices,
+* which brings W/L down to 1/20 and keeps the bottom VDS near 1.8 U_T at
+* 2.2 nA there. The Q side is 1.5 times as wide as the F side, so both
 * mirrors run at nearly the same density and their copy errors cancel in IQ/IF.
 * The bottom area is set by the IQ/IF matching budget.
 
@@ -25,25 +26,33 @@ xfcout2    fcout_1   if_pin    fcout_2   vss  sg13_lv_nmos w=1u l=10u
 xfcout3    fcout_2   if_pin    fcout_3   vss  sg13_lv_nmos w=1u l=10u
 xfcout4    fcout_3   if_pin    f_mid     vss  sg13_lv_nmos w=1u l=10u
 
-* input diode, 320 um^2
-xfin1      f_gate    f_gate    fin_1     vss  sg13_lv_nmos w=4u l=10u
-xfin2      fin_1     f_gate    fin_2     vss  sg13_lv_nmos w=4u l=10u
-xfin3      fin_2     f_gate    fin_3     vss  sg13_lv_nmos w=4u l=10u
-xfin4      fin_3     f_gate    fin_4     vss  sg13_lv_nmos w=4u l=10u
-xfin5      fin_4     f_gate    fin_5     vss  sg13_lv_nmos w=4u l=10u
-xfin6      fin_5     f_gate    fin_6     vss  sg13_lv_nmos w=4u l=10u
-xfin7      fin_6     f_gate    fin_7     vss  sg13_lv_nmos w=4u l=10u
-xfin8      fin_7     f_gate    vss       vss  sg13_lv_nmos w=4u l=10u
+* input diode, 720 um^2
+xfin1      f_gate    f_gate    fin_1     vss  sg13_lv_nmos w=6u l=10u
+xfin2      fin_1     f_gate    fin_2     vss  sg13_lv_nmos w=6u l=10u
+xfin3      fin_2     f_gate    fin_3     vss  sg13_lv_nmos w=6u l=10u
+xfin4      fin_3     f_gate    fin_4     vss  sg13_lv_nmos w=6u l=10u
+xfin5      fin_4     f_gate    fin_5     vss  sg13_lv_nmos w=6u l=10u
+xfin6      fin_5     f_gate    fin_6     vss  sg13_lv_nmos w=6u l=10u
+xfin7      fin_6     f_gate    fin_7     vss  sg13_lv_nmos w=6u l=10u
+xfin8      fin_7     f_gate    fin_8     vss  sg13_lv_nmos w=6u l=10u
+xfin9      fin_8     f_gate    fin_9     vss  sg13_lv_nmos w=6u l=10u
+xfin10     fin_9     f_gate    fin_10    vss  sg13_lv_nmos w=6u l=10u
+xfin11     fin_10    f_gate    fin_11    vss  sg13_lv_nmos w=6u l=10u
+xfin12     fin_11    f_gate    vss       vss  sg13_lv_nmos w=6u l=10u
 
 * output
-xfout1     f_mid     f_gate    fout_1    vss  sg13_lv_nmos w=4u l=10u
-xfout2     fout_1    f_gate    fout_2    vss  sg13_lv_nmos w=4u l=10u
-xfout3     fout_2    f_gate    fout_3    vss  sg13_lv_nmos w=4u l=10u
-xfout4     fout_3    f_gate    fout_4    vss  sg13_lv_nmos w=4u l=10u
-xfout5     fout_4    f_gate    fout_5    vss  sg13_lv_nmos w=4u l=10u
-xfout6     fout_5    f_gate    fout_6    vss  sg13_lv_nmos w=4u l=10u
-xfout7     fout_6    f_gate    fout_7    vss  sg13_lv_nmos w=4u l=10u
-xfout8     fout_7    f_gate    vss       vss  sg13_lv_nmos w=4u l=10u
+xfout1     f_mid     f_gate    fout_1    vss  sg13_lv_nmos w=6u l=10u
+xfout2     fout_1    f_gate    fout_2    vss  sg13_lv_nmos w=6u l=10u
+xfout3     fout_2    f_gate    fout_3    vss  sg13_lv_nmos w=6u l=10u
+xfout4     fout_3    f_gate    fout_4    vss  sg13_lv_nmos w=6u l=10u
+xfout5     fout_4    f_gate    fout_5    vss  sg13_lv_nmos w=6u l=10u
+xfout6     fout_5    f_gate    fout_6    vss  sg13_lv_nmos w=6u l=10u
+xfout7     fout_6    f_gate    fout_7    vss  sg13_lv_nmos w=6u l=10u
+xfout8     fout_7    f_gate    fout_8    vss  sg13_lv_nmos w=6u l=10u
+xfout9     fout_8    f_gate    fout_9    vss  sg13_lv_nmos w=6u l=10u
+xfout10    fout_9    f_gate    fout_10   vss  sg13_lv_nmos w=6u l=10u
+xfout11    fout_10   f_gate    fout_11   vss  sg13_lv_nmos w=6u l=10u
+xfout12    fout_11   f_gate    vss       vss  sg13_lv_nmos w=6u l=10u
 
 * ----------------------------------------------------------------------------
 * IQ mirror
@@ -59,24 +68,32 @@ xqcout2    qcout_1   iq_pin    qcout_2   vss  sg13_lv_nmos w=1.5u l=10u
 xqcout3    qcout_2   iq_pin    qcout_3   vss  sg13_lv_nmos w=1.5u l=10u
 xqcout4    qcout_3   iq_pin    q_mid     vss  sg13_lv_nmos w=1.5u l=10u
 
-* input diode, 480 um^2
-xqin1      q_gate    q_gate    qin_1     vss  sg13_lv_nmos w=6u l=10u
-xqin2      qin_1     q_gate    qin_2     vss  sg13_lv_nmos w=6u l=10u
-xqin3      qin_2     q_gate    qin_3     vss  sg13_lv_nmos w=6u l=10u
-xqin4      qin_3     q_gate    qin_4     vss  sg13_lv_nmos w=6u l=10u
-xqin5      qin_4     q_gate    qin_5     vss  sg13_lv_nmos w=6u l=10u
-xqin6      qin_5     q_gate    qin_6     vss  sg13_lv_nmos w=6u l=10u
-xqin7      qin_6     q_gate    qin_7     vss  sg13_lv_nmos w=6u l=10u
-xqin8      qin_7     q_gate    vss       vss  sg13_lv_nmos w=6u l=10u
+* input diode, 1080 um^2
+xqin1      q_gate    q_gate    qin_1     vss  sg13_lv_nmos w=9u l=10u
+xqin2      qin_1     q_gate    qin_2     vss  sg13_lv_nmos w=9u l=10u
+xqin3      qin_2     q_gate    qin_3     vss  sg13_lv_nmos w=9u l=10u
+xqin4      qin_3     q_gate    qin_4     vss  sg13_lv_nmos w=9u l=10u
+xqin5      qin_4     q_gate    qin_5     vss  sg13_lv_nmos w=9u l=10u
+xqin6      qin_5     q_gate    qin_6     vss  sg13_lv_nmos w=9u l=10u
+xqin7      qin_6     q_gate    qin_7     vss  sg13_lv_nmos w=9u l=10u
+xqin8      qin_7     q_gate    qin_8     vss  sg13_lv_nmos w=9u l=10u
+xqin9      qin_8     q_gate    qin_9     vss  sg13_lv_nmos w=9u l=10u
+xqin10     qin_9     q_gate    qin_10    vss  sg13_lv_nmos w=9u l=10u
+xqin11     qin_10    q_gate    qin_11    vss  sg13_lv_nmos w=9u l=10u
+xqin12     qin_11    q_gate    vss       vss  sg13_lv_nmos w=9u l=10u
 
 * output
-xqout1     q_mid     q_gate    qout_1    vss  sg13_lv_nmos w=6u l=10u
-xqout2     qout_1    q_gate    qout_2    vss  sg13_lv_nmos w=6u l=10u
-xqout3     qout_2    q_gate    qout_3    vss  sg13_lv_nmos w=6u l=10u
-xqout4     qout_3    q_gate    qout_4    vss  sg13_lv_nmos w=6u l=10u
-xqout5     qout_4    q_gate    qout_5    vss  sg13_lv_nmos w=6u l=10u
-xqout6     qout_5    q_gate    qout_6    vss  sg13_lv_nmos w=6u l=10u
-xqout7     qout_6    q_gate    qout_7    vss  sg13_lv_nmos w=6u l=10u
-xqout8     qout_7    q_gate    vss       vss  sg13_lv_nmos w=6u l=10u
+xqout1     q_mid     q_gate    qout_1    vss  sg13_lv_nmos w=9u l=10u
+xqout2     qout_1    q_gate    qout_2    vss  sg13_lv_nmos w=9u l=10u
+xqout3     qout_2    q_gate    qout_3    vss  sg13_lv_nmos w=9u l=10u
+xqout4     qout_3    q_gate    qout_4    vss  sg13_lv_nmos w=9u l=10u
+xqout5     qout_4    q_gate    qout_5    vss  sg13_lv_nmos w=9u l=10u
+xqout6     qout_5    q_gate    qout_6    vss  sg13_lv_nmos w=9u l=10u
+xqout7     qout_6    q_gate    qout_7    vss  sg13_lv_nmos w=9u l=10u
+xqout8     qout_7    q_gate    qout_8    vss  sg13_lv_nmos w=9u l=10u
+xqout9     qout_8    q_gate    qout_9    vss  sg13_lv_nmos w=9u l=10u
+xqout10    qout_9    q_gate    qout_10   vss  sg13_lv_nmos w=9u l=10u
+xqout11    qout_10   q_gate    qout_11   vss  sg13_lv_nmos w=9u l=10u
+xqout12    qout_11   q_gate    vss       vss  sg13_lv_nmos w=9u l=10u
 
 .ends bias_ref

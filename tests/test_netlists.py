@@ -2,9 +2,11 @@
 # test_netlists.py          netlist rules and bench outputs
 # ============================================================================
 
+import importlib
 import math
 import re
 import shlex
+import sys
 import tomllib
 
 import pytest
@@ -233,3 +235,20 @@ def test_row_figure_is_printed(row):
     deck = (ROOT / bench["deck"]).read_text()
     assert f'"{figure}"' in source or re.search(rf"\b{figure}\b", deck), \
         f"{row['name']}: neither measure.{script(bench)} nor {bench['deck']} prints {figure}"
+
+
+# ----------------------------------------------------------------------------
+# Typed-out netlists
+# ----------------------------------------------------------------------------
+
+def generator():
+    sys.path.insert(0, str(ROOT / "spice"))
+    try:
+        return importlib.import_module("cells")
+    finally:
+        sys.path.pop(0)
+
+
+@pytest.mark.parametrize("name", ["bias_ref.spice", "tail_bank.spice", "wide_ota.spice"])
+def test_typed_out_netlist_matches_its_script(name):
+    assert (ROOT / "spice" / name).read_text() == generator().texts()[name]

@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+# ============================================================================
+# cells.py                  types out the repeated-unit leaf netlists
+# ============================================================================
+
+# Writes spice/bias_ref.spice, spice/tail_bank.spice and spice/wide_ota.spice.
+# Sizes and their reasons live here; the netlists are its output and are not
+# edited by hand. Run it from the project root: python3 spice/cells.py
+
+import pathlib
+import sys
+
+RULE = "* " + "=" * 76
+THIN = "* " + "-" * 76
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+PAIR = dict(w=8, l=4)
+PAIR_NOTE = [
+    "* 8/4 um units: |VGS| 0.31 V at slow_cold on the high setting, area for",
+    "* 0.4 mV offset sigma and low flicker",
+]
+
+OTA_NMOS = dict(w=0.25, l=10, count=7)
+OTA_NMOS_NOTE = [
+    "* Each unit is seven 0.25/10 um devices in series (W/L 1/140 a device), so",
+    "* the diode sits near 2.5 UT at fast_hot on the low setting. Matching gains",
+    "* little from a longer stack, which costs about 2 degrees of gm lag on the",
+    "* high setting for each further 40 % of area.",
+]
+
+OTA_PMOS = dict(w=1.4, l=7, count=2)
+OTA_PMOS_NOTE = [
+    "* Each unit is two 1.4/7 um devices in series (W/L 1/10, 19.6 um^2). Area",
+    "* here buys more matching per degree of lag than in the NMOS mirrors,",
+    "* because this mirror stays in weak inversion on the high setting.",
+]
+
+OTA_INTRO = [
+    "* Both sizes are built from the same unit devices, two units a device in",
+    "* wide_ota and three in wide_ota_q, so current density, VGS and mirror",
+    "* poles are equal and G3/G follows IQ/IF alone. Units are separate",
+    "* instances so that each takes its own mismatch draw.",
+]
+
+BIAS = dict(cascode_w_f=1, cascode_w_q=1.5, w_f=6, w_q=9, l=10, count=12)
+BIAS_INTRO = [
+    "* Long-channel sg13_lv NMOS conducts about 25 nA per unit W/L at VGS = 0 at",
+    "* fast_hot. Each bottom device is therefore a stack of twelve 10 um devices,",
+    "* which brings W/L down to 1/20 and keeps the bottom VDS near 1.8 U_T at",
+    "* 2.2 nA there. The Q side is 1.5 times as wide as the F side, so both",
+    "* mirrors run at nearly the same density and their copy errors cancel in IQ/IF.",
+    "* The bottom area is set by the IQ/IF matching budget.",
+]
+CASCODE_NOTE = {
+    "f": "* cascodes, W/L 1/40 so the input one stays near saturation",
+    "q": "* cascodes, 1.5 times the IF width",
+}
+
+TAIL = dict(w=8.5, l=9.5, count=3)
+TAIL_INTRO = [
+    "* Every unit is three 8.5/9.5 um devices in series. W/L 0.3 keeps each diode's",
+    "* |VGS| above 4 U_T at 1.2 nA a unit at fast_hot, so the tails copy within",
+    "* a few percent there, and the 242 um^2 a unit is set by the IQ/IF matching",
+    "* budget. The Q diode and tail have 3 units against 2, so both diodes run",
+    "* at the same density.",
+]
+
+# ----------------------------------------------------------------------------
+# Netlist lines
+# ----------------------------------------------------------------------------
+
+
+def banner(name, text):
+    return [RULE, f"* {name:<26}{text}", "* typed out by spice/cells.py, do not edit", RULE, ""]
+
+
+def device(fields, widths, rest):
+    return "".join(f"{field:<{width}}" for field, width in zip(fields, widths)) + rest
+
+
+def stack(name, drain, gate, source, bulk, model, size, node, widths, letters=False):
+    # series devices, drain first
+    count = size["count"]
+    nodes = [drain] + [f"{node}_{k}" for k in range(1, count)] + [source]
+    lines = []
+    for k in range(count):
+        suffix = chr(ord("a") + k) if letters else str(k + 1)
+        if count == 1:
+            suffix = ""
+        fields = (f"{name}{suffix}", nodes[k], gate, nodes[k + 1], bulk)
+        lines.append(device(fields, widths, f"{model} w={size['w']:g}u l={size['l']:g}u"))
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Wide-range OTA
+# ----------------------------------------------------------------------------
+
+OTA_WIDTHS = (9, 9, 6, 9, 6)
+
+
+def ota(name, units):
+    lines = [f".subckt {name} inp inn out tail vdd vss", ""]
+
+    lines += ["* input pair, well tied to tail"] + PAIR_NOTE
+    for side, gate in (("a", "inp"), ("b", "inn")):
+        for unit in range(1, units + 1):
+            fields = (f"xmp{side}{unit}", f"d{side}", gate, "tail", "tail")
+            lines.append(device(fields, OTA_WIDTHS,
+                                f"sg13_lv_pmos w={PAIR['w']:g}u l={PAIR['l']:g}u"))
+
+    lines += ["", "* pull mirror, da to out"] + OTA_NMOS_NOTE
+    for prefix, drain in (("xmda", "da"), ("xmna", "out")):
+        for unit in range(1, units + 1):
+            lines += stack(f"{prefix}{unit}", drain, "da", "vss", "vss", "sg13_lv_nmos",
+                           OTA_NMOS, f"{prefix[1:]}{unit}", OTA_WIDTHS, letters=True)
+
+    lines += ["", "* push mirror, db to pm, same stacks as the pull mirror"]
+    for prefix, drain in (("xmdb", "db"), ("xmnb", "pm")):
+        for unit in range(1, units + 1):
+            lines += stack(f"{prefix}{unit}", drain, "db", "vss", "vss", "sg13_lv_nmos",
+                           OTA_NMOS, f"{prefix[1:]}{unit}", OTA_WIDTHS, letters=True)
+
+    lines += ["", "* PMOS mirror, pm to out"] + OTA_PMOS_NOTE
+    for prefix, drain in (("xmpd", "pm"), ("xmpo", "out")):
+        for unit in range(1, units + 1):
+            lines += stack(f"{prefix}{unit}", drain, "pm", "vdd", "vdd", "sg13_lv_pmos",
+                           OTA_PMOS, f"{prefix[1:]}{unit}", OTA_WIDTHS, letters=True)
+
+    return lines + ["", f".ends {name}"]
+
+
+def wide_ota():
+    lines = banner("wide_ota.spice", "wide-range OTA, integrator and Q sizes")
+    lines += OTA_INTRO + [""]
+    lines += [THIN, "* Integrator OTA, two units a device", THIN, ""]
+    lines += ota("wide_ota", 2) + [""]
+    lines += [THIN, "* Q OTA, three units a device", THIN, ""]
+    return lines + ota("wide_ota_q", 3)
+
+
+# ----------------------------------------------------------------------------
+# Bias reference
+# ----------------------------------------------------------------------------
+
+BIAS_WIDTHS = (11, 10, 10, 10, 5)
+
+
+def bias_ref():
+    lines = banner("bias_ref.spice", "cascoded 1:1 NMOS pin mirrors")
+    lines += [".subckt bias_ref if_pin iq_pin f_sink q_sink vss", ""] + BIAS_INTRO + [""]
+    for side, pin, sink, label in (("f", "if_pin", "f_sink", "IF"), ("q", "iq_pin", "q_sink", "IQ")):
+        lines += [THIN, f"* {label} mirror", THIN, "", CASCODE_NOTE[side]]
+        cascode = dict(w=BIAS[f"cascode_w_{side}"], l=10, count=4)
+        lines += stack(f"x{side}cin", pin, pin, f"{side}_gate", "vss", "sg13_lv_nmos",
+                       cascode, f"{side}cin", BIAS_WIDTHS)
+        lines += stack(f"x{side}cout", sink, pin, f"{side}_mid", "vss", "sg13_lv_nmos",
+                       cascode, f"{side}cout", BIAS_WIDTHS)
+        bottom = dict(w=BIAS[f"w_{side}"], l=BIAS["l"], count=BIAS["count"])
+        area = bottom["w"] * bottom["l"] * bottom["count"]
+        lines += ["", f"* input diode, {area:g} um^2"]
+        lines += stack(f"x{side}in", f"{side}_gate", f"{side}_gate", "vss", "vss", "sg13_lv_nmos",
+                       bottom, f"{side}in", BIAS_WIDTHS)
+        lines += ["", "* output"]
+        lines += stack(f"x{side}out", f"{side}_mid", f"{side}_gate", "vss", "vss", "sg13_lv_nmos",
+                       bottom, f"{side}out", BIAS_WIDTHS)
+        lines += [""]
+    return lines + [".ends bias_ref"]
+
+
+# ----------------------------------------------------------------------------
+# Tail mirror bank
+# ----------------------------------------------------------------------------
+
+TAIL_WIDTHS = (9, 9, 9, 9, 5)
+TAIL_GROUPS = (
+    ("* IF diode and integrator tails",
+     (("fd1", "f_diode", "f_diode"), ("fd2", "f_diode", "f_diode"),
+      ("t1a", "tail1", "f_diode"), ("t1b", "tail1", "f_diode"),
+      ("t2a", "tail2", "f_diode"), ("t2b", "tail2", "f_diode"))),
+    ("* IQ diode and Q tail",
+     (("qd1", "q_diode", "q_diode"), ("qd2", "q_diode", "q_diode"), ("qd3", "q_diode", "q_diode"),
+      ("tqa", "tailq", "q_diode"), ("tqb", "tailq", "q_diode"), ("tqc", "tailq", "q_diode"))),
+)
+
+
+def tail_bank():
+    lines = banner("tail_bank.spice", "PMOS tail mirrors for the three OTAs")
+    lines += [".subckt tail_bank vdd f_diode q_diode tail1 tail2 tailq", ""] + TAIL_INTRO + [""]
+    for title, group in TAIL_GROUPS:
+        lines += [THIN, title, THIN, ""]
+        for unit, drain, gate in group:
+            lines += stack(f"x{unit}", drain, gate, "vdd", "vdd", "sg13_lv_pmos", TAIL, unit,
+                           TAIL_WIDTHS)
+        lines += [""]
+    return lines + [".ends tail_bank"]
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+NETLISTS = {"bias_ref.spice": bias_ref, "tail_bank.spice": tail_bank, "wide_ota.spice": wide_ota}
+
+
+def texts():
+    return {name: "\n".join(build()) + "\n" for name, build in NETLISTS.items()}
+
+
+def main(arguments):
+    folder = pathlib.Path(arguments[0]) if arguments else pathlib.Path(__file__).parent
+    for name, text in texts().items():
+        (folder / name).write_text(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
