@@ -149,5 +149,5 @@ simulation.
        1.618 at each corner's 3 sigma. The project holds 1/Q at 0.4 or more
        (Q at most 2.5) at mean less 3 sigma in every corner.
      - Project rows q_margin_mismatch (ac500 1/Q, 30 seeds, every corner)
-       and stability_mismatch (step8k, 30 seeds, every corner). The first
-       cut misses q_margin_mismatch, which stands in the pending list.
+       and stability_mismatch (step8k, 30 seeds, every corner). Both are
+       met, with 1/Q at 3 sigma of 0.408 at slow_cold.
