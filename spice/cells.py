@@ -101,6 +101,16 @@ def stack(name, drain, gate, source, bulk, model, size, node, widths, letters=Fa
 
 OTA_WIDTHS = (9, 9, 6, 9, 6)
 
+# heading, gate, rail, model, unit, (instance prefix, drain) of diode and output
+OTA_MIRRORS = (
+    (["* pull mirror, da to out"] + OTA_NMOS_NOTE, "da", "vss", "sg13_lv_nmos", OTA_NMOS,
+     (("xmda", "da"), ("xmna", "out"))),
+    (["* push mirror, db to pm, same stacks as the pull mirror"], "db", "vss", "sg13_lv_nmos", OTA_NMOS,
+     (("xmdb", "db"), ("xmnb", "pm"))),
+    (["* PMOS mirror, pm to out"] + OTA_PMOS_NOTE, "pm", "vdd", "sg13_lv_pmos", OTA_PMOS,
+     (("xmpd", "pm"), ("xmpo", "out"))),
+)
+
 
 def ota(name, units):
     lines = [f".subckt {name} inp inn out tail vdd vss", ""]
@@ -112,23 +122,12 @@ def ota(name, units):
             lines.append(device(fields, OTA_WIDTHS,
                                 f"sg13_lv_pmos w={PAIR['w']:g}u l={PAIR['l']:g}u"))
 
-    lines += ["", "* pull mirror, da to out"] + OTA_NMOS_NOTE
-    for prefix, drain in (("xmda", "da"), ("xmna", "out")):
-        for unit in range(1, units + 1):
-            lines += stack(f"{prefix}{unit}", drain, "da", "vss", "vss", "sg13_lv_nmos",
-                           OTA_NMOS, f"{prefix[1:]}{unit}", OTA_WIDTHS, letters=True)
-
-    lines += ["", "* push mirror, db to pm, same stacks as the pull mirror"]
-    for prefix, drain in (("xmdb", "db"), ("xmnb", "pm")):
-        for unit in range(1, units + 1):
-            lines += stack(f"{prefix}{unit}", drain, "db", "vss", "vss", "sg13_lv_nmos",
-                           OTA_NMOS, f"{prefix[1:]}{unit}", OTA_WIDTHS, letters=True)
-
-    lines += ["", "* PMOS mirror, pm to out"] + OTA_PMOS_NOTE
-    for prefix, drain in (("xmpd", "pm"), ("xmpo", "out")):
-        for unit in range(1, units + 1):
-            lines += stack(f"{prefix}{unit}", drain, "pm", "vdd", "vdd", "sg13_lv_pmos",
-                           OTA_PMOS, f"{prefix[1:]}{unit}", OTA_WIDTHS, letters=True)
+    for heading, gate, rail, model, size, branches in OTA_MIRRORS:
+        lines += [""] + heading
+        for prefix, drain in branches:
+            for unit in range(1, units + 1):
+                lines += stack(f"{prefix}{unit}", drain, gate, rail, rail, model,
+                               size, f"{prefix[1:]}{unit}", OTA_WIDTHS, letters=True)
 
     return lines + ["", f".ends {name}"]
 
