@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac500 ac8k thd2k tone8k noise8k offset500 power8k step8k startup \
+BENCHES := ac500 ac2k ac8k thd2k tone8k noise8k offset500 power8k step8k startup \
            ota_char bias_char
 
 .PHONY: setup sim netlists test pytest signoff $(BENCHES)

@@ -270,4 +270,4 @@ pin stacks sit at 0.28 V on the 500 Hz setting and 0.52 V on the 8 kHz
 setting at tt (``bias_char``), because the devices are in weak inversion.
 The bench source resistance of 5 V/I therefore takes 6 to 11 % of each
 source current, and the same share from IF and IQ, so IQ/IF is not moved.
-Power is 0.41 uW at tt on the 8 kHz setting.
+Power is 0.41 uW at tt on the 8 kHz setting (power8k, schematic).

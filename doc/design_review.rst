@@ -103,7 +103,8 @@ part is not built yet, the row of ``signoff/pending`` that holds it is named.
      - OTAQ with swapped inputs gives Q = 1/3.5 = 0.29, not 0.4.
      - Minor
      - Fault text corrected.
-     - Planted fault otaq_swapped, which must fail q_8k (Q of 0.30 at tt).
+     - Planted fault otaq_swapped, which must fail q_8k. ac8k on the
+       patched schematic gave Q = 0.30 at tt.
    * - M2
      - THD is set by OTA2 and OTAQ, which see 0.21 of the input at 400 Hz,
        not by OTA1, so tanh distortion is near -70 dBc.
@@ -150,4 +151,5 @@ simulation.
        (Q at most 2.5) at mean less 3 sigma in every corner.
      - Project rows q_margin_mismatch (ac500 1/Q, 30 seeds, every corner)
        and stability_mismatch (step8k, 30 seeds, every corner). Both are
-       met, with 1/Q at 3 sigma of 0.408 at slow_cold.
+       met in ``signoff run`` on the schematic, with 1/Q at 3 sigma of
+       0.408 at slow_cold.
