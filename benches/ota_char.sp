@@ -73,14 +73,7 @@ xfol     fin fout tail2a vdd 0                    follower_integrator
 
 Vfqin    fqin     0        dc 0.5 ac 1
 xfolq    fqin fqout fqout tailqb vdd 0            wide_ota_q
-xcqvdd1  fqout    vdd      cap_cmim w=28.82u l=28.82u
-xcqvdd2  fqout    vdd      cap_cmim w=28.82u l=28.82u
-xcqvdd3  fqout    vdd      cap_cmim w=28.82u l=28.82u
-xcqvdd4  fqout    vdd      cap_cmim w=28.82u l=28.82u
-xcqvss1  fqout    0        cap_cmim w=28.82u l=28.82u
-xcqvss2  fqout    0        cap_cmim w=28.82u l=28.82u
-xcqvss3  fqout    0        cap_cmim w=28.82u l=28.82u
-xcqvss4  fqout    0        cap_cmim w=28.82u l=28.82u
+xcapq    fqout vdd 0                              node_cap
 
 .control
 set num_threads=1
