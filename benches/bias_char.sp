@@ -66,6 +66,8 @@ foreach tag 500 8k
   let copyq     = i(vtailq)/i_iq
   let ratio     = i(vtailq)/i(vtail1)
   let ratio_pin = i_iq/i_if
+  let ratio_ref = sinkq/sinkf
+  let ratio_bank = (copyq/sinkq)/(copy1/sinkf)
   let vsgf_mv   = 1000*(v(vdd) - v(f_diode))
   let vsgq_mv   = 1000*(v(vdd) - v(q_diode))
   let vsgf_ut   = (v(vdd) - v(f_diode))/v(ut)
@@ -90,6 +92,8 @@ foreach tag 500 8k
   echo "copyq_{$tag} = $&copyq"
   echo "iq_if_tail_{$tag} = $&ratio"
   echo "iq_if_pin_{$tag} = $&ratio_pin"
+  echo "ratio_ref_{$tag} = $&ratio_ref"
+  echo "ratio_bank_{$tag} = $&ratio_bank"
   echo "vsgf_{$tag}_mv = $&vsgf_mv"
   echo "vsgq_{$tag}_mv = $&vsgq_mv"
   echo "vsgf_{$tag}_ut = $&vsgf_ut"

@@ -106,6 +106,8 @@ foreach tag 500 8k
   let offset    = 1000*(v(fout) - v(fin))
   let offsetq   = 1000*(v(fqout) - v(fqin))
   echo "itail_{$tag}_na = $&itail"
+  set itail = "$&itail"
+  set itailq = "$&itailq"
   echo "itailq_{$tag}_na = $&itailq"
   echo "vgsa_{$tag}_mv = $&vgsa"
   echo "vgsb_{$tag}_mv = $&vgsb"
@@ -126,11 +128,13 @@ foreach tag 500 8k
   let gm_ns  = 1e9*gm
   let gmq_ns = 1e9*real(i(vgqout))
   let ratio  = gmq_ns/gm_ns
+  let density = (gmq_ns/$itailq)/(gm_ns/$itail)
   let f0     = gm/(2*pi*$c_node)
   set f0     = "$&f0"
   echo "gm_{$tag}_ns = $&gm_ns"
   echo "gmq_{$tag}_ns = $&gmq_ns"
   echo "gmq_gm_{$tag} = $&ratio"
+  echo "gm_density_{$tag} = $&density"
 
   * gm phase lag at f0
   destroy all
