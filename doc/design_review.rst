@@ -153,3 +153,75 @@ simulation.
        and stability_mismatch (step8k, 30 seeds, every corner). Both are
        met in ``signoff run`` on the schematic, with 1/Q at 3 sigma of
        0.408 at slow_cold.
+
+4. Review of the first cut
+==========================
+
+The first cut, with every block as transistors and every row met on the
+schematic at the three corners, was read against the plan for faults that
+drawing the core and writing the model would meet. Its netlists, benches,
+measurement code and the run folders of a whole ``signoff run`` were read,
+and ac500 and ac8k were run at four crossings. Each finding below was
+checked by hand against the run data. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The split capacitors sat in follower_integrator, which every deck
+       includes as schematic. With layout keys on the four listed leaves,
+       the 10 pF of each node, which sets f0 and the noise, would still be
+       the schematic's while the rows claim an extracted layout.
+     - Serious
+     - The capacitor is its own leaf block, node_cap, drawn and listed with
+       the others. follower_integrator holds only a wide_ota and a node_cap.
+       The wiring between blocks is not drawn and keeps its estimated loads
+       in digsos, which the results state.
+     - Netlist tests (no cap_cmim outside node_cap, no cparasitic outside
+       digsos) and the node_cap_value row of the core configuration.
+   * - F2
+     - model_f0 alone cannot catch a model without the OTA lag. The locked
+       corners nearly cancel the f0 shift, and such a model is about 4 % off
+       in f0 at 8 kHz but runs at Q = 1.37 instead of 2.
+     - Serious
+     - The model bench also prints the model section's Q and its Q error,
+       both held as project rows, and the model is compared with the
+       transistors at the crossings.
+     - Listed as ``model`` in the pending list, with the model rows.
+   * - F3
+     - Large-signal stability was tested where it has the most margin. The
+       limit cycle depends on IQ/IF, which is 1.27 at 8 kHz (growth 0.21 a
+       half cycle) but 1.45 at 500 Hz (0.48), and near 1.54 (0.71) for a
+       3 sigma part at slow_cold, against 1 at 1.618.
+     - Serious
+     - A step500 bench with the step8k events scaled to the 500 Hz setting,
+       with mismatch at every corner.
+     - Project row on the step500 residual, 30 samples, every corner.
+   * - F4
+     - Q at 8 kHz rests on mirror lag that layout adds to. Each degree of
+       gm lag moves 1/Q by about 0.03, and strap capacitance of 70 um NMOS
+       stacks adds about 0.7 degree. Q at 8 kHz had not been run under
+       mismatch.
+     - Serious
+     - Q at 8 kHz under mismatch held at every corner. NMOS stacks folded so
+       that their gate straps stay short. Pin currents chosen again at tt
+       on the extracted netlists.
+     - Project row q_mismatch_8k (ac8k, 30 samples, every corner) and the
+       rows of the section on its extracted netlists.
+   * - F5
+     - q_margin_mismatch passed on one draw. 1/Q at mean less 3 sigma was
+       0.408 against 0.4 with sigma(1/Q) of 0.031 from 30 samples, and the
+       standard error of mean less 3 sigma is about 0.013.
+     - Serious
+     - Size for 1/Q at mean less 3 sigma of at least 0.43 at every corner on
+       a 100-sample run outside CI. The kit's width term (4 nm a device, not
+       scaled by area) is examined as the floor that longer NMOS stacks did
+       not remove.
+     - ``make margin`` (100 samples, every corner), recorded in the design
+       notes, and q_margin_mismatch (30 samples) in CI.

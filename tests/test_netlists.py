@@ -252,3 +252,31 @@ def generator():
 @pytest.mark.parametrize("name", ["bias_ref.spice", "tail_bank.spice", "wide_ota.spice"])
 def test_typed_out_netlist_matches_its_script(name):
     assert (ROOT / "spice" / name).read_text() == generator().texts()[name]
+
+
+# ----------------------------------------------------------------------------
+# Drawn and estimated parts
+# ----------------------------------------------------------------------------
+
+def owners(path):
+    # (subcircuit or None for the top level, model) of every instance
+    owner = None
+    for fields in statements(path)[0]:
+        word = fields[0].lower()
+        if word == ".subckt":
+            owner = fields[1].lower()
+        elif word == ".ends":
+            owner = None
+        elif not word.startswith("."):
+            positional = [field for field in fields if "=" not in field]
+            yield owner, positional[-1].lower()
+
+
+@pytest.mark.parametrize("model, home", [("cap_cmim", "node_cap"), ("cparasitic", "digsos")])
+@pytest.mark.parametrize("path", SPICE + BENCH_FILES, ids=lambda path: path.name)
+def test_part_lives_in_its_own_block(path, model, home):
+    # Node capacitors are drawn in node_cap and wire estimates sit only in
+    # the undrawn top level, so no other netlist may hold either.
+    for owner, used in owners(path):
+        if used == model:
+            assert owner == home, f"{path.name}: {model} in {owner or 'the top level'}, not in {home}"
