@@ -9,7 +9,9 @@
 
 import os
 import pathlib
+import re
 import sys
+from collections import Counter
 
 import klayout.db as db
 
@@ -99,12 +101,646 @@ class Sheet:
 
     def write(self, folder):
         folder.mkdir(parents=True, exist_ok=True)
-        keep = [self.cell.cell_index()]
         writer = db.SaveLayoutOptions()
         writer.add_cell(self.cell.cell_index())
         path = folder / f"{self.cell.name}.gds"
         self.layout.write(str(path), writer)
-        return path, keep
+        return path
+
+
+# ----------------------------------------------------------------------------
+# Wide-range OTA floorplan
+# ----------------------------------------------------------------------------
+
+# Rows from the bottom: VSS rail, pull mirror (da), low channel, input pair in
+# its own well, high channel, push mirror (db), VSS rail, top channel, PMOS
+# mirror (pm), VDD rail. Rows are centred on x = 0 and face their drains and
+# gates to the channel beside them. Metal1 runs vertically, Metal2 along the
+# channels, and Metal3 joins channels across a row.
+
+OTA_ORDERS = {2: "ABBA", 3: "ABB.AAB"}   # common centroid, "." a middle slot
+
+OTA_DEVICE_GAP   = {"nmos": 0.24, "pmos": 0.5}
+OTA_COLUMN_GAP   = 0.8
+OTA_GATE_REACH   = 0.5       # Activ edge to gate contact
+OTA_TRACK        = 0.3
+OTA_TRACK_PITCH  = 0.8
+OTA_TRACK_CLEAR  = 0.75      # gate contact to the nearest track
+OTA_STUB         = 0.2
+OTA_VIA_HALF     = 0.105     # Metal1 of a Metal1-Metal2 via_stack
+OTA_PAD_HALF     = 0.15      # poly pad of a GatPoly-Metal1 via_stack
+OTA_VIA_ROOM     = 0.6
+OTA_RAIL         = 0.8
+OTA_VDD_RAIL     = 1.3       # covers the ntap1 Metal1
+OTA_RAIL_CLEAR   = 1.0
+OTA_TIE          = 1.0       # ntap1 width, for NBL.a
+OTA_TIE_PITCH    = 9.0
+OTA_WELL_MARGIN  = 0.6
+OTA_EDGE         = 1.6       # widest row to the cell edge
+OTA_GRID         = 0.005
+
+
+def snap(value):
+    return round(value / OTA_GRID) * OTA_GRID
+
+
+# ----------------------------------------------------------------------------
+# Folded stacks
+# ----------------------------------------------------------------------------
+
+class Outline:
+    """A kit device and the outline of its shapes."""
+
+    def __init__(self, sheet, kind, size):
+        self.count = size.get("count", 1)
+        self.master = sheet.pcell(kind, w=f"{size['w']:g}u", l=f"{size['l']:g}u", ng=1)
+
+        def shapes(layer):
+            region = db.Region(self.master.begin_shapes_rec(sheet.layer(layer))).merged()
+            return [polygon.bbox().to_dtype(sheet.layout.dbu) for polygon in region.each()]
+
+        activ = db.DBox()
+        for box in shapes("Activ"):
+            activ += box
+        self.length, self.height = activ.width(), activ.height()
+        pads = sorted(shapes("Metal1"), key=lambda box: box.center().x)
+        self.pads = (pads[0], pads[-1])
+        self.poly = shapes("GatPoly")[0]
+        self.pitch = self.height + OTA_DEVICE_GAP[kind]
+        self.span = self.length + OTA_COLUMN_GAP
+
+
+def folded_stack(sheet, unit, x, y, outward, gate_inward=False):
+    """Series stack folded into a column.
+
+    y is the outer Activ edge of device 0; the rest of the stack lies inward.
+    outward is +1 when the drains face up and -1 when they face down."""
+    count, height, pitch, poly = unit.count, unit.height, unit.pitch, unit.poly
+
+    def box(x0, y0, x1, y1):
+        return db.DBox(x + x0, y + outward * (y0 - height), x + x1, y + outward * (y1 - height))
+
+    pads = []
+    for k in range(count):
+        sheet.place(unit.master, x, y - outward * (height + k * pitch), mirror=outward < 0)
+        pads.append(tuple(box(pad.left, pad.bottom - k * pitch, pad.right, pad.top - k * pitch)
+                          for pad in unit.pads))
+
+    # one gate sheet for the stack, contacted past its outer or inner end
+    middle = (poly.left + poly.right) / 2
+    low = -(count - 1) * pitch + poly.bottom
+    polygons = sheet.cell.shapes(sheet.layer("GatPoly"))
+    polygons.insert(box(poly.left, low, poly.right, poly.top))
+    if gate_inward:
+        reach = -(count - 1) * pitch - OTA_GATE_REACH
+        neck = (reach - OTA_PAD_HALF, low + 0.1)
+    else:
+        reach = height + OTA_GATE_REACH
+        neck = (poly.top - 0.1, reach + OTA_PAD_HALF)
+    polygons.insert(box(middle - OTA_PAD_HALF, neck[0], middle + OTA_PAD_HALF, neck[1]))
+    gate = box(middle, reach, middle, reach).center()
+    sheet.via("GatPoly", "Metal1", gate.x, gate.y)
+
+    # serpentine links, first on the right
+    for k in range(count - 1):
+        side = 1 - k % 2
+        sheet.cell.shapes(sheet.layer("Metal1")).insert(pads[k][side] + pads[k + 1][side])
+
+    return dict(x=x, right=x + unit.length, gate=gate, pads=pads,
+                drain=pads[0][0], source=pads[-1][1 - (count - 1) % 2],
+                inner=y + outward * (low - height))
+
+
+def tie_dummy(sheet, stack, to=None):
+    """Join every terminal of a dummy at its gate contact, and to y = to."""
+    gate = stack["gate"]
+    metal = sheet.layer("Metal1")
+    for side in (0, 1):
+        bar = db.DBox()
+        for pads in stack["pads"]:
+            bar += pads[side]
+        bar += db.DPoint(bar.center().x, gate.y)
+        if to is not None:
+            bar += db.DPoint(bar.center().x, to)
+        sheet.cell.shapes(metal).insert(bar)
+    first = stack["pads"][0]
+    sheet.box("Metal1", first[0].left, gate.y - 0.1, first[1].right, gate.y + 0.1)
+
+
+def stack_row(sheet, unit, pattern, y, outward, gate_inward=""):
+    """Columns centred on x = 0; roles in gate_inward take their gate inward."""
+    start = snap(-row_width(unit, pattern) / 2)
+    stacks = []
+    for index, role in enumerate(pattern):
+        x = start + index * unit.span
+        if role == "t":
+            stack = dict(x=x, right=x + unit.length)
+        else:
+            stack = folded_stack(sheet, unit, x, y, outward, role in gate_inward)
+        stack["role"] = role
+        stacks.append(stack)
+    return stacks
+
+
+def row_width(unit, pattern):
+    return len(pattern) * unit.span - OTA_COLUMN_GAP
+
+
+# ----------------------------------------------------------------------------
+# Channels
+# ----------------------------------------------------------------------------
+
+class Channel:
+    """Metal2 tracks, one a net, stacked upward from base."""
+
+    def __init__(self, sheet, base, nets):
+        self.sheet = sheet
+        self.y = {net: base + index * OTA_TRACK_PITCH for index, net in enumerate(nets)}
+        self.reach = {net: [] for net in nets}
+        self.vias = {net: [] for net in nets}
+        self.top = base + (len(nets) - 1) * OTA_TRACK_PITCH + OTA_TRACK / 2
+
+    def tap(self, net, x, y):
+        """Metal1 stub from (x, y) to the track, with its via."""
+        track = self.y[net]
+        beyond = track + (OTA_VIA_HALF if track > y else -OTA_VIA_HALF)
+        self.sheet.box("Metal1", x - OTA_STUB / 2, y, x + OTA_STUB / 2, beyond)
+        near = [via for via in self.vias[net] if abs(via - x) < OTA_VIA_ROOM]
+        if near:
+            # too close for a second via: bridge to the first on Metal1
+            self.sheet.box("Metal1", min(x, near[0]) - OTA_STUB / 2, track - OTA_VIA_HALF,
+                           max(x, near[0]) + OTA_STUB / 2, track + OTA_VIA_HALF)
+        else:
+            self.sheet.via("Metal1", "Metal2", x, track)
+            self.vias[net].append(x)
+        self.reach[net].append(x)
+
+    def rise(self, net, x):
+        self.sheet.via("Metal2", "Metal3", x, self.y[net])
+        self.reach[net].append(x)
+        return self.y[net]
+
+    def draw(self):
+        for net, xs in self.reach.items():
+            if xs:
+                y = self.y[net]
+                self.sheet.box("Metal2", min(xs) - 0.3, y - OTA_TRACK / 2,
+                               max(xs) + 0.3, y + OTA_TRACK / 2)
+
+
+def riser(sheet, net, x, lower, upper):
+    y0, y1 = lower.rise(net, x), upper.rise(net, x)
+    sheet.box("Metal3", x - 0.15, y0, x + 0.15, y1)
+
+
+# ----------------------------------------------------------------------------
+# Wide-range OTA
+# ----------------------------------------------------------------------------
+
+def wide_ota(layout, name="wide_ota", units=2):
+    sheet = Sheet(layout, name)
+    nmos = Outline(sheet, "nmos", cells.OTA_NMOS)
+    pmos = Outline(sheet, "pmos", cells.OTA_PMOS)
+    pair = Outline(sheet, "pmos", cells.PAIR)
+    order = OTA_ORDERS[units]
+    mirror_pattern = "x" + order.replace(".", "x") + "x"
+    pair_pattern = "x" + order.replace(".", "t") + "x"
+    half = max(row_width(nmos, mirror_pattern), row_width(pmos, mirror_pattern),
+               row_width(pair, pair_pattern) + 2 * (OTA_COLUMN_GAP + OTA_TIE)) / 2
+    left, right = snap(-half - OTA_EDGE), snap(half + OTA_EDGE)
+    gate_room = OTA_GATE_REACH + OTA_PAD_HALF + OTA_TRACK_CLEAR
+
+    # rows and channels, bottom up
+    rail_a = (0.0, OTA_RAIL)
+    row_a_top = OTA_RAIL + OTA_RAIL_CLEAR + (nmos.count - 1) * nmos.pitch + nmos.height
+    row_a = stack_row(sheet, nmos, mirror_pattern, row_a_top, 1)
+    low = Channel(sheet, row_a[0]["gate"].y + gate_room, ("out", "da", "tail", "inp"))
+    pair_base = low.top + gate_room
+    pairs = stack_row(sheet, pair, pair_pattern, pair_base, -1, gate_inward="B")
+    pair_top = pair_base + pair.height
+    high = Channel(sheet, pair_top + gate_room, ("inn", "db", "pm"))
+    row_b = stack_row(sheet, nmos, mirror_pattern, high.top + gate_room, -1)
+    rail_b = (row_b[0]["inner"] + OTA_RAIL_CLEAR, row_b[0]["inner"] + OTA_RAIL_CLEAR + OTA_RAIL)
+    top = Channel(sheet, rail_b[1] + OTA_TRACK_CLEAR, ("out", "pm"))
+    mirror_base = top.top + gate_room
+    row_p = stack_row(sheet, pmos, mirror_pattern, mirror_base, -1)
+    rail_p = (row_p[0]["inner"] + OTA_RAIL_CLEAR, row_p[0]["inner"] + OTA_RAIL_CLEAR + OTA_VDD_RAIL)
+
+    # mirrors: A units are diodes, B units outputs
+    for stacks, rail, gate_net, output_net, channel in (
+            (row_a, rail_a, "da", "out", low),
+            (row_b, rail_b, "db", "pm", high),
+            (row_p, rail_p, "pm", "out", top)):
+        rail_above = rail[0] > stacks[0]["inner"]
+        toward = rail[0] if rail_above else rail[1]
+        for stack in stacks:
+            if stack["role"] == "x":
+                tie_dummy(sheet, stack, toward)
+                continue
+            gate, drain, source = stack["gate"], stack["drain"], stack["source"]
+            channel.tap(gate_net, gate.x, gate.y)
+            net = gate_net if stack["role"] == "A" else output_net
+            channel.tap(net, drain.center().x, drain.bottom if rail_above else drain.top)
+            edge = source.top if rail_above else source.bottom
+            sheet.box("Metal1", source.left, edge, source.right, toward)
+
+    # input pair: A to inp and da, B to inn and db
+    strip = sheet.pcell("ntap1", w=f"{OTA_TIE:g}u", l=f"{pair.height:g}u")
+    ties = [pairs[0]["x"] - OTA_COLUMN_GAP - OTA_TIE, pairs[-1]["right"] + OTA_COLUMN_GAP]
+    ties += [snap((stack["x"] + stack["right"] - OTA_TIE) / 2) for stack in pairs if stack["role"] == "t"]
+    for x in ties:
+        sheet.place(strip, x, pair_base)
+        low.tap("tail", x + OTA_TIE / 2, pair_base + 0.2)
+    for stack in pairs:
+        role = stack["role"]
+        if role == "t":
+            continue
+        gate, drain, source = stack["gate"], stack["drain"], stack["source"]
+        if role == "x":
+            tie_dummy(sheet, stack)
+            low.tap("tail", gate.x, gate.y)
+            continue
+        low.tap("tail", source.center().x, source.bottom)
+        if role == "A":
+            low.tap("inp", gate.x, gate.y)
+            low.tap("da", drain.center().x, drain.bottom)
+        else:
+            high.tap("inn", gate.x, gate.y)
+            high.tap("db", drain.center().x, drain.top)
+
+    # pm across the push mirror, out along the right edge
+    riser(sheet, "pm", 0.0, high, top)
+    riser(sheet, "out", right - 0.6, low, top)
+    for channel in (low, high, top):
+        channel.draw()
+
+    # VSS rails with substrate ties, joined on the left
+    tap = sheet.pcell("ptap1")
+    for bottom, upper in (rail_a, rail_b):
+        sheet.box("Metal1", left, bottom, right, upper)
+        x = left + 0.4
+        while x + 0.78 < right:
+            sheet.place(tap, x, snap((bottom + upper) / 2 - 0.39))
+            x += OTA_TIE_PITCH
+    sheet.box("Metal1", left, rail_a[0], left + OTA_RAIL, rail_b[1])
+
+    # VDD rail with well ties, and the two wells
+    p_left, p_right = row_p[0]["x"], row_p[-1]["right"]
+    sheet.box("Metal1", p_left - 0.5, rail_p[0], p_right + 0.5, rail_p[1])
+    count = int((p_right - p_left - OTA_TIE) // OTA_TIE_PITCH) + 2
+    tie = sheet.pcell("ntap1", w=f"{OTA_TIE:g}u", l=f"{OTA_TIE:g}u")
+    for index in range(count):
+        x = snap(p_left + index * (p_right - p_left - OTA_TIE) / (count - 1))
+        sheet.place(tie, x, snap((rail_p[0] + rail_p[1] - OTA_TIE) / 2))
+    sheet.box("NWell", p_left - OTA_WELL_MARGIN, mirror_base - OTA_WELL_MARGIN,
+              p_right + OTA_WELL_MARGIN, rail_p[1] + OTA_WELL_MARGIN)
+    sheet.box("NWell", ties[0] - OTA_WELL_MARGIN, pair_base - OTA_WELL_MARGIN,
+              ties[1] + OTA_TIE + OTA_WELL_MARGIN, pair_top + OTA_WELL_MARGIN)
+
+    # ports
+    for channel, net in ((low, "inp"), (high, "inn"), (low, "out"), (low, "tail")):
+        sheet.label("Metal2", net, channel.reach[net][0], channel.y[net])
+    sheet.label("Metal1", "vdd", p_left, (rail_p[0] + rail_p[1]) / 2)
+    sheet.label("Metal1", "vss", left + OTA_RAIL / 2, OTA_RAIL / 2)
+    return sheet
+
+
+def wide_ota_q(layout):
+    return wide_ota(layout, "wide_ota_q", 3)
+
+
+# ----------------------------------------------------------------------------
+# Bias device geometry
+# ----------------------------------------------------------------------------
+
+TRACK = 0.36             # Metal2 track, under the wide-line width
+TRACK_PITCH = 1.4
+STUB = 0.4               # Metal1 stub from a device end to its track
+BAR = 0.45               # gate poly bar joining the gates of a stack
+PAD = 0.9                # gate contact centre beyond the diffusion end
+CHANNEL = 3.0            # row to row, holds a substrate tie and a gate bar
+TIE = 0.78
+CUT = 0.16               # contact side
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+class Unit:
+    """Geometry of one kit MOS, read from its PCell."""
+
+    def __init__(self, sheet, model, w, l):
+        self.master = sheet.pcell(model, w=um(w), l=um(l), ng=1)
+        self.w = w
+        active = self.bounds(sheet, "Activ")
+        self.poly = self.bounds(sheet, "GatPoly")
+        self.end = self.bounds(sheet, "Cont").left - active.left + CUT / 2
+        self.length = active.width()
+        self.pitch = self.length - 2 * self.end
+
+    def bounds(self, sheet, layer):
+        region = db.Region(self.master.begin_shapes_rec(sheet.layer(layer)))
+        return region.bbox().to_dtype(sheet.layout.dbu)
+
+
+def schematic_stack(lines, prefix):
+    """Count, w and l of the series devices prefix1..prefixN in a netlist."""
+    sizes = [re.search(r"w=([\d.]+)u l=([\d.]+)u", line).groups()
+             for line in lines if re.match(rf"{prefix}\d+\s", line)]
+    return len(sizes), float(sizes[0][0]), float(sizes[0][1])
+
+
+def inner_islands(sheet, unit, points, vertical=False):
+    # A narrow device leaves inner contact islands under the Metal1 area rule.
+    if unit.w * CUT >= 0.1:
+        return
+    across, along = (0.2, 0.15) if vertical else (0.15, 0.2)
+    for x, y in points:
+        sheet.box("Metal1", x - across, y - along, x + across, y + along)
+
+
+def subckt_ports(lines):
+    return next(line for line in lines if line.startswith(".subckt")).split()[2:]
+
+
+# ----------------------------------------------------------------------------
+# Bias reference
+# ----------------------------------------------------------------------------
+
+# Rows from the bottom as (stack, side, half). Each bottom stack is folded
+# into two rows mirrored about the middle of the array, so that input and
+# output of both pin mirrors share one centroid. Half a holds the drain end,
+# half b the vss end; the fold joints meet on the right.
+BIAS_ROWS = (
+    ("dummy", "f", "a"),
+    ("in", "f", "a"), ("out", "f", "a"), ("in", "q", "a"), ("out", "q", "a"),
+    ("out", "q", "b"), ("in", "q", "b"), ("out", "f", "b"), ("in", "f", "b"),
+    ("dummy", "f", "a"),
+    ("cout", "f", None), ("cin", "f", None), ("cin", "q", None), ("cout", "q", None),
+)
+CASCODES = ("cin", "cout")
+
+# Metal2 tracks, from the array outward
+BIAS_LEFT = ("vss", "f_gate", "q_gate", "f_mid", "q_mid")
+BIAS_RIGHT = ("if_pin", "iq_pin", "f_sink", "q_sink")
+
+
+def bias_nets(kind, side):
+    """Drain, gate and source of one stack."""
+    pin = "if_pin" if side == "f" else "iq_pin"
+    return {
+        "in":    (f"{side}_gate", f"{side}_gate", "vss"),
+        "out":   (f"{side}_mid", f"{side}_gate", "vss"),
+        "cin":   (pin, pin, f"{side}_gate"),
+        "cout":  (f"{side}_sink", pin, f"{side}_mid"),
+        "dummy": ("vss", "vss", "vss"),
+    }[kind]
+
+
+def bias_row(sheet, unit, count, y, pad_side):
+    """Series NMOS row from x = 0 with its gate bar; returns contact x and pad."""
+    for k in range(count):
+        sheet.place(unit.master, k * unit.pitch, y)
+    contacts = [unit.end + k * unit.pitch for k in range(count + 1)]
+    inner_islands(sheet, unit, [(x, y + unit.w / 2) for x in contacts[1:-1]])
+
+    bar_top = y + unit.poly.bottom + 0.03
+    pad = (-PAD if pad_side == "left" else contacts[-1] + unit.end + PAD, bar_top - 0.6)
+    right = (count - 1) * unit.pitch + unit.poly.right
+    sheet.box("GatPoly", min(pad[0], unit.poly.left), bar_top - BAR, max(pad[0], right), bar_top)
+    sheet.via("GatPoly", "Metal1", *pad, columns=2, rows=2)
+    return contacts, pad
+
+
+def stub(sheet, x_from, x_to, y):
+    sheet.box("Metal1", x_from, y - STUB / 2, x_to, y + STUB / 2)
+
+
+def bias_ref(layout):
+    sheet = Sheet(layout, "bias_ref")
+    lines = cells.bias_ref()
+    bottom = cells.BIAS["count"]
+    halves = {"a": (bottom + 1) // 2, "b": bottom // 2}
+
+    # rows, each above a channel that holds a tie strip and the row's gate bar
+    rows = []
+    ties = []
+    y = 0.0
+    for kind, side, half in BIAS_ROWS:
+        if kind in CASCODES:
+            count, w, l = schematic_stack(lines, f"x{side}{kind}")
+        else:
+            count, w, l = halves[half], cells.BIAS[f"w_{side}"], cells.BIAS["l"]
+        unit = Unit(sheet, "nmos", w, l)
+        ties.append(y + 0.8)
+        y += CHANNEL
+        contacts, pad = bias_row(sheet, unit, count, y, "right" if kind in CASCODES else "left")
+        rows.append((kind, side, half, y + w / 2, contacts, pad))
+        y += w
+    ties.append(y + 0.8)
+
+    left = {net: -2.4 - k * TRACK_PITCH for k, net in enumerate(BIAS_LEFT)}
+    bottom_right = max(row[4][-1] for row in rows if row[0] not in CASCODES)
+    cascode_right = max(row[4][-1] for row in rows if row[0] in CASCODES)
+    right = {net: cascode_right + 2.4 + k * TRACK_PITCH for k, net in enumerate(BIAS_RIGHT)}
+    tracks = {**left, **right}
+    taps = {net: [] for net in tracks}
+
+    # substrate tie strips on vss
+    width = max(bottom_right, cascode_right) + 0.15
+    length = round(width - left["vss"] + 0.5, 2)
+    for tie in ties:
+        sheet.place(sheet.pcell("ptap1", w=um(TIE), l=um(length)), width, tie, rotation=90)
+        taps["vss"].append(tie + TIE / 2)
+
+    # device ends and gates to their tracks
+    joints = {}
+    for kind, side, half, middle, contacts, pad in rows:
+        drain, gate, source = bias_nets(kind, side)
+        if kind in CASCODES:
+            stub(sheet, left[source], contacts[0], middle)
+            stub(sheet, contacts[-1], right[drain], middle)
+            stub(sheet, pad[0], right[gate], pad[1])
+            taps[source].append(middle)
+            taps[drain].append(middle)
+        else:
+            end = drain if half == "a" else source
+            stub(sheet, left[end], contacts[0], middle)
+            stub(sheet, left[gate], pad[0], pad[1])
+            taps[end].append(middle)
+            if kind == "dummy":
+                sheet.box("Metal1", contacts[0], middle - STUB / 2, contacts[-1], middle + STUB / 2)
+            else:
+                joints.setdefault((kind, side), []).append((contacts[-1], middle))
+        taps[gate].append(pad[1])
+
+    # Metal2 tracks, ports labelled on them
+    ports = subckt_ports(lines)
+    for net, ys in taps.items():
+        x = tracks[net]
+
+        # A tap closer than a via pitch to the last via joins it on Metal1.
+        vias = []
+        for tap in sorted(ys):
+            if vias and tap - vias[-1] < 1.0:
+                sheet.box("Metal1", x - 0.35, vias[-1], x + 0.35, tap)
+            else:
+                sheet.via("Metal1", "Metal2", x, tap, columns=2, rows=2)
+                vias.append(tap)
+        low, high = min(ys) - 0.4, max(ys) + 0.4
+        if net in ("f_sink", "q_sink"):
+            low, high = low - 1.0, high + 1.0
+        sheet.box("Metal2", x - TRACK / 2, low, x + TRACK / 2, high)
+        if net in ports:
+            sheet.label("Metal2", net, x, (low + high) / 2)
+
+    # fold joints of the bottom stacks, nested
+    nested = sorted(joints.values(), key=lambda pair: pair[1][1] - pair[0][1])
+    for k, ends in enumerate(nested):
+        x = bottom_right + 1.6 + k * TRACK_PITCH
+        for x_end, y_end in ends:
+            stub(sheet, x_end, x, y_end)
+            sheet.via("Metal1", "Metal2", x, y_end, columns=2, rows=2)
+        sheet.box("Metal2", x - TRACK / 2, ends[0][1] - 0.4, x + TRACK / 2, ends[1][1] + 0.4)
+    return sheet
+
+
+# ----------------------------------------------------------------------------
+# Tail mirror bank
+# ----------------------------------------------------------------------------
+
+# One row of unit columns, centre outward. Each unit is a column of its
+# series devices with the drain on top. The third units of the Q diode and
+# Q tail share the two middle columns slot by slot, so that both groups of
+# three lie within a fraction of a pitch of the row's centre.
+TAIL_ORDER = ("t2a", "t1a", "fd1", "tqa", "qd1", "split", "qd2", "tqb", "fd2", "t1b", "t2b")
+TAIL_SPLIT = ("qd3", "tqc")
+
+COLUMN_GAP = 3.0         # gate bar, then a well tie rung
+RUNG = 1.1               # rung offset from the diffusion on its left
+SLOT_GAP = 1.5
+TAIL_BUS = 0.6
+TAIL_BUS_PITCH = 1.5
+
+
+def tail_columns(count):
+    """Slot lists (unit per slot, top first) of every column, dummies at the ends."""
+    columns = [["dummy"] * count]
+    for name in TAIL_ORDER:
+        if name == "split":
+            columns.append([TAIL_SPLIT[k % 2] for k in range(count)])
+            columns.append([TAIL_SPLIT[(k + 1) % 2] for k in range(count)])
+        else:
+            columns.append([name] * count)
+    columns.append(["dummy"] * count)
+    return columns
+
+
+def tail_bank(layout):
+    sheet = Sheet(layout, "tail_bank")
+    count = cells.TAIL["count"]
+    unit = Unit(sheet, "pmos", cells.TAIL["w"], cells.TAIL["l"])
+    nets = {name: (drain, gate) for _, group in cells.TAIL_GROUPS for name, drain, gate in group}
+    columns = tail_columns(count)
+    placed = Counter(slot for column in columns for slot in column)
+    assert all(placed[name] == count for name in nets) and len(placed) == len(nets) + 1
+    nets["dummy"] = ("vdd", "vdd")
+
+    w = unit.w
+    pitch = w + COLUMN_GAP
+    drops = []           # (net, x, y) of Metal2 drops to the buses
+    strips = {}          # (column, slot) -> (top contact y, bottom contact y)
+    extent = ((count - 1) * (unit.length + SLOT_GAP) + unit.length) / 2
+    rails = (-extent - 2.0, extent + 1.0)
+
+    for index, slots in enumerate(columns):
+        x = index * pitch
+        merged = len(set(slots)) == 1
+        step = unit.pitch if merged else unit.length + SLOT_GAP
+        height = (count - 1) * step + unit.length
+        bottom = -height / 2
+        top = bottom + height
+
+        # devices, drain slot on top
+        for k in range(count):
+            low = top - unit.length - k * step
+            sheet.place(unit.master, x + w, low, rotation=90)
+            strips[(index, k)] = (low + unit.length - unit.end, low + unit.end)
+        if merged:
+            inner_islands(sheet, unit, [(x + w / 2, strips[(index, k)][1]) for k in range(count - 1)], True)
+
+        # gate bar and contact in the gap on the right
+        gate = {nets[name][1] for name in slots}
+        assert len(gate) == 1
+        gate = gate.pop()
+        sheet.box("GatPoly", x + w + 0.1, bottom + unit.poly.left, x + w + 0.1 + BAR,
+                  top - unit.length + unit.poly.right)
+        pad = (x + w + 0.55, top - 1.0)
+        drain = nets[slots[0]][0]
+        if slots[0] == "dummy":
+            sheet.via("GatPoly", "Metal1", *pad, columns=2, rows=2)
+            sheet.box("Metal1", x + w / 2 - 0.2, bottom + 0.07, x + w / 2 + 0.2, top - 0.07)
+            sheet.box("Metal1", x + w / 2, pad[1] - 0.25, pad[0] + 0.3, pad[1] + 0.25)
+        else:
+            sheet.via("GatPoly", "Metal2", *pad, columns=2, rows=2)
+            sheet.via("Metal1", "Metal2", x + w / 2, top - unit.end, columns=2, rows=2)
+            drops += [(gate, pad[0], pad[1]), (drain, x + w / 2, top - unit.end)]
+
+        # source to the lower rail
+        sheet.box("Metal1", x + w / 2 - 1.0, rails[0] + 0.5, x + w / 2 + 1.0, bottom + unit.end + 0.08)
+
+    # split columns: slot to slot jumps, one unit on Metal1, the other on Metal2
+    first = next(index for index, slots in enumerate(columns) if slots[0] == TAIL_SPLIT[0])
+    gap_x = first * pitch + w + COLUMN_GAP / 2
+    for k in range(count - 1):
+        for name in TAIL_SPLIT:
+            source = first if columns[first][k] == name else first + 1
+            target = first + first + 1 - source
+            upper = strips[(source, k)][1]
+            lower = strips[(target, k + 1)][0]
+            if name == TAIL_SPLIT[0]:
+                near_source = source * pitch + (w - 1.0 if source == first else 1.0)
+                near_target = target * pitch + (w - 1.0 if target == first else 1.0)
+                sheet.wire("Metal1", [(near_source, upper), (gap_x, upper), (gap_x, lower),
+                                      (near_target, lower)], 0.3)
+            else:
+                far_source = source * pitch + (0.3 * w if source == first else 0.7 * w)
+                far_target = target * pitch + (0.3 * w if target == first else 0.7 * w)
+                middle = (upper + lower) / 2
+                sheet.via("Metal1", "Metal2", far_source, upper)
+                sheet.via("Metal1", "Metal2", far_target, lower)
+                sheet.wire("Metal2", [(far_source, upper), (far_source, middle), (far_target, middle),
+                                      (far_target, lower)], 0.3)
+
+    # well tie rails on vdd, with rungs in every gap but the split one
+    left = -1.2
+    right = (len(columns) - 1) * pitch + w + 1.2
+    for low in rails:
+        strip = sheet.pcell("ntap1", w="1u", l=um(round(right - left, 2)))
+        sheet.place(strip, right, low, rotation=90)
+        sheet.box("Metal1", left + 0.2, low + 0.08, right - 0.2, low + 0.92)
+    rung = sheet.pcell("ntap1", w="1u", l=um(round(rails[1] - rails[0] - 1.6, 2)))
+    for index in range(len(columns) - 1):
+        if index != first:
+            x = index * pitch + w + RUNG
+            sheet.place(rung, x, rails[0] + 1.3)
+            sheet.box("Metal1", x + 0.08, rails[0] + 0.5, x + 0.92, rails[1] + 0.5)
+    sheet.box("NWell", left - 0.7, rails[0] - 0.7, right + 0.7, rails[1] + 1.7)
+    sheet.label("Metal1", "vdd", left + 1.0, rails[0] + 0.5)
+
+    # drain and gate buses on Metal3
+    xs = [x for _, x, _ in drops]
+    buses = [net for net in subckt_ports(cells.tail_bank()) if net != "vdd"]
+    for k, net in enumerate(buses):
+        y = rails[1] + 2.5 + k * TAIL_BUS_PITCH
+        sheet.box("Metal3", min(xs) - 0.5, y - TAIL_BUS / 2, max(xs) + 0.5, y + TAIL_BUS / 2)
+        sheet.label("Metal3", net, min(xs), y)
+        for drop_net, x, start in drops:
+            if drop_net == net:
+                sheet.box("Metal2", x - TRACK / 2, start, x + TRACK / 2, y + 0.3)
+                sheet.via("Metal2", "Metal3", x, y, columns=2, rows=2)
+    return sheet
 
 
 # ----------------------------------------------------------------------------
@@ -158,6 +794,12 @@ def node_cap(layout):
         sheet.box("TopMetal2", -1, plate_y - BUS / 2, width + 4, plate_y + BUS / 2)
     sheet.box("TopMetal2", width + 4 - BUS, CAP_SIDE / 2 - BUS / 2, width + 4, CAP_PITCH + CAP_SIDE / 2 + BUS / 2)
     sheet.label("TopMetal2", "out", width + 4 - BUS / 2, CAP_PITCH / 2 + CAP_SIDE / 2)
+
+    # substrate ties on vss under the upper rail
+    tie = sheet.pcell("ptap1")
+    for x in (1.0, width / 2, width - 1.0):
+        sheet.place(tie, x - 0.39, high_bus + BUS / 2 - 0.39)
+        sheet.via("Metal1", "Metal4", x, high_bus + BUS / 2, columns=2, rows=2)
     return sheet
 
 
@@ -165,7 +807,13 @@ def node_cap(layout):
 # Output
 # ----------------------------------------------------------------------------
 
-DRAWERS = {"node_cap": node_cap}
+DRAWERS = {
+    "wide_ota":   wide_ota,
+    "wide_ota_q": wide_ota_q,
+    "bias_ref":   bias_ref,
+    "tail_bank":  tail_bank,
+    "node_cap":   node_cap,
+}
 
 
 def main(arguments):
@@ -178,8 +826,9 @@ def main(arguments):
         layout = db.Layout()
         layout.dbu = 0.001
         sheet = DRAWERS[name](layout)
-        path, _ = sheet.write(OUTPUT)
-        print(f"{name}: {path.relative_to(ROOT)}")
+        path = sheet.write(OUTPUT)
+        box = sheet.cell.dbbox()
+        print(f"{name}: {path.relative_to(ROOT)}, {box.width():.2f} x {box.height():.2f} um")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+# ============================================================================
+# picture.py                drawn core cells side by side as PNG
+# ============================================================================
+
+# Run with the kit's Python after make layout:
+#   $PYTHON_EXE layout/picture.py doc/core_layout.png
+
+import os
+import pathlib
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CELLS = ("wide_ota", "wide_ota_q", "bias_ref", "tail_bank", "node_cap")
+GAP = 10.0
+PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        raise SystemExit("usage: picture.py OUTPUT.png")
+
+    # every cell copied into one sheet, left to right
+    sheet = db.Layout()
+    sheet.dbu = 0.001
+    top = sheet.create_cell("core")
+    x = 0.0
+    for name in CELLS:
+        path = ROOT / "build" / "layout" / f"{name}.gds"
+        if not path.is_file():
+            raise SystemExit(f"picture: {path} not found, run make layout first")
+        source = db.Layout()
+        source.read(str(path))
+        copy = sheet.create_cell(name)
+        copy.copy_tree(source.top_cell())
+        box = copy.dbbox()
+        top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        top.shapes(sheet.layer(63, 0)).insert(db.DText(name, x, -6.0))
+        x += box.width() + GAP
+
+    # render with the kit's colours
+    view = lay.LayoutView()
+    index = view.create_layout(False)
+    view.cellview(index).layout().assign(sheet)
+    view.cellview(index).cell_name = "core"
+    view.load_layer_props(str(PROPERTIES))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(arguments[0], 1200, 500)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
