@@ -38,7 +38,6 @@ def main(arguments):
         copy.copy_tree(source.top_cell())
         box = copy.dbbox()
         top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        top.shapes(sheet.layer(63, 0)).insert(db.DText(name, x, -6.0))
         x += box.width() + GAP
 
     # render with the kit's colours
@@ -47,9 +46,12 @@ def main(arguments):
     view.cellview(index).layout().assign(sheet)
     view.cellview(index).cell_name = "core"
     view.load_layer_props(str(PROPERTIES))
+
+    # texts hide the drawing at this scale
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(arguments[0], 1200, 500)
+    view.save_image(arguments[0], 1200, 360)
 
 
 if __name__ == "__main__":
