@@ -8,6 +8,6 @@
 * 11 % less, and IQ/IF at the pins is what ac500, ac2k and ac8k print.
 
 *             setting          IF                  IQ
-.param        if_500 = 2.32n   iq_500 = 3.35n
-.param        if_2k  = 9.45n   iq_2k  = 13.13n
-.param        if_8k  = 39.4n   iq_8k  = 49.7n
+.param        if_500 = 2.37n   iq_500 = 3.268n
+.param        if_2k  = 9.62n   iq_2k  = 12.2n
+.param        if_8k  = 40.7n   iq_8k  = 41.76n

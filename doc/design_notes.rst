@@ -271,3 +271,544 @@ setting at tt (``bias_char``), because the devices are in weak inversion.
 The bench source resistance of 5 V/I therefore takes 6 to 11 % of each
 source current, and the same share from IF and IQ, so IQ/IF is not moved.
 Power is 0.41 uW at tt on the 8 kHz setting (power8k, schematic).
+
+3.7 Operating point left unsettled at one sample
+------------------------------------------------
+
+In the second sizing try below, ac500 at slow_cold gave no figure for
+sample 88 of 100: the bandpass had no -3 dB points inside the sweep. Its
+log showed that gmin and source stepping had failed, and that ngspice had
+taken the operating point from its transient fallback. That fallback stops
+after 10 us by default, while the bias pins charge some tens of pF of
+mirror gate at about 2 nA, so the pins were left at 0.12 V and 0.28 nA. The
+fallback is now given 20 ms (``optran 1 1 1 10u 20m 0`` in the ``init`` of
+the sign-off configurations). The same sample then settled at 0.43 V and
+2.17 nA on the IF pin and gave Q = 2.13, and the 100-sample run below has
+no failed sample. A sample that takes the fallback costs about 45 s more.
+
+3.8 Tail copy error with longer tail stacks
+-------------------------------------------
+
+The first sizing try below also doubled the tail unit to six 8.5/9.5 um
+devices in series. ``bias_char`` then showed tail_bank copying 3.6 % low at
+tt and 7.9 % low at fast_hot on the 500 Hz setting (three devices: 1.3 % and
+1.7 %). The error grows with the gate area on the diode node and with
+temperature, which points to gate leakage into f_diode and q_diode. It was
+not traced further. The F diode node carries more gate area for each nA than
+the Q node, so IQ/IF at the tails rose 2.7 % at fast_hot, which took 1/Q
+down there, and f0 at 500 Hz fell to 459 Hz at fast_hot. The tail mismatch
+is a small part of the spread (section 4.3), so the second try went back to
+three devices a unit.
+
+4. Q margin under mismatch on 100 samples
+=========================================
+
+The 500 Hz setting carries the highest IQ/IF, so it sets the margin of the
+Q loop against its limit cycle at G3/G = 1.618. The design holds mean less
+3 sigma of 1/Q at 0.43 or more at every corner on 100 samples, two standard
+errors of that statistic above the 0.4 of the row q_margin_mismatch, which
+CI checks on 30 samples. The record is made by ``make margin``, which runs
+``signoff sim -j 4 --schematic signoff/digsos.toml ac500 --corner
+tt,slow_cold,fast_hot --samples 100`` and keeps its log and values in
+build/margin/. signoff takes any sample count, so 100 is run as it stands.
+
+4.1 Record
+----------
+
+The table gives the mean, sigma and mean less 3 sigma of 1/Q on the
+500 Hz setting from the command of ``make margin``, schematic, 100
+samples, at the first-cut sizes (section 1.1) and at the final sizes
+(section 4.5). The 0.4 and 0.43 bars apply at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - First cut, mean
+     - First cut, sigma
+     - First cut, mean less 3 sigma
+     - Final, mean
+     - Final, sigma
+     - Final, mean less 3 sigma
+   * - tt
+     - 0.4945
+     - 0.0325
+     - 0.397
+     - 0.4977
+     - 0.0201
+     - 0.437
+   * - slow_cold
+     - 0.4986
+     - 0.0361
+     - 0.390
+     - 0.5065
+     - 0.0217
+     - 0.441
+   * - fast_hot
+     - 0.5015
+     - 0.0284
+     - 0.416
+     - 0.5030
+     - 0.0177
+     - 0.450
+
+At the first-cut sizes the 100-sample run missed even the row's 0.4 at tt
+and slow_cold, which the 30-sample CI run had met (section 3.5). At the
+final sizes every corner holds 0.43. The standard error of mean less
+3 sigma on 100 samples is about 0.24 sigma, or 0.005 here.
+
+4.2 Width term of the kit's mismatch
+------------------------------------
+
+The kit varies each device's width by a sigma of 4 nm and its length by
+2 nm, whatever its area, besides the threshold and mobility terms that fall
+with the square root of area. For a 0.25 um wide device the width term is
+1.6 % of current. Whether it is the floor of the OTA NMOS mirrors was
+tested with copies of the kit's ngspice models in build/ in which the
+mismatch library has chosen terms set to 0, made by
+sweeps/mismatch_kit.py, and used through ``PDK_ROOT``. ``make widthterm``
+runs ac500 with 100 samples at tt and slow_cold, first with the width term
+alone, then with every term but the width term. The table gives sigma of
+1/Q from those runs, schematic, beside the full kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 13 13 13 13
+
+   * - Sizes
+     - Mismatch terms
+     - tt
+     - slow_cold
+     - fast_hot
+     - Run
+   * - first cut
+     - all
+     - 0.0325
+     - 0.0361
+     - 0.0284
+     - make margin
+   * - first cut
+     - all but width
+     - 0.0289
+     - 0.0314
+     - 0.0256
+     - make widthterm
+   * - first cut
+     - width alone
+     - 0.0036
+     - 0.0074
+     - not run
+     - make widthterm
+   * - final
+     - all
+     - 0.0201
+     - 0.0217
+     - 0.0177
+     - make margin
+   * - final
+     - all but width
+     - 0.0200
+     - 0.0218
+     - not run
+     - make widthterm
+   * - final
+     - width alone
+     - 0.0027
+     - 0.0046
+     - not run
+     - make widthterm
+
+The width term is not the floor. It gave 1.2 % of the variance of 1/Q at tt
+and 4 % at slow_cold at the first-cut sizes, and 1.8 % and 4.5 % at the
+final sizes. It is larger at slow_cold, where the narrow-width effect of the
+ss models is stronger. The threshold term of the NMOS mirror stacks carried
+most of the rest, and it falls with area as expected: the OTA part of the
+split fell from 0.0260 to 0.0196 when the mirror area was doubled (sections
+4.3 and 5). The first-cut runs used kit copies with the same edits, made by
+hand before the script existed. A sample draws other random numbers when a
+term is set to 0, so the runs with and without a term are compared by their
+sigma only.
+
+4.3 Split by device group, first cut
+------------------------------------
+
+Before sizing, the spread at the first-cut sizes was split by device group,
+with ``python3 spice/cells.py --mismatch GROUP build/qsplit/GROUP``, the
+capacitor mismatch switched off as well, and ``signoff sim -j 4 -D
+group=GROUP sweeps/qsplit.toml ac500 --corner tt --samples 100``. The table
+gives sigma of 1/Q, schematic, at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Mismatch on
+     - sigma(1/Q)
+     - Share of the sum of variances
+   * - OTA NMOS mirrors
+     - 0.0236
+     - 63 %
+   * - bias_ref
+     - 0.0119
+     - 16 %
+   * - OTA PMOS mirrors
+     - 0.0110
+     - 14 %
+   * - tail_bank
+     - 0.0077
+     - 7 %
+   * - OTA input pairs
+     - 0.0005
+     - 0 %
+   * - all (make margin)
+     - 0.0325
+     -
+
+The sum of the group variances is 83 % of the whole, which is within the
+sampling error of six 100-sample runs. Single nominal ``ota_char`` runs at
+tt with one mirror's area doubled at constant W/L gave the lag cost: 5.5
+degrees at 8 kHz for the NMOS mirrors and 1.2 degrees for the PMOS mirror.
+Both return about 0.5e-4 of variance in 1/Q for each degree, so both were
+doubled together. Area in the bias chain costs no lag, but widths are held
+under the model's 10 um and the W/L of each stack is set by the fast_hot
+copy, so bias_ref can only grow by a longer stack.
+
+4.4 Sizing tries
+----------------
+
+Two tries were recorded. Each regenerated the netlists with
+``python3 spice/cells.py``, chose the pin currents again at tt, and ran
+``make margin``, ``ota_char`` at the three corners and ``noise8k`` at
+fast_hot, schematic. The table gives the change, sigma and mean less
+3 sigma of 1/Q at tt, slow_cold and fast_hot, the gm lag of wide_ota and
+wide_ota_q at f0 on the 8 kHz setting at tt, the noise at fast_hot, the
+NMOS mirror diode VGS at fast_hot on the 500 Hz setting, and the verdict.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 15 15 9 7 8 14
+
+   * - Try
+     - Change
+     - sigma(1/Q) tt, slow_cold, fast_hot
+     - mean less 3 sigma tt, slow_cold, fast_hot
+     - Lag at 8 kHz
+     - Noise
+     - Diode VGS
+     - Result
+   * - 0
+     - first cut, for reference
+     - 0.0325, 0.0361, 0.0284
+     - 0.397, 0.390, 0.416
+     - 7.2 and 7.8 degrees
+     - 139.7 uVrms
+     - 2.49 and 2.46 U_T
+     - misses 0.4 at tt and slow_cold
+   * - 1
+     - NMOS mirror units of ten 0.35/10 um, PMOS mirror units of two
+       2/10 um, bias_ref stacks of twenty-four, tail units of six
+       8.5/9.5 um (each area twice)
+     - 0.0200, 0.0216, 0.0182
+     - 0.442, 0.452, 0.439
+     - 14.1 and 16.8 degrees
+     - 131.7 uVrms
+     - 2.85 and 2.79 U_T
+     - met, rejected for the tail copy error of section 3.8 (f0 459 Hz at
+       fast_hot)
+   * - 2
+     - as try 1, with tail units of three 8.5/9.5 um
+     - 0.0201, 0.0217, 0.0177
+     - 0.437, 0.441, 0.450
+     - 14.1 and 16.8 degrees
+     - 131.2 uVrms
+     - 2.91 and 2.82 U_T
+     - met, kept
+
+Try 2 meets 0.43 at every corner, and its smallest figure (0.437 at tt) is
+within one standard error of try 1's (0.439 at fast_hot), so halving the
+tail area cost no margin that 100 samples resolve. The cost of both tries
+is gm lag: 14.1 and 16.8 degrees at 8 kHz and 3.9 and 4.0 degrees at
+500 Hz, more than twice the plan's 6 degrees. The pin currents chosen at tt
+absorb it, and IQ/IF at the pins on the 8 kHz setting falls to 1.04. Q at
+8 kHz spreads from 1.89 to 2.10 over the three corners and from 1.80 to
+2.25 over the crossings (section 6), against 1.94 to 2.06 at the first cut.
+The noise fell, since the mirror flicker fell with area.
+
+4.5 Final sizes and pin currents
+--------------------------------
+
+The final sizes, as held in spice/cells.py, are listed below. Each unit is
+a series stack of equal devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 14 40
+
+   * - Device
+     - Unit
+     - Units
+     - Notes
+   * - OTA input pair
+     - one 8/4 um PMOS
+     - 2 and 3
+     - unchanged, well on the tail
+   * - OTA NMOS mirrors
+     - ten 0.35/10 um NMOS
+     - 2 and 3
+     - W/L 1/286 a unit, 35 um² (first cut seven 0.25/10 um)
+   * - OTA PMOS mirror
+     - two 2/10 um PMOS
+     - 2 and 3
+     - W/L 1/10 a unit, 40 um² (first cut two 1.4/7 um)
+   * - bias_ref bottom
+     - twenty-four 6/10 um (IF) and 9/10 um (IQ) NMOS
+     - 1
+     - W/L 1/40 and 1/26.7, 1440 and 2160 um² (first cut twelve)
+   * - bias_ref cascodes
+     - four 1/10 um (IF) and 1.5/10 um (IQ) NMOS
+     - 1
+     - unchanged
+   * - tail_bank
+     - three 8.5/9.5 um PMOS
+     - 2 (IF diode, tail1, tail2) and 3 (IQ diode, tailq)
+     - unchanged
+
+The units column gives wide_ota and wide_ota_q for the OTA rows. The pin
+currents were chosen again at tt, 1.2 V and 27 C, with ac500, ac2k and
+ac8k. They are the bench source currents in benches/settings.spice. The
+figures below are from the run of section 7, schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14
+
+   * - Setting
+     - IF
+     - IQ
+     - IQ/IF at the pins
+     - f0 at tt
+     - Q at tt
+   * - 500 Hz
+     - 2.37 nA
+     - 3.268 nA
+     - 1.384
+     - 502.2 Hz
+     - 1.997
+   * - 2 kHz
+     - 9.62 nA
+     - 12.2 nA
+     - 1.275
+     - 2009 Hz
+     - 1.999
+   * - 8 kHz
+     - 40.7 nA
+     - 41.76 nA
+     - 1.039
+     - 8047 Hz
+     - 1.995
+
+5. Split of the Q spread at the final sizes
+===========================================
+
+``make qsplit`` runs ac500 with 30 samples at tt twice, first with
+mismatch on the three OTAs only, then on the bias chain (bias_ref and
+tail_bank) only. spice/cells.py writes the netlists of each case into
+build/qsplit/ with ``mm_ok=0`` on every device outside it, node_cap gets
+``mm_ok=0`` too, and sweeps/qsplit.toml reads them in place of the
+committed netlists. The table gives sigma of 1/Q, schematic, beside the
+first-cut figures, which are the groups of section 4.3 added in variance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - Mismatch on
+     - Final, 30 samples
+     - First cut, 100 samples each group
+     - Run
+   * - OTAs (pairs, NMOS and PMOS mirrors)
+     - 0.0196
+     - 0.0260
+     - make qsplit (final)
+   * - bias chain (bias_ref, tail_bank)
+     - 0.0106
+     - 0.0142
+     - make qsplit (final)
+   * - all
+     - 0.0201 (100 samples)
+     - 0.0325
+     - make margin
+
+The OTAs still carry about three quarters of the variance. The sigma of a
+30-sample figure is known to about 13 %, so the two parts add up to the
+whole within that.
+
+6. Crossings
+============
+
+The corners of the sign-off tie low supply to cold and slow process, and
+high capacitance to cold, so they leave out the crossings that the
+specification's ranges allow. sweeps/crossings.toml includes the sign-off
+configuration and adds the four crossings below. signoff accepts the
+include, so the crossings use every bench and row of the sign-off as they
+stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 10 10 24
+
+   * - Crossing
+     - Process
+     - VDD
+     - Temp
+     - res, cap, hbt
+   * - ss_hot_low
+     - ss
+     - 1.08 V
+     - 70 C
+     - wcs, wcs, wcs
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 70 C
+     - bcs, wcs, bcs
+   * - ss_cold_low
+     - ss
+     - 1.08 V
+     - 0 C
+     - wcs, bcs, wcs
+   * - ff_cold_high
+     - ff
+     - 1.32 V
+     - 0 C
+     - bcs, bcs, bcs
+
+``make crossings`` runs ``signoff sim -j 4 --schematic
+sweeps/crossings.toml ac500 ac8k ota_char bias_char --corner
+ss_hot_low,ff_hot_low,ss_cold_low,ff_cold_high --samples 0`` and keeps the
+log and run folders in build/crossings/. The table gives its figures at the
+final sizes, schematic, no mismatch. Lag is that of wide_ota and
+wide_ota_q at f0, the diode VGS that of the NMOS mirrors on the 500 Hz
+setting, and the sink margin that of the IF cascode on the 8 kHz setting.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure (bench)
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_low
+     - ff_cold_high
+   * - f0 at 500 Hz (ac500)
+     - 402.3 Hz
+     - 392.0 Hz
+     - 603.3 Hz
+     - 589.3 Hz
+   * - Q at 500 Hz (ac500)
+     - 1.934
+     - 1.921
+     - 2.047
+     - 2.062
+   * - f0 at 8 kHz (ac8k)
+     - 6457 Hz
+     - 6327 Hz
+     - 9521 Hz
+     - 9543 Hz
+   * - Q at 8 kHz (ac8k)
+     - 1.802
+     - 1.806
+     - 2.210
+     - 2.255
+   * - Lag at 8 kHz (ota_char)
+     - 13.5 and 16.1 degrees
+     - 13.5 and 16.0 degrees
+     - 14.3 and 17.0 degrees
+     - 14.6 and 17.3 degrees
+   * - Diode VGS (ota_char)
+     - 6.06 and 5.95 U_T
+     - 2.88 and 2.80 U_T
+     - 10.15 and 10.04 U_T
+     - 6.01 and 5.92 U_T
+   * - Pair \|VGS\| at 8 kHz (ota_char)
+     - 242 and 229 mV
+     - 146 and 133 mV
+     - 313 and 303 mV
+     - 219 and 208 mV
+   * - Built-in offset at 500 Hz (ota_char)
+     - 0.39 and 0.40 mV
+     - 0.29 and 0.29 mV
+     - 0.21 and 0.21 mV
+     - 0.34 and 0.34 mV
+   * - IQ/IF at the tails, 500 Hz (bias_char)
+     - 1.389
+     - 1.415
+     - 1.387
+     - 1.401
+   * - Tail VSD, tail held at 0.95 V (bias_char)
+     - 4.4 U_T
+     - 4.4 U_T
+     - 5.5 U_T
+     - 15.7 U_T
+   * - Sink margin at 8 kHz (bias_char)
+     - 354 mV
+     - 509 mV
+     - 293 mV
+     - 686 mV
+
+Every row that these benches carry holds at the four crossings: f0 moves
+from -21.6 % to +20.7 % at 500 Hz and from -20.9 % to +19.3 % at 8 kHz,
+inside the specification's 30 %, and Q stays between 1.80 and 2.26. Every
+budget of the plan's section 4 that these benches show holds as well. No
+block stopped working, so no case was added as a row. The f0 spread is that
+of U_T and the capacitor corner, as in any current-set gm-C filter. Q at 8
+kHz moves more than at 500 Hz because the gm lag, which takes about 0.45 off
+1/Q there, rises when cold. The 1.08 V hot crossings leave the tails 4.4 U_T
+of headroom in bias_char, where the tail is held at 0.95 V.
+
+7. Project rows added with the final sizes
+==========================================
+
+Two rows were added to the sign-off for findings F3 and F4 of the design
+review, section 5.
+stability_mismatch_500 holds the bandpass residual of step500 at 1 mV or
+less for every one of 30 samples at every corner. step500 is step8k scaled
+by 16 in time to the 500 Hz setting: BP and LP start 0.4 V apart by
+``.ic``, then +20 mV at 32 ms and -100 mV at 64 ms with 160 us edges, and
+the residual is the peak-to-peak of BP - LP over the last 8 ms before each
+next event. q_mismatch_8k holds Q at 8 kHz between 1.5 and 2.7 at mean
+plus and minus 3 sigma of 30 samples at every corner. The table gives both
+per corner, with q_margin_mismatch on its 30 CI samples, from ``signoff sim
+-j 4 --schematic signoff/digsos.toml ac500 ac2k ac8k thd2k tone8k noise8k
+offset500 power8k step8k step500 startup``, schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row (limit)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - stability_mismatch_500, largest residual (at most 1 mV)
+     - 0.0071 mV
+     - 0.0051 mV
+     - 0.0142 mV
+   * - q_mismatch_8k, mean less and plus 3 sigma (1.5 to 2.7)
+     - 1.906 to 2.078
+     - 1.800 to 1.966
+     - 2.007 to 2.176
+   * - q_margin_mismatch, mean less 3 sigma (at least 0.4)
+     - 0.439
+     - 0.443
+     - 0.449
+
+Every other row of the sign-off configuration was met in the same run at
+its own corners. The worst figures were f0 479.2 Hz and 7516 Hz at
+fast_hot, Q 1.885 to 2.094 at 8 kHz, THD -72.8 dBc, noise 131.2 uVrms at
+fast_hot, offset -4.9 to 6.3 mV at 3 sigma, power 0.388 uW, bandpass gain
+1.913 at tt and 1.820 at slow_cold, the step8k residual 0.0005 mV and
+start-up 4.15 ms. A step500 run takes about 37 s of one core for each
+sample at the final sizes, so its 90 sampled runs add about 15 minutes on
+four cores, and the whole command above took 32 minutes on four cores.

@@ -6,9 +6,11 @@
 # Writes spice/bias_ref.spice, spice/tail_bank.spice and spice/wide_ota.spice.
 # Sizes and their reasons live here; the netlists are its output and are not
 # edited by hand. Run it from the project root: python3 spice/cells.py
+# With --mismatch it writes variants for the Q spread split into another
+# folder, with mm_ok=0 on every device outside the named groups.
 
+import argparse
 import pathlib
-import sys
 
 RULE = "* " + "=" * 76
 THIN = "* " + "-" * 76
@@ -23,19 +25,19 @@ PAIR_NOTE = [
     "* 0.4 mV offset sigma and low flicker",
 ]
 
-OTA_NMOS = dict(w=0.25, l=10, count=7)
+OTA_NMOS = dict(w=0.35, l=10, count=10)
 OTA_NMOS_NOTE = [
-    "* Each unit is seven 0.25/10 um devices in series (W/L 1/140 a device), so",
-    "* the diode sits near 2.5 UT at fast_hot on the low setting. Matching gains",
-    "* little from a longer stack, which costs about 2 degrees of gm lag on the",
-    "* high setting for each further 40 % of area.",
+    "* Each unit is ten 0.35/10 um devices in series (W/L 1/286, 35 um^2), so the",
+    "* diode sits near 2.9 UT at fast_hot on the low setting. The area is set by",
+    "* the Q margin under mismatch. Each doubling costs about 5.5 degrees of gm",
+    "* lag on the high setting, which the pin currents absorb.",
 ]
 
-OTA_PMOS = dict(w=1.4, l=7, count=2)
+OTA_PMOS = dict(w=2, l=10, count=2)
 OTA_PMOS_NOTE = [
-    "* Each unit is two 1.4/7 um devices in series (W/L 1/10, 19.6 um^2). Area",
-    "* here buys more matching per degree of lag than in the NMOS mirrors,",
-    "* because this mirror stays in weak inversion on the high setting.",
+    "* Each unit is two 2/10 um devices in series (W/L 1/10, 40 um^2). Area here",
+    "* buys about as much matching for each degree of lag as in the NMOS mirrors,",
+    "* so both were doubled together.",
 ]
 
 OTA_INTRO = [
@@ -45,14 +47,15 @@ OTA_INTRO = [
     "* instances so that each takes its own mismatch draw.",
 ]
 
-BIAS = dict(cascode_w_f=1, cascode_w_q=1.5, w_f=6, w_q=9, l=10, count=12)
+BIAS = dict(cascode_w_f=1, cascode_w_q=1.5, w_f=6, w_q=9, l=10, count=24)
 BIAS_INTRO = [
     "* Long-channel sg13_lv NMOS conducts about 25 nA per unit W/L at VGS = 0 at",
-    "* fast_hot. Each bottom device is therefore a stack of twelve 10 um devices,",
-    "* which brings W/L down to 1/20 and keeps the bottom VDS near 1.8 U_T at",
-    "* 2.2 nA there. The Q side is 1.5 times as wide as the F side, so both",
+    "* fast_hot. Each bottom device is therefore a stack of twenty-four 10 um",
+    "* devices, W/L 1/40 on the F side, which keeps the bottom VDS near 2.6 U_T",
+    "* at 2.2 nA there. The Q side is 1.5 times as wide as the F side, so both",
     "* mirrors run at nearly the same density and their copy errors cancel in IQ/IF.",
-    "* The bottom area is set by the IQ/IF matching budget.",
+    "* The bottom area is set by the Q margin under mismatch. Widths stay under",
+    "* the model's 10 um, so the area grows with the stack length.",
 ]
 CASCODE_NOTE = {
     "f": "* cascodes, W/L 1/40 so the input one stays near saturation",
@@ -69,6 +72,20 @@ TAIL_INTRO = [
 ]
 
 # ----------------------------------------------------------------------------
+# Mismatch groups
+# ----------------------------------------------------------------------------
+
+GROUPS = ("pair", "ota_nmos", "ota_pmos", "bias_ref", "tail_bank")
+SPLITS = {
+    "ota":  ("pair", "ota_nmos", "ota_pmos"),
+    "bias": ("bias_ref", "tail_bank"),
+}
+
+# groups whose devices keep their mismatch; all of them unless main narrows it
+matched = set(GROUPS)
+
+
+# ----------------------------------------------------------------------------
 # Netlist lines
 # ----------------------------------------------------------------------------
 
@@ -77,11 +94,12 @@ def banner(name, text):
     return [RULE, f"* {name:<26}{text}", "* typed out by spice/cells.py, do not edit", RULE, ""]
 
 
-def device(fields, widths, rest):
-    return "".join(f"{field:<{width}}" for field, width in zip(fields, widths)) + rest
+def device(fields, widths, rest, group):
+    line = "".join(f"{field:<{width}}" for field, width in zip(fields, widths)) + rest
+    return line if group in matched else line + " mm_ok=0"
 
 
-def stack(name, drain, gate, source, bulk, model, size, node, widths, letters=False):
+def stack(name, drain, gate, source, bulk, model, size, node, widths, group, letters=False):
     # series devices, drain first
     count = size["count"]
     nodes = [drain] + [f"{node}_{k}" for k in range(1, count)] + [source]
@@ -91,7 +109,7 @@ def stack(name, drain, gate, source, bulk, model, size, node, widths, letters=Fa
         if count == 1:
             suffix = ""
         fields = (f"{name}{suffix}", nodes[k], gate, nodes[k + 1], bulk)
-        lines.append(device(fields, widths, f"{model} w={size['w']:g}u l={size['l']:g}u"))
+        lines.append(device(fields, widths, f"{model} w={size['w']:g}u l={size['l']:g}u", group))
     return lines
 
 
@@ -101,13 +119,13 @@ def stack(name, drain, gate, source, bulk, model, size, node, widths, letters=Fa
 
 OTA_WIDTHS = (9, 9, 6, 9, 6)
 
-# heading, gate, rail, model, unit, (instance prefix, drain) of diode and output
+# heading, gate, rail, model, unit, group, (instance prefix, drain) of diode and output
 OTA_MIRRORS = (
-    (["* pull mirror, da to out"] + OTA_NMOS_NOTE, "da", "vss", "sg13_lv_nmos", OTA_NMOS,
+    (["* pull mirror, da to out"] + OTA_NMOS_NOTE, "da", "vss", "sg13_lv_nmos", OTA_NMOS, "ota_nmos",
      (("xmda", "da"), ("xmna", "out"))),
     (["* push mirror, db to pm, same stacks as the pull mirror"], "db", "vss", "sg13_lv_nmos", OTA_NMOS,
-     (("xmdb", "db"), ("xmnb", "pm"))),
-    (["* PMOS mirror, pm to out"] + OTA_PMOS_NOTE, "pm", "vdd", "sg13_lv_pmos", OTA_PMOS,
+     "ota_nmos", (("xmdb", "db"), ("xmnb", "pm"))),
+    (["* PMOS mirror, pm to out"] + OTA_PMOS_NOTE, "pm", "vdd", "sg13_lv_pmos", OTA_PMOS, "ota_pmos",
      (("xmpd", "pm"), ("xmpo", "out"))),
 )
 
@@ -120,14 +138,14 @@ def ota(name, units):
         for unit in range(1, units + 1):
             fields = (f"xmp{side}{unit}", f"d{side}", gate, "tail", "tail")
             lines.append(device(fields, OTA_WIDTHS,
-                                f"sg13_lv_pmos w={PAIR['w']:g}u l={PAIR['l']:g}u"))
+                                f"sg13_lv_pmos w={PAIR['w']:g}u l={PAIR['l']:g}u", "pair"))
 
-    for heading, gate, rail, model, size, branches in OTA_MIRRORS:
+    for heading, gate, rail, model, size, group, branches in OTA_MIRRORS:
         lines += [""] + heading
         for prefix, drain in branches:
             for unit in range(1, units + 1):
                 lines += stack(f"{prefix}{unit}", drain, gate, rail, rail, model,
-                               size, f"{prefix[1:]}{unit}", OTA_WIDTHS, letters=True)
+                               size, f"{prefix[1:]}{unit}", OTA_WIDTHS, group, letters=True)
 
     return lines + ["", f".ends {name}"]
 
@@ -155,17 +173,17 @@ def bias_ref():
         lines += [THIN, f"* {label} mirror", THIN, "", CASCODE_NOTE[side]]
         cascode = dict(w=BIAS[f"cascode_w_{side}"], l=10, count=4)
         lines += stack(f"x{side}cin", pin, pin, f"{side}_gate", "vss", "sg13_lv_nmos",
-                       cascode, f"{side}cin", BIAS_WIDTHS)
+                       cascode, f"{side}cin", BIAS_WIDTHS, "bias_ref")
         lines += stack(f"x{side}cout", sink, pin, f"{side}_mid", "vss", "sg13_lv_nmos",
-                       cascode, f"{side}cout", BIAS_WIDTHS)
+                       cascode, f"{side}cout", BIAS_WIDTHS, "bias_ref")
         bottom = dict(w=BIAS[f"w_{side}"], l=BIAS["l"], count=BIAS["count"])
         area = bottom["w"] * bottom["l"] * bottom["count"]
         lines += ["", f"* input diode, {area:g} um^2"]
         lines += stack(f"x{side}in", f"{side}_gate", f"{side}_gate", "vss", "vss", "sg13_lv_nmos",
-                       bottom, f"{side}in", BIAS_WIDTHS)
+                       bottom, f"{side}in", BIAS_WIDTHS, "bias_ref")
         lines += ["", "* output"]
         lines += stack(f"x{side}out", f"{side}_mid", f"{side}_gate", "vss", "vss", "sg13_lv_nmos",
-                       bottom, f"{side}out", BIAS_WIDTHS)
+                       bottom, f"{side}out", BIAS_WIDTHS, "bias_ref")
         lines += [""]
     return lines + [".ends bias_ref"]
 
@@ -193,7 +211,7 @@ def tail_bank():
         lines += [THIN, title, THIN, ""]
         for unit, drain, gate in group:
             lines += stack(f"x{unit}", drain, gate, "vdd", "vdd", "sg13_lv_pmos", TAIL, unit,
-                           TAIL_WIDTHS)
+                           TAIL_WIDTHS, "tail_bank")
         lines += [""]
     return lines + [".ends tail_bank"]
 
@@ -209,11 +227,28 @@ def texts():
     return {name: "\n".join(build()) + "\n" for name, build in NETLISTS.items()}
 
 
-def main(arguments):
-    folder = pathlib.Path(arguments[0]) if arguments else pathlib.Path(__file__).parent
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", type=pathlib.Path, default=pathlib.Path(__file__).parent)
+    parser.add_argument("--mismatch", help="groups that keep their mismatch, with commas: "
+                        + ", ".join(GROUPS + tuple(SPLITS)))
+    options = parser.parse_args()
+
+    if options.mismatch is not None:
+        names = [name for name in options.mismatch.split(",") if name]
+        unknown = [name for name in names if name not in GROUPS and name not in SPLITS]
+        if not names or unknown:
+            parser.error(f"unknown mismatch group: {', '.join(unknown) or '(none)'}")
+        if options.folder.resolve() == pathlib.Path(__file__).parent.resolve():
+            parser.error("variants go to another folder, never over the committed netlists")
+        matched.clear()
+        for name in names:
+            matched.update(SPLITS.get(name, (name,)))
+
+    options.folder.mkdir(parents=True, exist_ok=True)
     for name, text in texts().items():
-        (folder / name).write_text(text)
+        (options.folder / name).write_text(text)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    main()
