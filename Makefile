@@ -10,8 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac500 ac2k ac8k thd2k tone8k noise8k offset500 power8k step8k step500 \
            startup ota_char bias_char
 
-# runs outside CI
-SIGNOFF_SIM := signoff sim -j 4 --schematic
+# runs outside CI, on the schematic unless VIEW= asks for the drawn cells
+VIEW        ?= --schematic
+SIGNOFF_SIM := signoff sim -j 4 $(VIEW)
 CORNERS     := tt,slow_cold,fast_hot
 CROSSINGS   := ss_hot_low,ff_hot_low,ss_cold_low,ff_cold_high
 SPLITS      := ota bias
@@ -59,7 +60,7 @@ test: pytest signoff
 # ----------------------------------------------------------------------------
 
 # 1/Q margin at 500 Hz, 100 samples at every corner
-margin:
+margin: layout
 	mkdir -p build/margin
 	$(SIGNOFF_SIM) signoff/digsos.toml ac500 --corner $(CORNERS) --samples 100 \
 	    --out build/margin/run > build/margin/ac500.log 2>&1; \
@@ -90,7 +91,7 @@ qsplit:
 	done; exit $$status
 
 # shortest benches at the four crossings of the corner ranges, no mismatch
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	$(SIGNOFF_SIM) sweeps/crossings.toml ac500 ac8k ota_char bias_char \
 	    --corner $(CROSSINGS) --samples 0 \

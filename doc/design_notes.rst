@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. design_notes.rst           DIGSOS first-cut design notes
+.. design_notes.rst           DIGSOS design notes and records
 .. ===========================================================================
 
 =====================
@@ -20,7 +20,8 @@ names the testbench and corner that printed it, run as
 1.1 Blocks
 ----------
 
-The sizes that set each budget are summarised below. The reason for each
+The first-cut sizes that set each budget are summarised below. The final
+sizes, chosen for the Q margin, are given in section 4.5. The reason for each
 size is written beside the device in its netlist.
 
 .. list-table::
@@ -771,7 +772,7 @@ of headroom in bias_char, where the tail is held at 0.95 V.
 ==========================================
 
 Two rows were added to the sign-off for findings F3 and F4 of the design
-review, section 5.
+review (section 4 of the review record).
 stability_mismatch_500 holds the bandpass residual of step500 at 1 mV or
 less for every one of 30 samples at every corner. step500 is step8k scaled
 by 16 in time to the 500 Hz setting: BP and LP start 0.4 V apart by
@@ -812,3 +813,372 @@ fast_hot, offset -4.9 to 6.3 mV at 3 sigma, power 0.388 uW, bandpass gain
 start-up 4.15 ms. A step500 run takes about 37 s of one core for each
 sample at the final sizes, so its 90 sampled runs add about 15 minutes on
 four cores, and the whole command above took 32 minutes on four cores.
+
+8. Drawn core
+=============
+
+The five leaf blocks are drawn by ``layout/draw_core.py`` from the kit's
+PCells (nmos, pmos, cmim, ptap1, ntap1 and via_stack), with every placement
+and wire at explicit coordinates. The script reads its sizes from the
+tables of ``spice/cells.py``, which also types out the schematics, so a
+size change moves both views together. ``make layout`` writes
+``build/layout/CELL.gds``. The GDS is never committed.
+
+8.1 Floorplans and matching
+---------------------------
+
+The arrangement of each cell is summarised below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Cell
+     - Arrangement
+   * - wide_ota, wide_ota_q
+     - Rows from the bottom: VSS rail with substrate ties, pull mirror (da),
+       Metal2 channel, input pair in its own NWell on tail, channel, push
+       mirror (db), VSS rail, channel, PMOS mirror (pm), VDD rail with well
+       ties. The pair and every mirror are common-centroid in one row with a
+       dummy at each end: ABBA for two units a side and ABB.AAB over seven
+       slots for three, both exact in x. In each mirror the A units are the
+       diode and the B units the output. Each series stack is folded into a
+       column, one device a row, under one gate poly sheet with a single
+       contact, so there is no gate strap along the stack.
+   * - bias_ref
+     - Each bottom stack is folded into two rows, and the rows are mirrored
+       about the middle of the array (F in, F out, Q in, Q out, then the
+       same in reverse), so the input and output halves of both pin mirrors
+       share one centroid. A dummy row of the F width lies above and below
+       the array. The four cascode rows sit on top and are not
+       common-centroid, because cascode mismatch barely moves the copied
+       current. A ptap1 strip on vss runs in every channel between rows.
+   * - tail_bank
+     - One row of unit columns at one pitch, each unit a column of its
+       series devices, with a dummy column at each end: t2, t1, F diode,
+       Q tail, Q diode, two split columns, Q diode, Q tail, F diode, t1,
+       t2. The third Q diode unit and the third Q tail unit share the two
+       middle columns slot by slot. The F diode and both integrator tails
+       are exactly centred, and the Q diode and Q tail lie 1/18 of a column
+       pitch either side of the centre. Well ties sit in every column gap
+       and on both rails.
+   * - node_cap
+     - Eight 28.82 um cmim units in two rows (DSSD over SDDS), bottom plates
+       strapped on Metal4 to VDD below and VSS above, top plates joined on
+       TopMetal2 through one TopVia2 array a unit. Three ptap1 ties tie the
+       substrate to VSS.
+
+8.2 Sign-off of the drawn cells
+-------------------------------
+
+signoff/core.toml judges the five cells alone, at the three corners of the
+sign-off. ``signoff run signoff/core.toml`` found no DRC violation in the
+kit's KLayout deck and an LVS match for every cell. Its figures, from the
+extracted netlists, are given below. Wiring is the capacitance that Magic
+extracts beyond the devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 16 14 30
+
+   * - Cell
+     - Size
+     - Area
+     - Wiring
+     - Devices matched
+   * - wide_ota
+     - 71.3 x 44.2 um
+     - 3151 um²
+     - 138 fF
+     - 92
+   * - wide_ota_q
+     - 105.7 x 44.2 um
+     - 4673 um²
+     - 218 fF
+     - 138
+   * - bias_ref
+     - 139.2 x 119.8 um
+     - 16683 um²
+     - 995 fF
+     - 112
+   * - tail_bank
+     - 161.8 x 46.1 um
+     - 7450 um²
+     - 428 fF
+     - 36
+   * - node_cap
+     - 142.0 x 82.0 um
+     - 11644 um²
+     - 132 fF
+     - 8
+
+Each cell has one row of its own in the core configuration, on the
+extracted netlist with its bias chain. The table gives the range over the
+three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Row
+     - Figure (bench)
+     - Limit
+     - Extracted, three corners
+   * - node_cap_value
+     - node capacitance, both rails at AC ground (cap_char)
+     - 8.8 to 11.6 pF
+     - 9.06 to 11.05 pF
+   * - wide_ota_gm
+     - gm at the 8 kHz setting (ota_char)
+     - 387 to 719 nS
+     - 481 to 611 nS
+   * - wide_ota_offset
+     - built-in offset as a follower, 500 Hz setting (ota_char)
+     - within 1 mV
+     - 0.22 to 0.81 mV
+   * - wide_ota_q_offset
+     - the same for wide_ota_q (ota_char)
+     - within 1 mV
+     - 0.22 to 0.84 mV
+   * - wide_ota_q_density
+     - gm per tail current of wide_ota_q over wide_ota's, 8 kHz (ota_char)
+     - 0.98 to 1.02
+     - 1.005 to 1.008
+   * - bias_ref_ratio
+     - IQ/IF error of the pin mirrors alone, 500 Hz (bias_char)
+     - 0.97 to 1.03
+     - 1.000 to 1.012
+   * - tail_bank_ratio
+     - IQ/IF error of the tail mirrors alone, 500 Hz (bias_char)
+     - 0.97 to 1.03
+     - 1.001 to 1.007
+
+The gm window is the specification's f0 window on 11 pF of node
+capacitance, and the offset limit is the plan's budget for built-in offset.
+
+8.3 Layout rules measured by the project
+----------------------------------------
+
+``layout/rules.py`` measures two of the kit's rules on every drawn cell,
+from the cells that sign-off extracted. LU.b is the greatest distance from
+any point of an N+ area outside a well to a substrate tie (Activ with pSD
+outside a well), sampled on a 0.1 um grid, so the figure is exact to
+0.07 um. The wide-line rules take the parts of a metal wider than the
+rule's width and report the least space beside them over a parallel run
+longer than the rule's run. A rule with no such space within four times
+its limit prints that search distance. The core configuration runs it as a
+command bench. The worst figures over the five cells are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 20
+
+   * - Rule
+     - Limit
+     - Worst, all cells
+   * - LU.b, N+ to substrate tie
+     - at most 20 um
+     - 8.78 um, no violation
+   * - Metal1 beside a line wider than 0.3 um, run above 1 um
+     - at least 0.22 um
+     - 0.52 um
+   * - Metal2 to Metal5 beside a line wider than 0.39 um, run above 1 um
+     - at least 0.24 um
+     - 0.90 um
+   * - Metal1 to Metal5, width and run above 10 um
+     - at least 0.6 um
+     - none within 2.4 um
+   * - TopMetal2 beside a line wider than 5 um, run above 50 um
+     - at least 5 um
+     - no such line
+
+8.4 Planted layout fault
+------------------------
+
+tests/faults/cap_contact.patch leaves out the TopVia2 array of one
+capacitor unit in node_cap, so that unit's top plate floats. The fault
+entry of the core configuration rebuilds the layout with the patch applied
+to a copy and must fail LVS. It does: LVS of node_cap then finds three
+capacitor groups in the layout against two in the schematic and an
+unmatched top-plate net.
+
+8.5 Substrate of node_cap left untied
+-------------------------------------
+
+The first node_cap had no substrate tie, so its extracted netlist carried
+an untied substrate node with 31 fF from the out bus and about 110 fF from
+the bottom plates. Three ptap1 ties on VSS under the upper rail now tie it,
+and that capacitance goes to VSS. tail_bank has no VSS port, so its
+extracted netlist keeps an untied substrate node of 24 fF, mostly under the
+Metal3 buses.
+
+9. Sign-off on the extracted netlists
+=====================================
+
+Every library cell of signoff/digsos.toml has its layout key, so each row
+there simulates the netlists that Magic extracted from the drawn cells,
+with their wiring capacitance. follower_integrator and digsos are not
+drawn. The wiring between blocks keeps its estimated loads (cparasitic in
+spice/digsos.spice), and every extracted figure below carries that
+estimate.
+
+9.1 Pin currents
+----------------
+
+At tt, 1.2 V and 27 C the extracted section gave f0 of 499.7 Hz, 1993 Hz
+and 7963 Hz and Q of 2.020, 2.030 and 2.031 on the three settings (ac500,
+ac2k and ac8k), against 502.2 Hz, 2009 Hz, 8047 Hz and 1.997, 1.999, 1.995
+on the schematic. Both stay within 2 % in f0 and 5 % in Q of nominal, so
+the pin currents of section 4.5 were kept.
+
+9.2 Rows
+--------
+
+The table gives every row of the sign-off configuration from one
+``signoff run signoff/digsos.toml`` on the extracted netlists, at each
+row's own corners and samples. The run took 24 minutes on eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 18 18 18
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - f0_500
+     - 350 to 650 Hz
+     - 499.7 Hz
+     - 501.2 Hz
+     - 474.8 Hz
+   * - f0_8k
+     - 5.6 to 10.4 kHz
+     - 7963 Hz
+     - 7984 Hz
+     - 7436 Hz
+   * - q_500
+     - 1.5 to 2.7
+     - 2.020
+     - 1.984
+     - 2.021
+   * - q_8k
+     - 1.5 to 2.7
+     - 2.031
+     - 1.918
+     - 2.135
+   * - thd_lp
+     - at most -40 dBc
+     - -74.2 dBc
+     - -72.6 dBc
+     - -74.5 dBc
+   * - noise_lp
+     - at most 150 uVrms
+     - 114.0 uVrms
+     - 101.2 uVrms
+     - 131.8 uVrms
+   * - offset_lp (30 samples)
+     - within 15 mV at 3 sigma
+     - -4.0 to 5.1 mV
+     - not a corner of the row
+     - not a corner of the row
+   * - power
+     - at most 1 uW
+     - 0.388 uW
+     - not a corner of the row
+     - not a corner of the row
+   * - function_tt, function
+     - 1.8 to 2.2, 1.0 to 2.7
+     - 1.931
+     - 1.837
+     - 1.893
+   * - q_mismatch (30 samples)
+     - 1.5 to 2.7 at 3 sigma
+     - 1.74 to 2.35
+     - not a corner of the row
+     - not a corner of the row
+   * - stability
+     - at most 1 mV
+     - 0.0003 mV
+     - 0.0001 mV
+     - 0.0003 mV
+   * - startup
+     - at most 20 ms
+     - 3.03 ms
+     - 2.29 ms
+     - 4.27 ms
+   * - q_margin_mismatch (30 samples)
+     - 1/Q at least 0.4 at 3 sigma
+     - 0.418
+     - 0.420
+     - 0.428
+   * - stability_mismatch (30 samples)
+     - at most 1 mV, every sample
+     - 0.0003 mV
+     - 0.0002 mV
+     - 0.0005 mV
+   * - stability_mismatch_500 (30 samples)
+     - at most 1 mV, every sample
+     - 0.0087 mV
+     - 0.0065 mV
+     - 0.0089 mV
+   * - q_mismatch_8k (30 samples)
+     - 1.5 to 2.7 at 3 sigma
+     - 1.93 to 2.14
+     - 1.82 to 2.03
+     - 2.03 to 2.25
+
+model_f0 was not measured, because the model is not built yet. It stands in
+signoff/pending. The stretch row dynamic_range is not measured for the same
+reason. The planted fault otaq_swapped (the Q amplifier's inputs swapped)
+was caught by q_8k. signoff noted that one operating point of ac500 and
+the first of startup converged only through the transient fallback, which
+section 3.7 covers.
+
+9.3 Q margin and crossings on the extracted netlists
+----------------------------------------------------
+
+The 100-sample margin run was repeated on the extracted netlists with
+``make margin VIEW=`` (the same command without ``--schematic``). Sigma of
+1/Q was 0.0196, 0.0217 and 0.0179 and mean less 3 sigma 0.434, 0.437 and
+0.440 at tt, slow_cold and fast_hot, so the 0.43 of section 4 holds after
+extraction. The 30-sample CI figure is lower (0.418 at tt) because the
+extracted netlist orders its devices differently, so each seed draws other
+numbers. Its standard error is about 0.01.
+
+The crossings of section 6 were run again on the extracted netlists with
+``make crossings VIEW=``. The table gives f0 and Q from ac500 and ac8k, no
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_low
+     - ff_cold_high
+   * - f0 at 500 Hz
+     - 399.7 Hz
+     - 391.1 Hz
+     - 598.4 Hz
+     - 588.2 Hz
+   * - Q at 500 Hz
+     - 1.954
+     - 1.950
+     - 2.076
+     - 2.092
+   * - f0 at 8 kHz
+     - 6396 Hz
+     - 6275 Hz
+     - 9409 Hz
+     - 9440 Hz
+   * - Q at 8 kHz
+     - 1.832
+     - 1.836
+     - 2.255
+     - 2.300
+
+Every f0 and Q row holds at the four crossings after extraction, with f0
+from -21.8 % to +19.7 % of nominal.

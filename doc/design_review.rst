@@ -184,7 +184,8 @@ checked by hand against the run data. No limit was eased.
        The wiring between blocks is not drawn and keeps its estimated loads
        in digsos, which the results state.
      - Netlist tests (no cap_cmim outside node_cap, no cparasitic outside
-       digsos) and the node_cap_value row of the core configuration.
+       digsos) and the node_cap_value row of the core configuration
+       (9.06 to 11.05 pF, extracted).
    * - F2
      - model_f0 alone cannot catch a model without the OTA lag. The locked
        corners nearly cancel the f0 shift, and such a model is about 4 % off
@@ -202,7 +203,9 @@ checked by hand against the run data. No limit was eased.
      - Serious
      - A step500 bench with the step8k events scaled to the 500 Hz setting,
        with mismatch at every corner.
-     - Project row on the step500 residual, 30 samples, every corner.
+     - Project row stability_mismatch_500 on the step500 residual, 30
+       samples, every corner. Met on the extracted netlists, 0.009 mV at
+       worst.
    * - F4
      - Q at 8 kHz rests on mirror lag that layout adds to. Each degree of
        gm lag moves 1/Q by about 0.03, and strap capacitance of 70 um NMOS
@@ -212,8 +215,9 @@ checked by hand against the run data. No limit was eased.
      - Q at 8 kHz under mismatch held at every corner. NMOS stacks folded so
        that their gate straps stay short. Pin currents chosen again at tt
        on the extracted netlists.
-     - Project row q_mismatch_8k (ac8k, 30 samples, every corner) and the
-       rows of the section on its extracted netlists.
+     - Project row q_mismatch_8k (ac8k, 30 samples, every corner), met on
+       the extracted netlists with 1.82 to 2.25 at 3 sigma, and every row of
+       the section on its extracted netlists.
    * - F5
      - q_margin_mismatch passed on one draw. 1/Q at mean less 3 sigma was
        0.408 against 0.4 with sigma(1/Q) of 0.031 from 30 samples, and the
@@ -221,7 +225,11 @@ checked by hand against the run data. No limit was eased.
      - Serious
      - Size for 1/Q at mean less 3 sigma of at least 0.43 at every corner on
        a 100-sample run outside CI. The kit's width term (4 nm a device, not
-       scaled by area) is examined as the floor that longer NMOS stacks did
-       not remove.
-     - ``make margin`` (100 samples, every corner), recorded in the design
-       notes, and q_margin_mismatch (30 samples) in CI.
+       scaled by area) was suspected as the floor that longer NMOS stacks
+       did not remove. ``make widthterm`` showed that it is not (1.2 to
+       4.5 % of the variance). The threshold term of the OTA NMOS mirrors
+       was, and twice the mirror and bias_ref area gave 0.437 at worst,
+       at the cost of gm lag (14 to 17 degrees at 8 kHz).
+     - ``make margin`` (100 samples, every corner): 0.437 at worst on the
+       schematic and 0.434 on the extracted netlists, recorded in the
+       design notes, and q_margin_mismatch (30 samples) in CI.

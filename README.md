@@ -5,9 +5,9 @@ for the always-on acoustic and vibration channel of a sensor chip. It is built o
 sg13_lv MOS and cap_cmim at 1.2 V. The pin current IF tunes f0 from 500 Hz to 8 kHz and IQ sets Q,
 and the whole section draws under 1 uW. Nothing in it is clocked.
 
-This release is the first cut: every block is transistors and every specification row on the
-transistors has its testbench, simulated on the schematic netlists. The core is not drawn yet and the
-Verilog-A model is not written yet.
+The core (the three OTAs, their bias mirrors and the split node capacitors) is drawn from the kit's
+PCells and every row is signed off on its extracted netlists. The Verilog-A model and the datasheet are
+not written yet.
 
 ## 1. Block diagram
 
@@ -22,7 +22,8 @@ read differentially as BP − LP.
 
    IN ──►(+)OTA1──┬─────────────►(+)OTA2──┬──────────► LP
        ┌─►(−)     │ BP               ┌─►(−)│
-       └──────────┤ 5 pF to VDD      └─────┤ 5 pF to VDD
+       └──────────┤ node_cap         └─────┤ node_cap
+                  │ 5 pF to VDD            │ 5 pF to VDD
                   │ 5 pF to VSS            │ 5 pF to VSS
                   └──(+)OTAQ(−)◄───────────┘
                        out ──► BP
@@ -30,10 +31,64 @@ read differentially as BP − LP.
 
 With G the transconductance of each integrator OTA, G3 that of OTAQ and C the node capacitance, the
 lowpass response is 1/(τ²s² + (2 − G3/G)·τs + 1) with τ = C/G. In weak inversion G3/G = IQ/IF, so
-Q = 1/(2 − IQ/IF). The mirror poles of each OTA add a little phase lag, which raises Q, so the IQ/IF in
-use is below the ideal 1.5.
+Q = 1/(2 − IQ/IF). OTAQ is built of three units of every device against two in each integrator OTA, so
+the Q-to-integrator ratio is a drawn unit ratio, and the tail bank holds both tail groups in one
+common-centroid row. The mirror poles of each OTA add phase lag, which raises Q, so the IQ/IF in use is
+below the ideal 1.5.
 
-## 2. Pins
+## 2. Results
+
+The table below gives the worst figure of each row over the three corners of the sign-off (tt;
+slow_cold at ss, 1.08 V, 0 C; fast_hot at ff, 1.32 V, 70 C). Every figure comes from one
+`signoff run signoff/digsos.toml`, the run that `make test` makes, on the netlists that Magic extracted
+from the drawn cells. The wiring between the blocks is not drawn, so it keeps its estimated loads
+(cparasitic in spice/digsos.spice) in every figure. No figure here comes from a model.
+
+The rows are listed in the order of the specification, then the project's own rows.
+
+| Row | Limit | Worst | Corner | Testbench | From |
+|-----|-------|-------|--------|-----------|------|
+| f0_500 | 350 to 650 Hz | 474.8 Hz | fast_hot | ac500 | extracted |
+| f0_8k | 5.6 to 10.4 kHz | 7436 Hz | fast_hot | ac8k | extracted |
+| q_500 | 1.5 to 2.7 | 1.984 to 2.021 | slow_cold, fast_hot | ac500 | extracted |
+| q_8k | 1.5 to 2.7 | 1.918 to 2.135 | slow_cold, fast_hot | ac8k | extracted |
+| thd_lp | at most −40 dBc | −72.6 dBc | slow_cold | thd2k | extracted |
+| noise_lp | at most 150 uVrms | 131.8 uVrms | fast_hot | noise8k | extracted |
+| offset_lp | ±15 mV, 3 sigma | −4.0 to 5.1 mV | tt, 30 samples | offset500 | extracted |
+| power | at most 1 uW | 0.388 uW | tt | power8k | extracted |
+| model_f0 | ±5 % | not measured, no model yet | | | |
+| dynamic_range (stretch) | at least 45 dB | not measured, no model yet | | | |
+| function_tt | 1.8 to 2.2 | 1.931 | tt | tone8k | extracted |
+| function | 1.0 to 2.7 | 1.837 | slow_cold | tone8k | extracted |
+| q_mismatch | 1.5 to 2.7, 3 sigma | 1.74 to 2.35 | tt, 30 samples | ac500 | extracted |
+| stability | at most 1 mV | 0.0003 mV | fast_hot | step8k | extracted |
+| startup | at most 20 ms | 4.27 ms | fast_hot | startup | extracted |
+| q_margin_mismatch (project) | 1/Q at least 0.4, 3 sigma | 0.418 | tt, 30 samples | ac500 | extracted |
+| stability_mismatch (project) | at most 1 mV, every sample | 0.0005 mV | fast_hot, 30 samples | step8k | extracted |
+| stability_mismatch_500 (project) | at most 1 mV, every sample | 0.0089 mV | fast_hot, 30 samples | step500 | extracted |
+| q_mismatch_8k (project) | 1.5 to 2.7, 3 sigma | 1.82 to 2.25 | slow_cold, fast_hot, 30 samples | ac8k | extracted |
+
+The drawn cells are signed off on their own by `signoff run signoff/core.toml`: no DRC violation in the
+kit's deck, an LVS match for each cell, one row on each block with its bias, the project's own
+measurement of LU.b and the wide-line spacing rules, and a planted layout fault that LVS catches. The
+cells are shown below, from left to right, with their sizes in the table that follows
+(doc/core_layout.png, made by layout/picture.py).
+
+![Drawn core cells](doc/core_layout.png)
+
+| Cell | Size | Area | Extracted wiring |
+|------|------|------|------------------|
+| wide_ota | 71.3 × 44.2 um | 3151 um² | 138 fF |
+| wide_ota_q | 105.7 × 44.2 um | 4673 um² | 218 fF |
+| bias_ref | 139.2 × 119.8 um | 16683 um² | 995 fF |
+| tail_bank | 161.8 × 46.1 um | 7450 um² | 428 fF |
+| node_cap (two in the section) | 142.0 × 82.0 um | 11644 um² | 132 fF |
+
+Records made outside CI are kept in doc/design_notes.rst: the Q margin on 100 samples (1/Q at mean
+less 3 sigma of 0.434 at worst, extracted), the split of the Q spread, and the four crossings of the
+corner ranges, where f0 moves from −21.8 % to +19.7 % on the extracted netlists.
+
+## 3. Pins
 
 The section's pins are listed below in the order of the `digsos` subcircuit.
 
@@ -47,55 +102,29 @@ The section's pins are listed below in the order of the `digsos` subcircuit.
 | vdd | supply    | 1.08 V to 1.32 V |
 | vss | supply    | ground |
 
-## 3. Settings
+## 4. Settings
 
-The pin currents were chosen once at tt, 1.2 V and 27 C, so that f0 is within 2 % and Q within 5 % of
+The pin currents were chosen at tt, 1.2 V and 27 C, so that f0 is within 2 % and Q within 5 % of
 nominal there, and are held fixed at every corner. They are the bench source currents, each with its
-5 V/I source resistance, in benches/settings.spice.
+5 V/I source resistance, in benches/settings.spice. After extraction f0 and Q stayed within those
+bounds at tt, so the currents were kept.
 
 | Setting | f0     | IF      | IQ       | IQ/IF at the pins |
 |---------|--------|---------|----------|-------------------|
-| low     | 500 Hz | 2.32 nA | 3.35 nA  | 1.448 |
-| mid     | 2 kHz  | 9.45 nA | 13.13 nA | 1.395 |
-| high    | 8 kHz  | 39.4 nA | 49.7 nA  | 1.270 |
+| low     | 500 Hz | 2.37 nA | 3.268 nA | 1.384 |
+| mid     | 2 kHz  | 9.62 nA | 12.2 nA  | 1.275 |
+| high    | 8 kHz  | 40.7 nA | 41.76 nA | 1.039 |
 
 The IQ/IF at the pins is printed by ac500, ac2k and ac8k at tt.
 
-## 4. Results
-
-The table below gives the worst figure of each row over the three corners of the sign-off (tt; slow_cold
-at ss, 1.08 V, 0 C; fast_hot at ff, 1.32 V, 70 C). Every figure comes from the schematic netlists with
-estimated wire loads, in the run `signoff run signoff/digsos.toml` that `make test` makes. No figure
-here comes from an extracted layout or from a model.
-
-The rows are listed in the order of the specification, then the project's own rows.
-
-| Row | Limit | Worst | Corner | Testbench | From |
-|-----|-------|-------|--------|-----------|------|
-| f0_500 | 350 to 650 Hz | 491.4 Hz | fast_hot | ac500 | schematic |
-| f0_8k | 5.6 to 10.4 kHz | 7697 Hz | fast_hot | ac8k | schematic |
-| q_500 | 1.5 to 2.7 | 1.976 | fast_hot | ac500 | schematic |
-| q_8k | 1.5 to 2.7 | 1.938 to 2.059 | slow_cold, fast_hot | ac8k | schematic |
-| thd_lp | at most −40 dBc | −72.0 dBc | slow_cold | thd2k | schematic |
-| noise_lp | at most 150 uVrms | 140.1 uVrms | fast_hot | noise8k | schematic |
-| offset_lp | ±15 mV, 3 sigma | −6.8 to 7.2 mV | tt, 30 samples | offset500 | schematic |
-| power | at most 1 uW | 0.413 uW | tt | power8k | schematic |
-| model_f0 | ±5 % | not measured, no model yet | | | |
-| dynamic_range (stretch) | at least 45 dB | not measured, no model yet | | | |
-| function_tt | 1.8 to 2.2 | 1.953 | tt | tone8k | schematic |
-| function | 1.0 to 2.7 | 1.889 | slow_cold | tone8k | schematic |
-| q_mismatch | 1.5 to 2.7, 3 sigma | 1.676 to 2.366 | tt, 30 samples | ac500 | schematic |
-| stability | at most 1 mV | 0.0002 mV | slow_cold | step8k | schematic |
-| startup | at most 20 ms | 4.16 ms | fast_hot | startup | schematic |
-| q_margin_mismatch (project) | 1/Q at least 0.4, 3 sigma | 0.408 | slow_cold, 30 samples | ac500 | schematic |
-| stability_mismatch (project) | at most 1 mV, every sample | 0.0004 mV | fast_hot, 30 samples | step8k | schematic |
-
 ## 5. Set-up
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk) and the sign-off
-command `signoff`. `.ci/setup` installs the rest (make, Python with NumPy and pytest) and checks that
-these three are present. The first command runs the main job, the whole section at tt. The second runs
-the measurement tests and the sign-off of every configuration in signoff/, then prints the open list.
+The project needs ngspice, KLayout with its Python module, Magic, Netgen, the IHP SG13G2 PDK under
+`$PDK_ROOT` (default /opt/pdk), the kit's Python at `$PYTHON_EXE` (default /opt/eda/bin/python3) and the
+sign-off command `signoff`. `.ci/setup` installs the rest (make, Python with NumPy, pytest and KLayout's
+module) and checks that the others are present. The first command runs the main job, the whole section
+at tt. The second draws the core, runs the tests and the sign-off of every configuration in signoff/,
+then prints the open list.
 
 ```
 bash .ci/setup && make sim
@@ -103,13 +132,16 @@ make test
 ```
 
 `make BENCH CORNER=NAME` runs one testbench at one corner, for example `make ac500 CORNER=fast_hot`.
+`make layout` draws the core into build/layout/. The records outside CI are `make margin`,
+`make widthterm`, `make qsplit` and `make crossings`, on the schematic unless `VIEW=` is given.
 
 ## 6. Sign-off
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists each
 row not met with its best figure and each part not built yet. CI runs `make test` and fails on SIGNOFF
-FAIL, so a row that was met and is missed fails CI.
+FAIL, so a row that was met and is missed fails CI. At present signoff/core.toml ends in SIGNOFF PASS
+and signoff/digsos.toml in SIGNOFF OPEN, on model_f0 alone.
 
 ## 7. Files
 
@@ -117,9 +149,11 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |------|----------|
-| spice/ | one block a file: bias_ref, tail_bank, wide_ota (both sizes), follower_integrator, digsos |
+| spice/ | one block a file: bias_ref, tail_bank, wide_ota (both sizes), node_cap, follower_integrator, digsos; cells.py types out the three repeated-unit netlists |
+| layout/ | draw_core.py draws the five leaf cells, rules.py measures LU.b and wide-line spacing, picture.py draws the PNG |
 | benches/ | ngspice testbenches, the shared section fixture and the pin settings |
 | measure/ | Python measurement scripts that the testbenches run after ngspice |
-| tests/ | pytest tests of the measurement scripts and netlists, test inputs, planted faults |
-| signoff/ | sign-off configuration, the locked limits and the open list |
-| doc/ | design review and design notes |
+| sweeps/ | configurations of the records outside CI and the script that makes their kit copies |
+| tests/ | pytest tests of the measurement and rule scripts and netlists, test inputs, planted faults |
+| signoff/ | sign-off configurations, the locked limits and the open list |
+| doc/ | design review, design notes and the layout picture |
