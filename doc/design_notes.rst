@@ -1012,6 +1012,16 @@ and that capacitance goes to VSS. tail_bank has no VSS port, so its
 extracted netlist keeps an untied substrate node of 24 fF, mostly under the
 Metal3 buses.
 
+8.6 Metal1 area at the inner contacts of a stack
+------------------------------------------------
+
+The first trial stack, three 0.25/10 um NMOS placed so that their end
+contact regions coincide and share one diffusion, matched its schematic in
+LVS but failed M1.d (Metal1 area at least 0.09 um²). Each inner contact
+keeps only the PCell's 0.16 by 0.26 um of Metal1. In bias_ref and tail_bank
+every inner contact of a narrow stack now gets a Metal1 patch, and in the
+OTAs the links between folded devices cover them.
+
 9. Sign-off on the extracted netlists
 =====================================
 
