@@ -143,6 +143,9 @@ row not met with its best figure and each part not built yet. CI runs `make test
 FAIL, so a row that was met and is missed fails CI. At present signoff/core.toml ends in SIGNOFF PASS
 and signoff/digsos.toml in SIGNOFF OPEN, on model_f0 alone.
 
+`.ci/run` was run on a clean clone with an empty HOME and exited 0 in 21 minutes on eight cores, most of
+it the sampled step500 runs on the extracted netlists.
+
 ## 7. Files
 
 The repository is laid out as follows.
