@@ -9,7 +9,6 @@
 
 import os
 import pathlib
-import re
 import sys
 from collections import Counter
 
@@ -444,13 +443,6 @@ class Unit:
         return region.bbox().to_dtype(sheet.layout.dbu)
 
 
-def schematic_stack(lines, prefix):
-    """Count, w and l of the series devices prefix1..prefixN in a netlist."""
-    sizes = [re.search(r"w=([\d.]+)u l=([\d.]+)u", line).groups()
-             for line in lines if re.match(rf"{prefix}\d+\s", line)]
-    return len(sizes), float(sizes[0][0]), float(sizes[0][1])
-
-
 def inner_islands(sheet, unit, points, vertical=False):
     # A narrow device leaves inner contact islands under the Metal1 area rule.
     if unit.w * CUT >= 0.1:
@@ -529,7 +521,8 @@ def bias_ref(layout):
     y = 0.0
     for kind, side, half in BIAS_ROWS:
         if kind in CASCODES:
-            count, w, l = schematic_stack(lines, f"x{side}{kind}")
+            count, w, l = (cells.BIAS["cascode_count"], cells.BIAS[f"cascode_w_{side}"],
+                           cells.BIAS["cascode_l"])
         else:
             count, w, l = halves[half], cells.BIAS[f"w_{side}"], cells.BIAS["l"]
         unit = Unit(sheet, "nmos", w, l)

@@ -47,7 +47,8 @@ OTA_INTRO = [
     "* instances so that each takes its own mismatch draw.",
 ]
 
-BIAS = dict(cascode_w_f=1, cascode_w_q=1.5, w_f=6, w_q=9, l=10, count=24)
+BIAS = dict(cascode_w_f=1, cascode_w_q=1.5, cascode_l=10, cascode_count=4,
+            w_f=6, w_q=9, l=10, count=24)
 BIAS_INTRO = [
     "* Long-channel sg13_lv NMOS conducts about 25 nA per unit W/L at VGS = 0 at",
     "* fast_hot. Each bottom device is therefore a stack of twenty-four 10 um",
@@ -171,7 +172,7 @@ def bias_ref():
     lines += [".subckt bias_ref if_pin iq_pin f_sink q_sink vss", ""] + BIAS_INTRO + [""]
     for side, pin, sink, label in (("f", "if_pin", "f_sink", "IF"), ("q", "iq_pin", "q_sink", "IQ")):
         lines += [THIN, f"* {label} mirror", THIN, "", CASCODE_NOTE[side]]
-        cascode = dict(w=BIAS[f"cascode_w_{side}"], l=10, count=4)
+        cascode = dict(w=BIAS[f"cascode_w_{side}"], l=BIAS["cascode_l"], count=BIAS["cascode_count"])
         lines += stack(f"x{side}cin", pin, pin, f"{side}_gate", "vss", "sg13_lv_nmos",
                        cascode, f"{side}cin", BIAS_WIDTHS, "bias_ref")
         lines += stack(f"x{side}cout", sink, pin, f"{side}_mid", "vss", "sg13_lv_nmos",
