@@ -40,10 +40,10 @@ part is not built yet, the row of ``signoff/pending`` that holds it is named.
      - One budget for the ratio and the OTAs, sigma(Q)/Q =
        sqrt(9 sr^2 + 13.5 sg^2) <= 8 %, with sr <= 1.5 % and sg <= 1.9 %.
        OTAQ is three units against two.
-     - q_mismatch (ac500, 30 seeds). The split runs with mismatch on the
-       OTAs alone and on the bias chain alone are listed as
-       ``q_mismatch_split`` in the pending list, and the Q margin across
-       corners is held by q_margin_mismatch (S1).
+     - q_mismatch (ac500, 30 seeds). ``make qsplit`` runs mismatch on the
+       OTAs alone and on the bias chain alone (sigma of 1/Q 0.0196 and
+       0.0106 at the final sizes, schematic, design notes section 5), and
+       the Q margin across corners is held by q_margin_mismatch (S1).
    * - R2
      - Built-in offset of the wide-range OTA. With an Early voltage of 5 V
        the unequal mirror drain voltages give 3.4 to 5.5 mV per OTA of one
@@ -90,15 +90,18 @@ part is not built yet, the row of ``signoff/pending`` that holds it is named.
        moderate inversion at 8 kHz), flicker at most 50 uVrms, Q spread 1.7
        to 2.3.
      - noise8k at every corner, printed below and above 1 kHz. The ff,
-       70 C, cap bcs crossing is listed as ``crossings``.
+       70 C, cap bcs case is the fast_hot corner of the sign-off, where
+       noise8k gives 131.8 uVrms on the extracted netlists.
    * - R7
      - An NMOS mirror diode at W/L = 1/20 sits near 1 U_T at fast_hot on the
        500 Hz setting and copies 1.58 times too much, so f0 reaches 790 Hz.
      - Serious
      - Plain NMOS mirror diodes at VGS >= 2.5 U_T there (W/L about 1/60 or
        less), and OTAQ at 3:2 unit widths so that density effects cancel.
-     - ac500 at fast_hot, ota_char diode VGS. The ff, 70 C, 1.08 V crossing
-       is listed as ``crossings``.
+     - ac500 at fast_hot, ota_char diode VGS. ``make crossings`` runs the
+       ff, 70 C, 1.08 V crossing, where f0 at 500 Hz is 392.0 Hz on the
+       schematic and 391.1 Hz extracted, and the diode VGS 2.88 and
+       2.80 U_T (design notes sections 6 and 9.3).
    * - M1
      - OTAQ with swapped inputs gives Q = 1/3.5 = 0.29, not 0.4.
      - Minor
