@@ -3,12 +3,11 @@
 # ============================================================================
 
 import os
-import re
-import subprocess
 
 import numpy as np
 
 from measure import ac, data, fit, noise, spectrum
+from measure.runs import folder, simulate, table, write
 
 SETTINGS   = {"500": ("if_500", "iq_500", 500.0),
               "2k":  ("if_2k", "iq_2k", 2000.0),
@@ -21,50 +20,16 @@ THD_LEVEL  = -40.0
 TONE       = 400.0
 PERIODS    = 8
 BAND       = (1.0, 80e3)
-MINUTES    = 10
 
 
 # ----------------------------------------------------------------------------
-# Runs
+# Settings
 # ----------------------------------------------------------------------------
-
-def folder(base, name):
-    path = os.path.join(base, name)
-    os.makedirs(path, exist_ok=True)
-    for link, target in (("header.spice", os.environ["SIGNOFF_HEADER"]),
-                         ("cells.spice", os.environ["SIGNOFF_NETLIST"])):
-        link = os.path.join(path, link)
-        if os.path.lexists(link):
-            os.remove(link)
-        os.symlink(os.path.abspath(target), link)
-    return path
-
-
-def simulate(path, deck, root):
-    environment = dict(os.environ, ROOT=root)
-    log_path = os.path.join(path, os.path.basename(deck).replace(".sp", ".log"))
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", os.path.join(root, deck)], cwd=path, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT, timeout=60 * MINUTES)
-    with open(log_path) as log:
-        text = log.read()
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "interrupted" in text:
-        raise data.MeasureError(f"ngspice failed on {deck} in {path}")
-
-
-def table(path, names):
-    return data.read(data.locate(path, None), names)
-
 
 def setting_lines(tag):
     current_f, current_q, _ = SETTINGS[tag]
     return [".include $ROOT/benches/settings.spice",
             f".param i_f = {{{current_f}}}  i_q = {{{current_q}}}"]
-
-
-def write(path, name, lines):
-    with open(os.path.join(path, name), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------
