@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 CORNER  ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac500 ac2k ac8k thd2k tone8k noise8k offset500 power8k step8k step500 \
+BENCHES := ac500 ac2k ac8k thd2k tone8k noise8k psrr offset500 power8k step8k step500 \
            startup ota_char bias_char
 
 # runs outside CI, on the schematic unless VIEW= asks for the drawn cells
@@ -115,9 +115,28 @@ modelcrossings: layout model
 # datasheet plots, extracted, tt
 .PHONY: datasheet
 datasheet: layout model
-	signoff sim -j 2 signoff/digsos.toml ac500 ac2k ac8k noise8k step8k model \
+	signoff sim -j 2 signoff/digsos.toml ac500 ac2k ac8k noise8k step8k psrr model \
 	    --corner tt --samples 0 --out build/datasheet
 	python3 doc/plots.py build/datasheet doc
+
+# Q against f0 at each setting's IQ/IF, and the IQ/IF for Q = 2, extracted;
+# the record for the plots goes to doc/qtrack.toml
+.PHONY: qtrack thdsweep
+qtrack: layout model
+	mkdir -p build/qtrack
+	signoff sim -j 2 sweeps/qtrack.toml qtrack --corner $(CORNERS) --samples 0 \
+	    --out build/qtrack/run > build/qtrack/qtrack.log 2>&1; \
+	status=$$?; grep -E "^qtrack " build/qtrack/qtrack.log; \
+	test $$status -eq 0 && python3 sweeps/qtrack.py collect build/qtrack/run doc/qtrack.toml
+
+# lowpass THD against amplitude on the transistors beside the model's, 2 kHz
+# setting, extracted, tt; the record goes to doc/thd_amplitude.toml
+thdsweep: layout model
+	mkdir -p build/thdsweep
+	signoff sim -j 2 sweeps/thdsweep.toml thd2k_sweep model --corner tt --samples 0 \
+	    --out build/thdsweep/run > build/thdsweep/thdsweep.log 2>&1; \
+	status=$$?; grep -E "^(thd2k_sweep|model) " build/thdsweep/thdsweep.log; \
+	test $$status -eq 0 && python3 sweeps/thdsweep.py collect build/thdsweep/run doc/thd_amplitude.toml
 
 # section with IF or IQ left open, three corners
 .PHONY: pins
@@ -126,3 +145,37 @@ pins: layout model
 	signoff sim -j 2 sweeps/pins.toml pins_open --corner $(CORNERS) --samples 0 \
 	    --out build/pins/run > build/pins/pins.log 2>&1; \
 	status=$$?; grep -E "^pins_open " build/pins/pins.log; exit $$status
+
+# trim bench at the four crossings, then 30 samples of mismatch at tt
+.PHONY: trimcrossings
+trimcrossings: layout model
+	mkdir -p build/trimcrossings
+	@status=0; \
+	signoff sim -j 2 $(VIEW) sweeps/crossings.toml trim --corner $(CROSSINGS) --samples 0 \
+	    --out build/trimcrossings/crossings > build/trimcrossings/crossings.log 2>&1 || status=1; \
+	signoff sim -j 2 $(VIEW) signoff/digsos.toml trim --corner tt --samples 30 \
+	    --out build/trimcrossings/mismatch > build/trimcrossings/mismatch.log 2>&1 || status=1; \
+	grep -E "^trim |mismatch:|^row" build/trimcrossings/crossings.log build/trimcrossings/mismatch.log; \
+	python3 sweeps/samples.py build/trimcrossings/mismatch/spec/trim tt 30 || status=1; \
+	exit $$status
+
+# operating range: power by setting and code, input common mode, and the
+# IQ/IF at which step500 stops settling
+.PHONY: powercodes commonmode qlimit
+powercodes: layout model
+	mkdir -p build/operating
+	signoff sim -j 2 $(VIEW) sweeps/operating.toml power_codes --corner $(CORNERS) --samples 0 \
+	    --out build/operating/power > build/operating/power.log 2>&1; \
+	status=$$?; grep -E "^power_codes " build/operating/power.log; exit $$status
+
+commonmode: layout model
+	mkdir -p build/operating
+	signoff sim -j 2 $(VIEW) sweeps/operating.toml commonmode8k --corner slow_cold,fast_hot --samples 0 \
+	    --out build/operating/commonmode > build/operating/commonmode.log 2>&1; \
+	status=$$?; grep -E "^commonmode8k " build/operating/commonmode.log; exit $$status
+
+qlimit: layout model
+	mkdir -p build/operating
+	signoff sim -j 2 $(VIEW) sweeps/operating.toml step500_iq --corner $(CORNERS) --samples 0 \
+	    --out build/operating/qlimit > build/operating/qlimit.log 2>&1; \
+	status=$$?; grep -E "^step500_iq " build/operating/qlimit.log; exit $$status

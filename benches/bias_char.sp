@@ -28,8 +28,12 @@ Riq      iq_src   0        {5/i_q}
 Ciq      iq_src   0        1p
 Viq      iq_src   iq       0
 
+* trim lines at the reset code
+.include $ROOT/benches/trim_lines.spice
+
 * sink currents sensed between the blocks
-xbias    if iq f_sink q_sink 0                    bias_ref
+xbias    if iq f_sink q_sink trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vdd 0
++        bias_ref
 Vfsink   f_diode  f_sink   0
 Vqsink   q_diode  q_sink   0
 xtails   vdd f_diode q_diode tail1 tail2 tailq    tail_bank

@@ -56,7 +56,7 @@ echo "bp_peak_iq_open = $&bp_peak"
 destroy all
 
 * IF open
-alterparam i_q = 3.268e-9
+alterparam i_q = 3.312e-9
 alterparam i_f = 1e-18
 reset
 op

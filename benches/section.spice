@@ -2,7 +2,8 @@
 * section.spice             section fixture shared by the benches
 * ============================================================================
 
-* The bench sets i_f and i_q, drives node src and supplies node vdd.
+* The bench sets i_f, i_q and trim_code, drives node src and supplies
+* node vdd.
 
 .include $ROOT/spice/follower_integrator.spice
 .include $ROOT/spice/digsos.spice
@@ -20,7 +21,11 @@ Riq      iq_src   0        {5/i_q}
 Ciq      iq_src   0        1p
 Viq      iq_src   iq       0
 
+* trim lines, each a register output through its 1.5 kOhm drive
+.include $ROOT/benches/trim_lines.spice
+
 * section and its loads
-xdut     in lp bp if iq vdd 0   digsos
+xdut     in lp bp if iq trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vdd 0
++        digsos
 Clp      lp       0        1p
 Cbp      bp       0        1p

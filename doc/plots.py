@@ -5,6 +5,7 @@
 import argparse
 import os
 import sys
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -27,6 +28,16 @@ SETTINGS = [("ac500", "500 Hz", "tab:blue"),
             ("ac2k",  "2 kHz",  "tab:orange"),
             ("ac8k",  "8 kHz",  "tab:green")]
 
+# records of runs outside CI, committed beside this script
+RECORDS       = os.path.dirname(os.path.abspath(__file__))
+QTRACK_RECORD = "qtrack.toml"
+THD_RECORD    = "thd_amplitude.toml"
+TRACKS        = [("500", "500 Hz ratio", "tab:blue"),
+                 ("2k",   "2 kHz ratio",  "tab:orange"),
+                 ("8k",   "8 kHz ratio",  "tab:green")]
+CORNER_LINES  = [("tt", "-"), ("slow_cold", "--"), ("fast_hot", ":")]
+LIMIT_Q       = 2.62
+
 
 class PlotError(Exception):
     pass
@@ -45,6 +56,35 @@ def read(path, names):
         return data.read(data.locate(path, None), names)
     except data.MeasureError as error:
         raise PlotError(str(error)) from None
+
+
+def record(name):
+    path = os.path.join(RECORDS, name)
+    try:
+        with open(path, "rb") as handle:
+            return path, tomllib.load(handle)
+    except FileNotFoundError:
+        raise PlotError(f"{path} not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise PlotError(f"{path}: {error}") from None
+
+
+def series(path, table, keys, names):
+    # equal-length finite arrays from one table of a record
+    for key in keys:
+        if key not in table:
+            raise PlotError(f"{path}: no table {'.'.join(keys)}")
+        table = table[key]
+    arrays = []
+    for name in names:
+        if name not in table:
+            raise PlotError(f"{path}: {'.'.join(keys)} has no {name}")
+        arrays.append(np.asarray(table[name], dtype=float))
+    if len({len(array) for array in arrays}) != 1 or len(arrays[0]) < 2:
+        raise PlotError(f"{path}: {'.'.join(keys)} holds arrays of unequal or short length")
+    if not np.all(np.isfinite(np.concatenate(arrays))):
+        raise PlotError(f"{path}: {'.'.join(keys)} holds a value that is not finite")
+    return arrays
 
 
 def positive(path, name, values):
@@ -152,6 +192,60 @@ def thd(root, folder):
     save(handle, folder, "datasheet_thd.png")
 
 
+def psrr(root, folder):
+    handle, axes = figure()
+    for tag, setting, color in (("8k", "8 kHz", "tab:green"), ("500", "500 Hz", "tab:blue")):
+        path = bench_file(root, "psrr", f"psrr_{tag}.dat")
+        frequency, lowpass, bandpass = read(path, ["frequency", "lp_mag", "bp_mag"])
+        positive(path, "frequency", frequency)
+        axes.semilogx(frequency, decibels(path, "lp_mag", lowpass), color=color, label=f"{setting} lowpass")
+        axes.semilogx(frequency, decibels(path, "bp_mag", bandpass), color=color, linestyle="--",
+                      label=f"{setting} bandpass")
+    axes.set_xlim(frequency.min(), frequency.max())
+    axes.set_ylim(-60, 10)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Output over VDD (dB)")
+    axes.set_title(f"Supply to output, extracted, {CORNER}, 500 Hz and 8 kHz settings", fontsize=10)
+    axes.legend(fontsize=8, ncol=2, loc="upper left")
+    save(handle, folder, "datasheet_psrr.png")
+
+
+def qtrack(root, folder):
+    path, tracks = record(QTRACK_RECORD)
+    handle, axes = figure()
+    for corner, line in CORNER_LINES:
+        for tag, setting, color in TRACKS:
+            f0, quality = series(path, tracks, [corner, f"ratio_{tag}"], ["f0_hz", "q"])
+            positive(path, "f0_hz", f0)
+            label = f"{setting}, {corner}" if corner == "tt" else None
+            axes.semilogx(f0, quality, color=color, linestyle=line, marker=".", label=label)
+    axes.axhline(LIMIT_Q, color="0.3", linestyle="-.", label=f"large-signal limit, Q = {LIMIT_Q}")
+    axes.grid(True, which="minor", color="0.93")
+    axes.set_xlabel("f0 (Hz)")
+    axes.set_ylabel("Q")
+    axes.set_title("Q against f0 at fixed IQ/IF, extracted, tt (solid), slow_cold (dashed), "
+                   "fast_hot (dotted)", fontsize=9)
+    axes.legend(fontsize=8, loc="upper left")
+    save(handle, folder, "datasheet_qtrack.png")
+
+
+def thd_amplitude(root, folder):
+    path, curves = record(THD_RECORD)
+    handle, axes = figure()
+    for key, label, color, line in (("model", "model section", "tab:orange", "--"),
+                                    ("transistor", "transistor section", "tab:red", "-")):
+        amplitude, level = series(path, curves, [CORNER, key], ["amplitude_mv", "thd_dbc"])
+        positive(path, "amplitude_mv", amplitude)
+        axes.semilogx(amplitude, level, color=color, linestyle=line, marker=".", label=label)
+    axes.axhline(THD_LEVEL, color="0.3", linestyle=":", label=f"{THD_LEVEL:.0f} dBc".replace("-", "\u2212"))
+    axes.grid(True, which="minor", color="0.93")
+    axes.set_xlabel("Input amplitude (mV peak)")
+    axes.set_ylabel("THD (dBc)")
+    axes.set_title(f"Lowpass THD at 400 Hz, extracted, {CORNER}, 2 kHz setting", fontsize=10)
+    axes.legend(fontsize=8, loc="upper left")
+    save(handle, folder, "datasheet_thd_amplitude.png")
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -167,7 +261,7 @@ def main():
             raise PlotError(f"run folder {arguments.root} not found")
         if not os.path.isdir(arguments.folder):
             raise PlotError(f"output folder {arguments.folder} not found")
-        for plot in (response, noise, step, thd):
+        for plot in (response, noise, step, thd, psrr, qtrack, thd_amplitude):
             plot(arguments.root, arguments.folder)
     except PlotError as error:
         print(f"plots.py: error: {error}", file=sys.stderr)

@@ -6,8 +6,9 @@ import numpy as np
 
 from measure import data
 
-ITERATIONS = 50
-TOLERANCE  = 1e-10
+ITERATIONS         = 50
+TOLERANCE          = 1e-10
+CAPACITANCE_SPREAD = 0.05
 
 
 def tanh_transfer(voltage, current):
@@ -58,6 +59,24 @@ def pole(frequency, lag_degrees):
     if not 0 < lag_degrees < 90:
         raise data.MeasureError(f"gm lag of {lag_degrees:g} degrees is not between 0 and 90")
     return frequency / np.tan(np.radians(lag_degrees))
+
+
+def capacitance(frequency, susceptance, low, high):
+    # C as the mean of B/(2 pi f) over the band
+    inside = (frequency >= low) & (frequency <= high)
+    if inside.sum() < 4:
+        raise data.MeasureError(f"fewer than 4 admittance points from {low:g} Hz to {high:g} Hz")
+    omega = 2 * np.pi * frequency[inside]
+    ratio = susceptance[inside] / omega
+    value = float(np.mean(ratio))
+    if not value > 0:
+        raise data.MeasureError("capacitance is not positive")
+
+    # a plain capacitance keeps B/omega flat
+    spread = float(np.sqrt(np.mean((ratio / value - 1) ** 2)))
+    if spread > CAPACITANCE_SPREAD:
+        raise data.MeasureError(f"admittance departs {spread * 100:.1f} % from a capacitance")
+    return {"c": value, "spread": spread}
 
 
 def noise_density(frequency, density, low, high):

@@ -20,6 +20,7 @@ THD_LEVEL  = -40.0
 TONE       = 400.0
 PERIODS    = 8
 BAND       = (1.0, 80e3)
+SPAN       = 3.0
 
 
 # ----------------------------------------------------------------------------
@@ -51,16 +52,34 @@ def characterise(path, nominal):
     f0 = gm[0] / (2 * np.pi * (c_node + LOAD))
 
     result = {"c_node": c_node, "f0": f0}
-    for name, transfer, magnitude, angle, out, freq_noise, spectral in (
-            ("integrator", current, gm, phase, go, noise_frequency, density),
-            ("q_amplifier", current_q, gm_q, phase_q, go_q, noise_frequency_q, density_q)):
+    for name, suffix, transfer, magnitude, angle, out, freq_noise, spectral in (
+            ("integrator", "", current, gm, phase, go, noise_frequency, density),
+            ("q_amplifier", "q", current_q, gm_q, phase_q, go_q, noise_frequency_q, density_q)):
         tanh = fit.tanh_transfer(voltage, transfer)
         lag = -fit.at_frequency(frequency, angle, f0)
         result[name] = {
             "imax": tanh["imax"], "vl": tanh["vl"], "vos": tanh["vos"], "fit_error": tanh["fit_error"],
             "gm": magnitude[0], "lag": lag, "fpole": fit.pole(f0, lag), "go": out[0],
+            **capacitances(path, suffix, nominal),
             **fit.noise_density(freq_noise, spectral, BAND[0], nominal)}
     return result
+
+
+def capacitances(path, suffix, nominal):
+    band = (nominal / SPAN, nominal * SPAN)
+    frequency, own_inp, cross = table(os.path.join(path, "inp.dat"), ["frequency", f"b{suffix}", f"bx{suffix}"])
+    frequency_inn, own_inn = table(os.path.join(path, "inn.dat"), ["frequency", f"b{suffix}"])
+    frequency_out, own_out = table(os.path.join(path, "go.dat"), ["frequency", f"bo{suffix}"])
+
+    # each input's own, then the part shared with the other input
+    c_inp = fit.capacitance(frequency, own_inp, *band)["c"]
+    c_inn = fit.capacitance(frequency_inn, own_inn, *band)["c"]
+    c_diff = fit.capacitance(frequency, -cross, *band)["c"]
+    c_ground = (c_inp + c_inn) / 2 - c_diff
+    if not c_ground >= 0:
+        raise data.MeasureError(f"capacitance between the inputs exceeds each input's own in {path}")
+    return {"c_inp": c_inp, "c_inn": c_inn, "cin": c_ground, "cdiff": c_diff,
+            "cout": fit.capacitance(frequency_out, own_out, *band)["c"]}
 
 
 def model_lines(tag, parameters):
@@ -69,6 +88,7 @@ def model_lines(tag, parameters):
         fitted = parameters[name]
         lines.append(f".model {name} wide_ota_model imax={fitted['imax']:.6e} vl={fitted['vl']:.6e} "
                      f"fpole={fitted['fpole']:.6e} go={fitted['go']:.6e} vcm={VCM} vos={fitted['vos']:.6e} "
+                     f"cin={fitted['cin']:.6e} cdiff={fitted['cdiff']:.6e} cout={fitted['cout']:.6e} "
                      f"vnoise={fitted['white']:.6e} fknee={fitted['knee']:.6e}")
     return lines
 
@@ -156,6 +176,8 @@ def main(arguments):
             figures[f"fpole_{short}_{tag}_khz"] = fitted["fpole"] * 1e-3
             figures[f"go_{short}_{tag}_ps"] = fitted["go"] * 1e12
             figures[f"vos_{short}_{tag}_mv"] = fitted["vos"] * 1e3
+            for part in ("c_inp", "c_inn", "cin", "cdiff", "cout"):
+                figures[f"{part}_{short}_{tag}_ff"] = fitted[part] * 1e15
             figures[f"vnoise_{short}_{tag}_nv"] = fitted["white"] * 1e9
             figures[f"fknee_{short}_{tag}_hz"] = fitted["knee"]
             figures[f"tanh_error_{short}_{tag}_pct"] = fitted["fit_error"] * 100

@@ -1,6 +1,6 @@
 * DIGSOS model characterisation: OTAs on the bias chain at one setting
 * ============================================================================
-* char.sp                   OTA transfer, lag, conductance, noise, node cap
+* char.sp                   OTA transfer, lag, admittances, noise, node cap
 * ============================================================================
 
 .include header.spice
@@ -25,8 +25,14 @@ Bgp      gp       0        v = 0.5 + 0.5*v(diff)
 Bgn      gn       0        v = 0.5 - 0.5*v(diff)
 Vgout    gout     0        dc 0.5 ac 0
 Vgqout   gqout    0        dc 0.5 ac 0
-xgm      gp gn gout tail1a vdd 0                  wide_ota
-xgmq     gp gn gqout tailqa vdd 0                 wide_ota_q
+xgm      gmp gmn gout tail1a vdd 0                wide_ota
+xgmq     gqp gqn gqout tailqa vdd 0               wide_ota_q
+
+* one source an input for its admittance
+Vgmp     gmp      gp       dc 0 ac 0
+Vgmn     gmn      gn       dc 0 ac 0
+Vgqp     gqp      gp       dc 0 ac 0
+Vgqn     gqn      gn       dc 0 ac 0
 
 * ----------------------------------------------------------------------------
 * Followers for input noise, node capacitor alone
@@ -61,14 +67,38 @@ let gmq_phase = 180/pi*cph(i(vgqout))
 let cap      = -imag(i(vcap))/(2*pi*real(frequency))
 wrdata gm.dat gm_mag gm_phase gmq_mag gmq_phase cap
 
-* output conductance, inputs quiet and the held outputs driven
+* output admittance, inputs quiet and the held outputs driven
 alter vdiff acmag = 0
 alter vgout acmag = 1
 alter vgqout acmag = 1
 ac dec 20 1 100k
 let go  = -real(i(vgout))
 let goq = -real(i(vgqout))
-wrdata go.dat go goq
+let bo  = -imag(i(vgout))
+let boq = -imag(i(vgqout))
+wrdata go.dat go goq bo boq
+
+* input admittance, one input driven, the other input and the output held
+* The current into the held input gives the capacitance between the inputs.
+alter vgout acmag = 0
+alter vgqout acmag = 0
+alter vgmp acmag = 1
+alter vgqp acmag = 1
+ac dec 20 1 100k
+let b   = -imag(i(vgmp))
+let bq  = -imag(i(vgqp))
+let bx  = -imag(i(vgmn))
+let bxq = -imag(i(vgqn))
+wrdata inp.dat b bq bx bxq
+
+alter vgmp acmag = 0
+alter vgqp acmag = 0
+alter vgmn acmag = 1
+alter vgqn acmag = 1
+ac dec 20 1 100k
+let b  = -imag(i(vgmn))
+let bq = -imag(i(vgqn))
+wrdata inn.dat b bq
 
 * input noise of each follower
 * Each noise run leaves its spectrum in the plot before the current one.

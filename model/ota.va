@@ -16,6 +16,9 @@ module wide_ota_model(inp, inn, out);
     parameter real go     = 40p    from [0:inf);
     parameter real vcm    = 0.5;
     parameter real vos    = 0;
+    parameter real cin    = 0      from [0:inf);
+    parameter real cdiff  = 0      from [0:inf);
+    parameter real cout   = 0      from [0:inf);
     parameter real vnoise = 1u     from [0:inf);
     parameter real fknee  = 10     from [0:inf);
 
@@ -38,5 +41,13 @@ module wide_ota_model(inp, inn, out);
 
         // output current and conductance
         I(out) <+ -imax * V(lag) + go * (V(out) - vcm);
+
+        // terminal capacitances
+        // The gates couple mostly to each other through the floating tail
+        // and well, so cin is only the part of each input to ground.
+        I(inp) <+ cin * ddt(V(inp));
+        I(inn) <+ cin * ddt(V(inn));
+        I(inp, inn) <+ cdiff * ddt(V(inp, inn));
+        I(out) <+ cout * ddt(V(out));
     end
 endmodule

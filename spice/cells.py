@@ -48,20 +48,56 @@ OTA_INTRO = [
 ]
 
 BIAS = dict(cascode_w_f=1, cascode_w_q=1.5, cascode_l=10, cascode_count=4,
-            w_f=6, w_q=9, l=10, count=24)
+            w_f=2, w_q=3, l=10, count=24, strings=3)
 BIAS_INTRO = [
     "* Long-channel sg13_lv NMOS conducts about 25 nA per unit W/L at VGS = 0 at",
-    "* fast_hot. Each bottom device is therefore a stack of twenty-four 10 um",
-    "* devices, W/L 1/40 on the F side, which keeps the bottom VDS near 2.6 U_T",
-    "* at 2.2 nA there. The Q side is 1.5 times as wide as the F side, so both",
-    "* mirrors run at nearly the same density and their copy errors cancel in IQ/IF.",
-    "* The bottom area is set by the Q margin under mismatch. Widths stay under",
-    "* the model's 10 um, so the area grows with the stack length.",
+    "* fast_hot. Each input diode is therefore three strings of twenty-four",
+    "* 10 um devices, W/L 1/40 on the F side, which keeps the bottom VDS near",
+    "* 2.6 U_T at 2.2 nA there. The Q side is 1.5 times as wide as the F side, so",
+    "* both mirrors run at nearly the same density and their copy errors cancel",
+    "* in IQ/IF. The bottom area is set by the Q margin under mismatch.",
 ]
 CASCODE_NOTE = {
-    "f": "* cascodes, W/L 1/40 so the input one stays near saturation",
-    "q": "* cascodes, 1.5 times the IF width",
+    "f": "* input cascode, W/L 1/40 so it stays near saturation",
+    "q": "* input cascode, 1.5 times the IF width",
 }
+
+# trim law, k(c) = (fixed + c)/steps
+TRIM = dict(fixed=43, copy=16, steps=50, bits=4)
+FIXED_STRINGS = (26, 28, 30)
+COPY_STRINGS = (25,)
+COPY_CASCODE = 12
+SEGMENT = dict(w_f=1, w_q=1.5, l=10, count=2)
+SWITCH = dict(w=0.3, l=0.3)
+TRIM_NOTE = [
+    "* The trim scales both sinks by k(c) = (43 + c)/50. A fixed output and a",
+    "* 16/50 copy share the input diode. Every bottom device has the input",
+    "* diode's own size and the ratios come from string counts, because in weak",
+    "* inversion the model's current falls well below W/L for narrower or",
+    "* shorter devices (5.16 um against 6 um gave 0.79, not 0.86). Strings of",
+    "* 26, 28 and 30 give 43/50 within 0.01 %, one string of 25 gives 16/50.",
+]
+COPY_NOTE = [
+    "* The copy's own cascode runs at the input cascode's density, so the copy",
+    "* drain sits where the diode's does. The segments above it run at a",
+    "* hundredth of that density and would hold the drain about 5 U_T higher.",
+]
+SEGMENT_NOTE = [
+    "* The copy is split by sixteen equal segments on one source and one gate,",
+    "* in groups of 8, 4, 2 and 1 and a spare that always dumps. Every segment",
+    "* drain sits at a switch, near 0.9 V whichever way it is steered. An R-2R",
+    "* divider was tried first. Its legs end at the switches while its links",
+    "* stay near 0.2 V, and the legs' output conductance (6 % from 0.4 to 0.9 V)",
+    "* compounded along the ladder into steps of 0.89 to 1.36 at tt.",
+]
+SWITCH_NOTE = [
+    "* Each group is steered to the sink or to the dump at vdd, never cut. The",
+    "* off switch then has its gate 0.6 V or more below both ends. At VGS = 0",
+    "* it would pass more than a 50 pA step at fast_hot. The spare dumps",
+    "* through a switch held on, so every group ends on the same device.",
+    "* Switches are 0.3/0.3 um because an off switch at fast_hot tunnels about",
+    "* 3.4 pA per um of width from its drain into the grounded gate.",
+]
 
 TAIL = dict(w=8.5, l=9.5, count=3)
 TAIL_INTRO = [
@@ -165,27 +201,70 @@ def wide_ota():
 # ----------------------------------------------------------------------------
 
 BIAS_WIDTHS = (11, 10, 10, 10, 5)
+BIAS_PORTS = ("if_pin iq_pin f_sink q_sink trim3 trim2 trim1 trim0 "
+              "trimb3 trimb2 trimb1 trimb0 vdd vss")
+
+
+def strings(name, drain, gate, bottom, counts, node):
+    # parallel strings of one device size, lettered from a
+    lines = []
+    for index, count in enumerate(counts):
+        letter = chr(ord("a") + index) if len(counts) > 1 else ""
+        lines += stack(f"{name}{letter}", drain, gate, "vss", "vss", "sg13_lv_nmos",
+                       dict(bottom, count=count), f"{node}{letter}", BIAS_WIDTHS, "bias_ref")
+    return lines
+
+
+def trim_segments(side, sink, bottom):
+    """Copy, its split into equal segments and the steering switches."""
+    pin = "if_pin" if side == "f" else "iq_pin"
+    bits = TRIM["bits"]
+
+    lines = ["", f"* {TRIM['copy']}/{TRIM['steps']} copy and its cascode"] + COPY_NOTE
+    lines += strings(f"x{side}copy", f"{side}_copy", f"{side}_gate", bottom, COPY_STRINGS, f"{side}copy")
+    cascode = dict(w=BIAS[f"cascode_w_{side}"], l=BIAS["cascode_l"], count=COPY_CASCODE)
+    lines += stack(f"x{side}ccopy", f"{side}_split", pin, f"{side}_copy", "vss", "sg13_lv_nmos",
+                   cascode, f"{side}ccopy", BIAS_WIDTHS, "bias_ref")
+
+    unit = dict(w=SEGMENT[f"w_{side}"], l=SEGMENT["l"], count=SEGMENT["count"])
+    lines += ["", "* segments, most significant group first, then the spare"]
+    groups = [(str(bit), 2 ** bit) for bit in reversed(range(bits))] + [("s", 1)]
+    for name, size in groups:
+        for index in range(size):
+            letter = chr(ord("a") + index)
+            lines += stack(f"x{side}seg{name}{letter}", f"{side}_group{name}", pin, f"{side}_split", "vss",
+                           "sg13_lv_nmos", unit, f"{side}seg{name}{letter}", BIAS_WIDTHS, "bias_ref")
+
+    switch = f"sg13_lv_nmos w={SWITCH['w']:g}u l={SWITCH['l']:g}u"
+    lines += ["", "* steering pairs, trimK to the sink and trimbK to the dump"]
+    for bit in reversed(range(bits)):
+        node = f"{side}_group{bit}"
+        for name, rail, gate in (("steer", sink, f"trim{bit}"), ("dump", "vdd", f"trimb{bit}")):
+            lines.append(device((f"x{side}{name}{bit}", rail, gate, node, "vss"), BIAS_WIDTHS, switch, "bias_ref"))
+    lines.append(device((f"x{side}dumps", "vdd", "vdd", f"{side}_groups", "vss"), BIAS_WIDTHS, switch, "bias_ref"))
+    return lines
 
 
 def bias_ref():
-    lines = banner("bias_ref.spice", "cascoded 1:1 NMOS pin mirrors")
-    lines += [".subckt bias_ref if_pin iq_pin f_sink q_sink vss", ""] + BIAS_INTRO + [""]
+    lines = banner("bias_ref.spice", "trimmed cascoded NMOS pin mirrors")
+    lines += [f".subckt bias_ref {BIAS_PORTS}", ""] + BIAS_INTRO + [""] + TRIM_NOTE + [""]
+    lines += SEGMENT_NOTE + [""] + SWITCH_NOTE + [""]
     for side, pin, sink, label in (("f", "if_pin", "f_sink", "IF"), ("q", "iq_pin", "q_sink", "IQ")):
         lines += [THIN, f"* {label} mirror", THIN, "", CASCODE_NOTE[side]]
         cascode = dict(w=BIAS[f"cascode_w_{side}"], l=BIAS["cascode_l"], count=BIAS["cascode_count"])
         lines += stack(f"x{side}cin", pin, pin, f"{side}_gate", "vss", "sg13_lv_nmos",
                        cascode, f"{side}cin", BIAS_WIDTHS, "bias_ref")
+        bottom = dict(w=BIAS[f"w_{side}"], l=BIAS["l"])
+        area = bottom["w"] * bottom["l"] * BIAS["count"] * BIAS["strings"]
+        lines += ["", f"* input diode, {area:g} um^2"]
+        lines += strings(f"x{side}in", f"{side}_gate", f"{side}_gate", bottom,
+                         (BIAS["count"],) * BIAS["strings"], f"{side}in")
+
+        lines += ["", f"* fixed {TRIM['fixed']}/{TRIM['steps']} output and its cascode"]
         lines += stack(f"x{side}cout", sink, pin, f"{side}_mid", "vss", "sg13_lv_nmos",
                        cascode, f"{side}cout", BIAS_WIDTHS, "bias_ref")
-        bottom = dict(w=BIAS[f"w_{side}"], l=BIAS["l"], count=BIAS["count"])
-        area = bottom["w"] * bottom["l"] * bottom["count"]
-        lines += ["", f"* input diode, {area:g} um^2"]
-        lines += stack(f"x{side}in", f"{side}_gate", f"{side}_gate", "vss", "vss", "sg13_lv_nmos",
-                       bottom, f"{side}in", BIAS_WIDTHS, "bias_ref")
-        lines += ["", "* output"]
-        lines += stack(f"x{side}out", f"{side}_mid", f"{side}_gate", "vss", "vss", "sg13_lv_nmos",
-                       bottom, f"{side}out", BIAS_WIDTHS, "bias_ref")
-        lines += [""]
+        lines += strings(f"x{side}out", f"{side}_mid", f"{side}_gate", bottom, FIXED_STRINGS, f"{side}out")
+        lines += trim_segments(side, sink, bottom) + [""]
     return lines + [".ends bias_ref"]
 
 

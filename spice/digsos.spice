@@ -2,10 +2,11 @@
 * digsos.spice              DIGSOS second-order section
 * ============================================================================
 
-.subckt digsos in lp bp if iq vdd vss
+.subckt digsos in lp bp if iq trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vdd vss
 
-* bias chain
-xbias    if iq f_sink q_sink vss                  bias_ref
+* bias chain with its trim lines
+xbias    if iq f_sink q_sink trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vdd vss
++        bias_ref
 xtails   vdd f_sink q_sink tail1 tail2 tailq      tail_bank
 
 * integrators

@@ -7,6 +7,7 @@ import os
 import numpy as np
 import pytest
 
+from conftest import CASES, write
 from measure import data, fit, model
 
 IMAX = 5e-9
@@ -86,6 +87,67 @@ def test_pole_bad_lag_fails(lag):
 def test_frequency_outside_sweep_fails():
     with pytest.raises(data.MeasureError, match="outside"):
         fit.at_frequency(np.array([1.0, 10.0, 100.0]), np.zeros(3), 500.0)
+
+
+# ----------------------------------------------------------------------------
+# terminal capacitances
+# ----------------------------------------------------------------------------
+
+FREQUENCY = np.logspace(0, 5, 51)
+
+
+def test_capacitance_known():
+    result = fit.capacitance(FREQUENCY, 2 * np.pi * FREQUENCY * 85e-15, 500 / 3, 1500)
+    assert result["c"] == pytest.approx(85e-15, rel=1e-9)
+    assert result["spread"] < 1e-9
+
+
+def test_capacitance_series_resistor_fails():
+    # 85 fF behind 2 GOhm, corner near 940 Hz
+    omega = 2 * np.pi * FREQUENCY
+    susceptance = omega * 85e-15 / (1 + (omega * 85e-15 * 2e9) ** 2)
+    with pytest.raises(data.MeasureError, match="departs"):
+        fit.capacitance(FREQUENCY, susceptance, 500 / 3, 1500)
+
+
+def test_capacitance_negative_fails():
+    with pytest.raises(data.MeasureError, match="not positive"):
+        fit.capacitance(FREQUENCY, -2 * np.pi * FREQUENCY * 85e-15, 500 / 3, 1500)
+
+
+def test_capacitance_few_points_fails():
+    with pytest.raises(data.MeasureError, match="fewer than 4"):
+        fit.capacitance(FREQUENCY, 2 * np.pi * FREQUENCY * 85e-15, 500, 600)
+
+
+def admittance_folder(folder, inp="admittance_inp.dat"):
+    for name, case in (("inp.dat", inp), ("inn.dat", "admittance_inn.dat"), ("go.dat", "admittance_go.dat")):
+        (folder / name).write_text((CASES / case).read_text())
+    return str(folder)
+
+
+@pytest.mark.parametrize("suffix, ground, between, out", [("", 7.5e-15, 76e-15, 6e-15),
+                                                          ("q", 11e-15, 114e-15, 9e-15)])
+def test_capacitances_known(tmp_path, suffix, ground, between, out):
+    result = model.capacitances(admittance_folder(tmp_path), suffix, 500.0)
+    assert result["cin"] == pytest.approx(ground, rel=1e-6)
+    assert result["cdiff"] == pytest.approx(between, rel=1e-6)
+    assert result["cout"] == pytest.approx(out, rel=1e-6)
+    assert result["c_inp"] == pytest.approx(ground + between, rel=1e-6)
+
+
+def test_capacitances_garbled_fails(tmp_path):
+    with pytest.raises(data.MeasureError, match="line 16 does not parse"):
+        model.capacitances(admittance_folder(tmp_path, "admittance_garbled.dat"), "", 500.0)
+
+
+def test_capacitances_cross_too_large_fails(tmp_path):
+    folder = admittance_folder(tmp_path)
+    frequency, own, own_q, cross, cross_q = data.read(os.path.join(folder, "inp.dat"),
+                                                      ["frequency", "b", "bq", "bx", "bxq"])
+    write(tmp_path / "inp.dat", {"frequency": frequency, "b": own, "bq": own_q, "bx": -1.2 * own, "bxq": cross_q})
+    with pytest.raises(data.MeasureError, match="exceeds"):
+        model.capacitances(folder, "", 500.0)
 
 
 # ----------------------------------------------------------------------------

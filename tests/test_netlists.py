@@ -150,10 +150,15 @@ def test_no_multiplier_on_own_cells(path):
             assert "m" not in parameters, f"{path.name}: {name} ({model}) carries m="
 
 
+# A command bench links header.spice and cells.spice into each run folder
+# and writes setting.spice there.
+RUN_FOLDER = {"header.spice", "cells.spice", "setting.spice"}
+
+
 @pytest.mark.parametrize("path", BENCH_FILES, ids=lambda path: path.name)
 def test_included_files_exist(path):
     for fields in statements(path)[0]:
-        if fields[0].lower() == ".include":
+        if fields[0].lower() == ".include" and fields[1] not in RUN_FOLDER:
             target = fields[1].strip("\"'").replace("$ROOT", str(ROOT))
             assert (ROOT / target).is_file(), f"{path.name} includes {fields[1]}, which is missing"
 

@@ -1,0 +1,31 @@
+* DIGSOS step500_iq: Q loop stability with IQ raised, 500 Hz setting
+* ============================================================================
+* step500_iq.sp             step500 at rising IQ/IF
+* ============================================================================
+
+.include $ROOT/benches/settings.spice
+.param iq_scale = 1
+.param i_f = {if_500}  i_q = {iq_500*iq_scale}
+.include $ROOT/benches/section.spice
+
+Vdd      vdd      0        {vdd}
+Vin      src      0        pwl(0 0.5  32m 0.5  32.16m 0.52  64m 0.52  64.16m 0.42)
+
+.ic v(bp)=0.7 v(lp)=0.3
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* IQ from the setting's value up by 4 % a run
+foreach iq_scale 1.00 1.04 1.08 1.12 1.16
+  alterparam iq_scale = $iq_scale
+  reset
+  tran 16u 96m 0 16u
+  let iq_over_if = i(viq) / i(vif)
+  wrdata step_{$iq_scale}.dat in bp lp iq_over_if
+  destroy all
+end
+.endc
+.end

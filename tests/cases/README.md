@@ -14,3 +14,23 @@ The files below hold the layout that ngspice's wrdata writes with wr_vecnames an
 | offset_repeated.dat  | the rows written twice, so time falls back   |
 | offset_short.dat     | one row                                      |
 | offset_truncated.dat | last line cut short                          |
+
+The trim cases are tables of f0 against the trim code, as the trim search would measure them, and two AC runs in the layout of ac.dat. Each table but trim_rising.dat and trim_falling.dat must stop the search with one error.
+
+| File                 | Content                                                          |
+|----------------------|------------------------------------------------------------------|
+| trim_rising.dat      | f0 rising with the code, 560 Hz at code 7, code 2 nearest 500 Hz |
+| trim_falling.dat     | f0 falling with the code, code 3 nearest 500 Hz                  |
+| trim_flat.dat        | codes 4 and 5 give the same f0, next to the 500 Hz code          |
+| trim_high.dat        | 602 Hz at code 0, so 500 Hz is out of the trim range             |
+| trim_ac_good.dat     | AC run of a section at 500 Hz and Q of 2                         |
+| trim_garbled.dat     | trim_ac_good.dat with a letter O inside a number on line 20      |
+
+The admittance cases are the model characterisation's inp.dat, inn.dat and go.dat for OTAs with known terminal capacitances: wide_ota with 7.5 fF from each input to ground, 76 fF between the inputs and 6 fF at the output, and wide_ota_q with 11 fF, 114 fF and 9 fF.
+
+| File                    | Content                                                        |
+|-------------------------|----------------------------------------------------------------|
+| admittance_inp.dat      | susceptance of each OTA with inp driven, and into the held inn |
+| admittance_inn.dat      | susceptance of each OTA with inn driven                        |
+| admittance_go.dat       | output conductance and susceptance of each OTA                 |
+| admittance_garbled.dat  | admittance_inp.dat with a letter O inside a number on line 16  |
