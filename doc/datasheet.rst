@@ -37,7 +37,8 @@ differentially as BP − LP.
 
    IF ──►┌──────────┐ f_sink ┌───────────┐ tail1, tail2 ──► OTA1, OTA2
    IQ ──►│ bias_ref │───────►│ tail_bank │ tailq ─────────► OTAQ
-         └──────────┘ q_sink └───────────┘
+ trim ──►└──────────┘ q_sink └───────────┘
+ (8 lines)  k(c) = (43 + c)/50 on both sinks
 
    IN ──►(+)OTA1──┬─────────────►(+)OTA2──┬──────────► LP
        ┌─►(−)     │ BP               ┌─►(−)│
@@ -64,22 +65,40 @@ to IF. The bandpass output BP − LP has a gain of Q at f0.
 The pins are listed below in the order of the ``digsos`` subcircuit. The
 bias pin voltages are those of the extracted section at tt on each setting,
 taken from the pin currents that ac500, ac2k and ac8k print and the 5 V/I
-source resistance of the testbench source (section 4).
+source resistance of the testbench source (section 4). The eight trim
+lines come from the trim register, which is not part of this section
+(section 8.2).
 
-=====  =========  ==========================================  ==================================
-Pin    Direction  Function                                    Level
-=====  =========  ==========================================  ==================================
-in     input      signal input                                0.5 V common mode
-lp     output     lowpass output                              follows IN at DC
-bp     output     first integrator output, bandpass is BP−LP  follows IN at DC
-if     bias in    current into the chip, sets f0              2.2 to 36 nA, pin at 0.31 to 0.57 V
-iq     bias in    current into the chip, sets Q               3.1 to 38 nA, pin at 0.29 to 0.51 V
-vdd    supply     positive supply                             1.08 to 1.32 V, 1.2 V nominal
-vss    supply     ground                                      0 V
-=====  =========  ==========================================  ==================================
+======  =========  ==========================================  ==================================
+Pin     Direction  Function                                    Level
+======  =========  ==========================================  ==================================
+in      input      signal input                                0.5 V common mode
+lp      output     lowpass output                              follows IN at DC
+bp      output     first integrator output, bandpass is BP−LP  follows IN at DC
+if      bias in    current into the chip, sets f0              2.2 to 36 nA, pin at 0.31 to 0.57 V
+iq      bias in    current into the chip, sets Q               3.1 to 38 nA, pin at 0.29 to 0.51 V
+trim3   input      trim code bit 3, most significant           0 V or VDD, full swing
+trim2   input      trim code bit 2                             0 V or VDD, full swing
+trim1   input      trim code bit 1                             0 V or VDD, full swing
+trim0   input      trim code bit 0, least significant          0 V or VDD, full swing
+trimb3  input      complement of trim3                         0 V or VDD, full swing
+trimb2  input      complement of trim2                         0 V or VDD, full swing
+trimb1  input      complement of trim1                         0 V or VDD, full swing
+trimb0  input      complement of trim0                         0 V or VDD, full swing
+vdd     supply     positive supply                             1.08 to 1.32 V, 1.2 V nominal
+vss     supply     ground                                      0 V
+======  =========  ==========================================  ==================================
 
 Both bias pins sink current into the cascoded NMOS mirrors of bias_ref, so
 they must be driven from current sources referred to VDD.
+
+The trim lines drive only MOS gates. trimK high steers 2^K/50 of each pin
+current to the section; trimbK high steers the same current to a dump at
+VDD. Exactly one line of each pair is high: both low leave the group's
+current with no path, and both high split it between the section and the
+dump. The reset code is 7 (trim2, trim1 and trim0 high, trim3 low), where
+the section runs at the pin currents of section 4. The benches drive each
+line from a DC source through 1.5 kOhm.
 
 4. Settings
 ===========

@@ -853,6 +853,8 @@ The arrangement of each cell is summarised below.
        the array. The four cascode rows sit on top and are not
        common-centroid, because cascode mismatch barely moves the copied
        current. A ptap1 strip on vss runs in every channel between rows.
+       bias_ref was drawn again with the trim DAC, whose rows section 12.1
+       describes.
    * - tail_bank
      - One row of unit columns at one pitch, each unit a column of its
        series devices, with a dummy column at each end: t2, t1, F diode,
@@ -1327,3 +1329,134 @@ open (a 1 aA source) at the three corners, extracted, no mismatch. With IQ
 open Q falls to 0.53 to 0.57 while LP still follows IN. With IF open no
 signal passes (lowpass gain at 1 Hz below 0.0006) and the outputs rest
 where leakage puts them. The datasheet gives the figures.
+
+11. Repairs after the review of the built section
+=================================================
+
+The review of the built section (DIGSOS plan: design review, section 6)
+found four faults on the section as signed off. Every figure in this
+section comes from the extracted netlists of the drawn cells with bias_ref
+in its trimmed form (section 12) and the pin currents of section 12.5,
+unless a figure is marked otherwise.
+
+11.1 Model terminal capacitances
+--------------------------------
+
+The model section ran 2.3 to 2.7 % high in f0 and 3.9 to 6.1 % high in Q
+at every corner and crossing (section 10.2). It carried each node
+capacitor and the section's loads but none of the OTAs' own terminal
+capacitance. model/char.sp now drives each input of wide_ota and
+wide_ota_q alone by AC, with the other input and the output held at the
+bias of the gm runs, and records the current into the driven input and
+into the held one. The output-conductance run gives the output
+capacitance the same way. Im(Y)/(2πf) is flat within 0.3 % from f0/3 to
+3·f0 on every setting, so each figure below is a plain capacitance. The
+table gives them at tt on the 500 Hz setting (model bench, extracted).
+
+==============================  ========  ==========
+Capacitance                     wide_ota  wide_ota_q
+==============================  ========  ==========
+inp, own                        85.7 fF   128.7 fF
+inn, own                        85.4 fF   131.3 fF
+between inp and inn             78.0 fF   118.1 fF
+each input to ground            7.6 fF    11.9 fF
+output                          24.8 fF   44.0 fF
+==============================  ========  ==========
+
+Most of each input's capacitance lies between the two inputs. Both gates
+couple to the channel and the well, which sit on the tail node, and the
+tail mirror leaves that node floating at AC. BP carries int1's inverting
+input, the non-inverting inputs of int2 and OTAQ and the outputs of int1
+and OTAQ, about 370 fF in all, and LP about 240 fF. Against 11.06 pF of
+node capacitor, load and wire estimate that is 3.3 % and 2.2 %, which
+accounts for the offset. The figures rise by about 10 % toward the 8 kHz
+setting and move by 3 to 5 % over the corners.
+
+model/ota.va gains cin from each input to ground, cdiff between the inputs
+and cout at the output. measure/model.py fits each at every corner and
+setting as the mean of B/(2πf) from f0/3 to 3·f0, and refuses a run whose
+susceptance departs more than 5 % from a capacitance. Three tries were made
+at tt with bias_ref as signed off (``signoff sim signoff/digsos.toml model
+--corner tt``), each adding to the one before.
+
+=====  ==============================================  ===========  ===========  ==========  ==========
+Try    Change                                          f0, 500 Hz   f0, 8 kHz    Q, 500 Hz   Q, 8 kHz
+=====  ==============================================  ===========  ===========  ==========  ==========
+none   model as signed off                             +2.50 %      +1.45 %      +4.49 %     +4.39 %
+1      each input's own capacitance, to ground         +0.17 %      −0.78 %      +2.62 %     +1.21 %
+2      and the output capacitance                      −0.23 %      −1.15 %      +1.92 %     +0.41 %
+3      input capacitance split, cdiff between inputs   −0.19 %      −1.09 %      +0.51 %     +0.34 %
+=====  ==============================================  ===========  ===========  ==========  ==========
+
+Try 3 is kept because it puts the capacitance where the circuit has it.
+Try 1 placed the whole 86 fF of each input to ground, which loads int1's
+inverting input and OTAQ's inputs as if they did not move together, and
+left 2.6 % of Q error. The −0.9 to −1.3 % of f0 left on the 8 kHz setting
+does not come from the capacitances, which are flat there. The one pole of
+the lag model is the likely remainder, but it has not been isolated.
+
+model_q_error is tightened from ±10 % to ±5 %, and model_f0_fit holds the
+model bench's f0 error within ±2 % beside the locked model_f0 (±5 %). The
+model bench at the three corners and ``make modelcrossings`` give the
+figures below, each the larger error of the two settings.
+
+============  ========  ========
+Corner        f0 error  Q error
+============  ========  ========
+tt            −1.09 %   +0.36 %
+slow_cold     −0.90 %   +0.50 %
+fast_hot      −1.27 %   +1.39 %
+ss_cold_low   −1.32 %   +0.20 %
+ff_hot_low    −0.86 %   +1.44 %
+============  ========  ========
+
+11.2 Q over the tuning range
+----------------------------
+
+``make qtrack`` runs the section at nine f0 values from 500 Hz to 8 kHz in
+half octaves at tt, slow_cold and fast_hot, with no mismatch. IF is
+interpolated in log-log between the three settings, and IQ is IF times one
+setting's ratio at the bench sources (1.379, 1.268 and 1.026 for the
+500 Hz, 2 kHz and 8 kHz settings). At each IF the IQ/IF for Q = 2 is found
+by straight lines in 1/Q through the nearest runs, and each point was run
+again at the ratio found and lies within 0.2 % of Q = 2. The record is
+doc/qtrack.toml, which the target writes. The table gives the IQ/IF at
+the pins for Q = 2 at every second IF of the sweep. The same IF gives a
+lower f0 at fast_hot (480 Hz to 7353 Hz over the sweep).
+
+=========  ========  ======  =========  ========
+IF source  f0 at tt  tt      slow_cold  fast_hot
+=========  ========  ======  =========  ========
+2.402 nA   500 Hz    1.378   1.388      1.377
+4.849 nA   1002 Hz   1.334   1.347      1.327
+9.787 nA   2000 Hz   1.266   1.283      1.255
+20.14 nA   4033 Hz   1.166   1.187      1.150
+41.43 nA   7993 Hz   1.030   1.058      1.009
+=========  ========  ======  =========  ========
+
+The lag of the OTA mirrors grows with their current, so a ratio held from
+one setting raises Q as f0 rises. Q reaches the large-signal limit of 2.62
+at the f0 below, and the ratio of the 8 kHz setting never reaches it.
+
+================  =======  =========  ========
+Ratio held        tt       slow_cold  fast_hot
+================  =======  =========  ========
+500 Hz setting    2012 Hz  2291 Hz    1717 Hz
+2 kHz setting     4207 Hz  4774 Hz    3565 Hz
+8 kHz setting     none     none       none
+================  =======  =========  ========
+
+11.3 Supply rejection
+---------------------
+
+The psrr bench drives VDD with 1 V of AC and reads LP and BP − LP from
+10 Hz to 1 MHz on the 8 kHz and 500 Hz settings at every corner. The trim
+lines that are high at the reset code ride on VDD too, because their
+register shares the supply. Near f0 the supply reaches LP at about unity
+gain (+0.9 to +1.4 dB at 8 kHz, +0.4 to +0.5 dB at 500 Hz) and falls 20 dB
+a decade below it. Above f0 it stays near −7 dB up to 1 MHz, because half
+of each node capacitor returns to VDD and the two halves divide the
+ripple. BP − LP rejects the supply above f0, where both nodes move
+together (−41 dB at 100 kHz on the 8 kHz setting). The ripple bound of the
+datasheet is the lowest noise8k figure (101.3 uVrms at slow_cold) over the
+largest LP supply gain at that corner (1.12).

@@ -241,3 +241,107 @@ checked by hand against the run data. No limit was eased.
      - ``make margin`` (100 samples, every corner): 0.437 at worst on the
        schematic and 0.434 on the extracted netlists, recorded in the
        design notes, and q_margin_mismatch (30 samples) in CI.
+
+5. Review of the built section and of the trim plan
+===================================================
+
+The built section, signed off on its extracted core, was read with its
+netlists, layout script, model, benches and datasheet, and run on its
+extracted netlists at points that the project did not hold. The plan for
+the trim and the band filter was then read for faults between the parts
+(DIGSOS plan: design review, section 6). Findings G1 to G4 are on the
+built section and T1 to T5 on the plan. No limit was eased. Where the
+covering part is not built yet, the row of ``signoff/pending`` that holds
+it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Ref
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - The model section ran high by a nearly fixed amount at every corner
+       and crossing, +2.3 to +2.7 % in f0 and +3.9 to +6.1 % in Q, with the
+       cause not isolated.
+     - AC runs of each OTA's input and output admittance at the model
+       bench's bias showed 86 fF (wide_ota) and 130 fF (wide_ota_q) on each
+       input, most of it between the two inputs, which the model lacked.
+       model/ota.va gained cin, cdiff and cout, fitted at every corner and
+       setting. Three tries are recorded in the DIGSOS design notes,
+       section 11.1.
+     - Project rows model_f0_fit (±2 %) and model_q_error (tightened to
+       ±5 %) in ``signoff run signoff/digsos.toml``, and tests of the
+       capacitance fit in measure.fit on a known admittance.
+   * - G2
+     - At one IQ/IF, Q climbs with f0 because the OTA mirrors' lag grows
+       with their current. A user who tunes f0 between the settings at a
+       fixed ratio could pass the large-signal limit of Q = 2.62.
+     - The IQ/IF for Q = 2 against f0 at three corners, and Q against f0
+       at each setting's ratio, are run and published with the f0 at which
+       each fixed ratio reaches the limit. The trim scales IF and IQ
+       together.
+     - ``make qtrack`` (nine f0 values, tt, slow_cold, fast_hot,
+       extracted), recorded in the DIGSOS design notes, section 11.2, and
+       the trim rows on Q at codes 0 and 15.
+   * - G3
+     - Supply rejection was not given. Half of each node capacitor returns
+       to VDD, so VDD ripple near f0 reaches LP at about unity gain.
+     - A psrr bench, LP and BP − LP per volt of VDD from 10 Hz to 1 MHz on
+       the 8 kHz and 500 Hz settings, and a supply ripple bound in the
+       datasheet's operating conditions.
+     - psrr bench at every corner in ``signoff run
+       signoff/digsos.toml`` (printed, no row), recorded in the DIGSOS
+       design notes, section 11.3.
+   * - G4
+     - The operating range was given only at the points in use: the input
+       common-mode range, the IQ/IF at which a large step stops settling,
+       power off the 8 kHz setting and tt, and THD against amplitude on the
+       transistors were listed as not run.
+     - Each is run and published with its run.
+     - ``make commonmode``, ``make qlimit``, ``make powercodes`` and
+       ``make thdsweep``, recorded in the DIGSOS design notes,
+       section 11.4.
+   * - T1
+     - A trim search at every corner would take out the U_T drift that no
+       trim can remove, so the f0 rows could never fail and the range would
+       be sized twice too coarse.
+     - The trim bench searches the code at the corner's process and
+       capacitor at 27 C and 1.2 V on the 500 Hz setting, holds it, and
+       measures at the corner's own temperature and supply. The law is
+       k(c) = (43 + c)/50, 0.86 to 1.16.
+     - Project rows trim_f0_500 and trim_f0_8k (±2 % at 27 C) and the four
+       trim Q rows in ``signoff run signoff/digsos.toml``, with the drift
+       printed; tests of the search on known f0 tables in both directions,
+       a flat step, a code out of range and a garbled run output.
+   * - T2
+     - An interface bench loading codes 0, 6 and 15 could not see a
+       reversed code bus, and equal segments hide the order of the lines.
+     - Load 0, 1, 2, 4, 8, 7 and 15 and check each k against the law
+       within half a step; the planted fault reverses code[3:0].
+     - Not built: trim_interface and fault_trim_bus in ``signoff/pending``.
+       The analog half's k at every code is held by trim_char in
+       ``signoff run signoff/core.toml``.
+   * - T3
+     - A whole-section macro cannot share one bias: two digsos macros in a
+       band filter fail LVS against one bias_ref or take half the pin
+       current each.
+     - Draw the section core (integrators and OTAQ, tails as pins) and the
+       bias as separate macros.
+     - Not built: fourth_order in ``signoff/pending``.
+   * - T4
+     - A shared tail bank would put more gate area on each diode node and
+       copy several percent low at fast_hot.
+     - bias_ref gains a second 1:1 output pair feeding a second, unchanged
+       tail_bank.
+     - Not built: fourth_order in ``signoff/pending``.
+   * - T5
+     - CI time would pass 50 minutes with the band filter's sampled runs,
+       the trim search, trim_char, the flow and a segmented bias_ref.
+     - The sampled records run as make targets outside CI, the trim DAC
+       uses sixteen segments of a 16/50 copy, and CI is timed again before
+       each landing.
+     - The CI time stated in the README, from a clean clone with an empty
+       HOME.

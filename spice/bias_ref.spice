@@ -33,6 +33,15 @@
 * Switches are 0.3/0.3 um because an off switch at fast_hot tunnels about
 * 3.4 pA per um of width from its drain into the grounded gate.
 
+* Control lines for the trim logic. trim3 to trim0 carry the code c, trim3
+* the most significant bit. trimK high (vdd) steers group K, 2^K segments or
+* 2^K/50 of each pin current, to the sinks; trimbK is its complement and
+* high steers the group to the dump. Exactly one line of each pair is high,
+* driven full swing from vdd. Both low would leave the group's drains with
+* no path, and they would fall toward vss; both high splits the group
+* between sink and dump. The reset code is 7: trim2, trim1 and trim0 high,
+* trim3 low, k = 1.
+
 * ----------------------------------------------------------------------------
 * IF mirror
 * ----------------------------------------------------------------------------

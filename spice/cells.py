@@ -99,6 +99,17 @@ SWITCH_NOTE = [
     "* 3.4 pA per um of width from its drain into the grounded gate.",
 ]
 
+CONTROL_NOTE = [
+    "* Control lines for the trim logic. trim3 to trim0 carry the code c, trim3",
+    "* the most significant bit. trimK high (vdd) steers group K, 2^K segments or",
+    "* 2^K/50 of each pin current, to the sinks; trimbK is its complement and",
+    "* high steers the group to the dump. Exactly one line of each pair is high,",
+    "* driven full swing from vdd. Both low would leave the group's drains with",
+    "* no path, and they would fall toward vss; both high splits the group",
+    "* between sink and dump. The reset code is 7: trim2, trim1 and trim0 high,",
+    "* trim3 low, k = 1.",
+]
+
 TAIL = dict(w=8.5, l=9.5, count=3)
 TAIL_INTRO = [
     "* Every unit is three 8.5/9.5 um devices in series. W/L 0.3 keeps each diode's",
@@ -248,7 +259,7 @@ def trim_segments(side, sink, bottom):
 def bias_ref():
     lines = banner("bias_ref.spice", "trimmed cascoded NMOS pin mirrors")
     lines += [f".subckt bias_ref {BIAS_PORTS}", ""] + BIAS_INTRO + [""] + TRIM_NOTE + [""]
-    lines += SEGMENT_NOTE + [""] + SWITCH_NOTE + [""]
+    lines += SEGMENT_NOTE + [""] + SWITCH_NOTE + [""] + CONTROL_NOTE + [""]
     for side, pin, sink, label in (("f", "if_pin", "f_sink", "IF"), ("q", "iq_pin", "q_sink", "IQ")):
         lines += [THIN, f"* {label} mirror", THIN, "", CASCODE_NOTE[side]]
         cascode = dict(w=BIAS[f"cascode_w_{side}"], l=BIAS["cascode_l"], count=BIAS["cascode_count"])
