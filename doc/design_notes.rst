@@ -1460,3 +1460,255 @@ ripple. BP − LP rejects the supply above f0, where both nodes move
 together (−41 dB at 100 kHz on the 8 kHz setting). The ripple bound of the
 datasheet is the lowest noise8k figure (101.3 uVrms at slow_cold) over the
 largest LP supply gain at that corner (1.12).
+
+11.4 Operating range
+--------------------
+
+Four runs outside CI give the operating range of the section, each a make
+target with ``VIEW=`` for the extracted cells and no mismatch.
+
+``make powercodes`` runs the power bench on each setting at each corner at
+codes 0, 7 and 15. The first table counts each bias pin at its own pin
+voltage, which is what the section dissipates; the second counts the pin
+currents as drawn from VDD, as a bias generator on the same supply would.
+Both in uW.
+
+=========  ======================  ======================  ======================
+Corner     500 Hz, c0/c7/c15       2 kHz, c0/c7/c15        8 kHz, c0/c7/c15
+=========  ======================  ======================  ======================
+tt         0.0246/0.0271/0.0299    0.0962/0.1058/0.1168    0.3707/0.4070/0.4488
+slow_cold  0.0223/0.0248/0.0273    0.0885/0.0970/0.1068    0.3410/0.3733/0.4106
+fast_hot   0.0284/0.0312/0.0344    0.1022/0.1126/0.1245    0.3881/0.4270/0.4717
+=========  ======================  ======================  ======================
+
+=========  ======================  ======================  ======================
+Corner     500 Hz, c0/c7/c15       2 kHz, c0/c7/c15        8 kHz, c0/c7/c15
+=========  ======================  ======================  ======================
+tt         0.0293/0.0318/0.0346    0.1119/0.1215/0.1325    0.4183/0.4547/0.4965
+slow_cold  –                       –                       0.3715/0.4038/0.4411
+fast_hot   –                       –                       0.4555/0.4944/0.5392
+=========  ======================  ======================  ======================
+
+The bench prints the pins-from-VDD figure on the 500 Hz and 2 kHz settings
+at tt only. The most the section draws is 0.539 uW, on the 8 kHz setting at
+fast_hot at code 15 with the pins drawn from VDD, against the 1 uW limit.
+At the reset code the section draws more than before the trim (0.407 uW
+against 0.388 uW at tt on the 8 kHz setting), because the dumped segments
+carry 9/50 of each pin current from VDD and the pin currents were raised
+by about 2 % (section 12.5).
+
+CM_PLACEHOLDER
+
+QLIMIT_PLACEHOLDER
+
+``make thdsweep`` runs lowpass THD at 400 Hz on the 2 kHz setting at tt
+against input amplitude, on the extracted transistors and on the model
+beside them, and writes doc/thd_amplitude.toml. THD reaches −40 dBc at
+161.5 mV peak on the transistors and at 161.9 mV on the model. Below
+about 100 mV the two curves lie within 3.5 dB of each other, the model
+lower.
+
+12. Trim, analog half
+=====================
+
+The trim scales both pin mirrors of bias_ref by k(c) = (43 + c)/50, one
+code c from 0 to 15 for both, with the reset code 7 at k = 1 (DIGSOS plan,
+section 10). IQ/IF and so Q stay put while f0 moves with k. Every figure in
+this section comes from the extracted netlists unless it is marked
+otherwise.
+
+12.1 DAC
+--------
+
+Each pin mirror feeds a fixed output of 43/50 and a 16/50 copy from the one
+input diode. The copy is split into sixteen equal segments on one source
+and one gate, in groups of 8, 4, 2 and 1 and a spare, and each group is
+steered by a pair of 0.3/0.3 um switches either to the sink or to a dump at
+VDD. Every bottom device of the mirror, the DAC included, has the input
+diode's own size, and every ratio is a count of strings: strings of 26, 28
+and 30 devices give the fixed 43/50, one of 25 the 16/50 copy. A binary
+current divider on one copy was chosen over thermometer segments with
+their own mirror outputs, because the copy is then one mirror output whose
+error scales all sixteen segments alike. The copy has its own cascode at
+the input cascode's density, so its drain sits where the diode's drain
+does.
+
+In the drawing the segment and switch rows lie above the cascode rows of
+the fixed part, F and Q rows alternating, and each segment row holds one
+group-3 segment on the left and one of a smaller group on the right. The
+fixed rows and their common centroid are those of the signed-off cell.
+bias_ref grew from 139.2 × 119.8 um (16683 um²) to 231.6 × 330.3 um
+(76488 um²).
+
+12.2 Design failures
+--------------------
+
+*Ratios from device widths.* The first cut set the ratios by width, with
+5.16 um segments against the 6 um of the diode. In weak inversion the
+model's current falls well below W/L for narrower or shorter devices, and
+the copy came out at 0.79 of its drawn ratio instead of 0.86. Every bottom
+device now has the diode's size and every ratio is a string count.
+
+*R-2R divider.* A ladder divider on the copy was tried next. Its legs end
+at the switches near 0.9 V while its links stay near 0.2 V, and the legs'
+output conductance (6 % from 0.4 to 0.9 V) compounded along the ladder into
+steps of 0.89 to 1.36 of the nominal step at tt. Equal segments whose
+drains all sit at a switch replaced it.
+
+*Off-switch leakage.* A group cut off by its gate at VGS = 0 passes more
+than a 50 pA step at fast_hot, since a long sg13_lv NMOS conducts about
+25 nA per unit W/L there. Every group is therefore steered, never cut, and
+the off switch has its gate 0.6 V or more below both ends. Wide switches
+then leaked through their gates: an off switch at fast_hot tunnels about
+3.4 pA per um of width from its drain into the grounded gate, so the
+switches are 0.3/0.3 um.
+
+12.3 Off state
+--------------
+
+trim_char holds a replica of each F steering and dump switch, of its size,
+with its gate at VSS and its ends at the sink or VDD and at the group
+node, so that each replica passes what the real switch passes when off. It
+sums the off steering switches at code 0, which take current from the
+sink, and the off dump switches at code 15, which take it from the groups,
+on the 500 Hz setting, and gives the larger in steps. The row trim_off_state asks for less than a quarter of a step at
+fast_hot. Run C gives 0.093 steps at fast_hot, 0.010 at tt and 0.001 at
+slow_cold.
+
+12.4 Characterisation
+---------------------
+
+trim_char runs bias_ref alone at every code on the 500 Hz and 8 kHz
+settings, with the sinks held where the tail bank's diodes sit, and prints
+k as the sink current over the pin current. The table gives run C.
+
+==========================  =======  =========  ========  ==========================
+Figure                      tt       slow_cold  fast_hot  Row, limit
+==========================  =======  =========  ========  ==========================
+k_f at c = 0, 500 Hz        0.8440   0.8537     0.8415
+k_f at c = 7, 500 Hz        0.9798   0.9923     0.9740
+k_f at c = 15, 500 Hz       1.1371   1.1510     1.1285
+k_f at c = 7, 8 kHz         0.9801   0.9935     0.9338
+smallest step, 500 Hz       0.9614   0.9519     0.9353    trim_monotonic, above 0
+largest step, 500 Hz        0.9996   1.0060     1.0014
+smallest step, 8 kHz        0.9404   0.9198     0.9102    trim_monotonic_8k, above 0
+largest step, 8 kHz         0.9961   1.0106     0.9556
+IQ/IF error over the codes  0.014 %  0.011 %    0.010 %
+off-state error, steps      0.0101   0.0011     0.0934    trim_off_state, below 0.25
+==========================  =======  =========  ========  ==========================
+
+Steps are in units of 1/50 of the pin current. k at the reset code is
+about 2 % below 1 on the 500 Hz setting and 7 % below at fast_hot on the
+8 kHz setting. The runs do not split this error between the fixed output
+and the copy. The pin currents absorb it at tt (section 12.5), and the
+search absorbs it on each part. The ratio IQ/IF is held to 0.014 % over
+all sixteen codes, so the trim leaves Q where it was.
+
+12.5 The section at the reset code
+----------------------------------
+
+benches/section.spice drives the eight trim lines from DC sources through
+1.5 kOhm at the parameter trim_code, 7 unless a bench sets another code.
+With k at the reset code near 0.98 on the F side, f0 fell by about 2 % at
+tt, so the pin currents were chosen again at tt and are held at every
+corner. The bench source currents moved as below.
+
+=======  ===================  ===================
+Setting  IF source, before    IQ source, before
+         and after            and after
+=======  ===================  ===================
+500 Hz   2.37 → 2.402 nA      3.268 → 3.312 nA
+2 kHz    9.62 → 9.787 nA      12.2 → 12.41 nA
+8 kHz    40.7 → 41.43 nA      41.76 → 42.51 nA
+=======  ===================  ===================
+
+RESET_PLACEHOLDER
+
+12.6 Search
+-----------
+
+The trim bench (measure/trim.py, benches/trim_ac.sp) takes the corner's
+process and capacitor corner at 27 C and 1.2 V, and runs AC on the 500 Hz
+setting at the codes that the search asks for. The search first runs
+codes 7 and 8, which give the direction of the law, and halves the
+interval that holds 500 Hz until two neighbouring codes bracket it. It
+keeps the nearer of the two and runs its other neighbour too, so that the
+step on both sides of the kept code is known. That is at most six AC runs
+for sixteen codes. A step smaller than 0.2 % of f0 or of the wrong sign, a
+target beyond an end code by more than half a step, or an AC run with no
+peak raises an error, and the bench then prints no figure, so its rows
+fail. tests/test_trim.py runs the search on known f0(c) tables rising and
+falling, with a flat step, a reversed step, targets beyond both ends, a
+run with no peak and a garbled run output.
+
+The code found is held. The bench then runs the 500 Hz and 8 kHz settings
+at 27 C and 1.2 V for the errors after trim, the same two at the corner's
+own temperature and supply for the drift, and both settings at codes 0
+and 15 at the corner's own conditions for Q.
+
+12.7 Corners and crossings
+--------------------------
+
+The search conditions of a corner are its process and capacitor corner
+only, so slow_cold and ss_hot_low search the same part, as do fast_hot
+and ff_cold_high. TRIMROWS_PLACEHOLDER
+
+``make trimcrossings VIEW=`` runs the trim bench at the four crossings
+(no mismatch). Every trim row is met at each of them. Each search took
+five AC runs.
+
+============  ====  ========  ========  ========  ========  ===========  ===========
+Crossing      Code  Error,    Error,    Drift,    Drift,    Q, 500 Hz,   Q, 8 kHz,
+                    500 Hz    8 kHz     500 Hz    8 kHz     c0/c15       c0/c15
+============  ====  ========  ========  ========  ========  ===========  ===========
+ss_hot_low    11    −0.36 %   −1.00 %   −12.81 %  −12.53 %  1.930/1.980  1.741/1.947
+ff_hot_low    13    −0.48 %   −0.03 %   −12.05 %  −13.81 %  1.909/1.975  1.733/1.939
+ss_cold_low   2     −0.88 %   −1.60 %   +6.90 %   +9.17 %   2.081/2.114  2.100/2.458
+ff_cold_high  4     −0.53 %   −0.05 %   +10.30 %  +10.66 %  2.056/2.135  2.122/2.494
+============  ====  ========  ========  ========  ========  ===========  ===========
+
+The step at the searched code, from the neighbouring codes that the search
+ran, is 1.79 to 2.30 % of f0, so the error on the 500 Hz setting is at
+most about 1.15 %, half a step. The 8 kHz setting has no search of its
+own and carries the difference of the two settings' f0 errors on top.
+Drift is taken from 27 C and 1.2 V to the crossing's own temperature and
+supply, and it is that of U_T and the slope factor, which no code held
+from test can remove. Q at code 15 on the 8 kHz setting reaches 2.494 at
+ff_cold_high against the row's 2.5, because the OTAs' gm lag grows with
+their current (section 11.2). That is the narrowest margin of the trim.
+
+The untrimmed f0 at code 7 on the 500 Hz setting at 27 C and 1.2 V is
+461.1 Hz (−7.8 %) at ss_hot_low, 443.6 Hz (−11.3 %) at ff_hot_low,
+550.6 Hz (+10.1 %) at ss_cold_low and 529.5 Hz (+5.9 %) at ff_cold_high.
+At tt code 0 and code 15 give 429.7 Hz and 580.4 Hz against 499.8 Hz at
+code 7, −14.0 % and +16.1 %. The range therefore covers the spread at
+27 C with two codes to spare at each end: ff_hot_low needs code 13 and
+ss_cold_low code 2.
+
+12.8 Mismatch
+-------------
+
+The same target runs the trim bench at tt with 30 samples of mismatch.
+The search took three to six AC runs and chose codes 5 to 8 (code 7 in
+18 samples, 8 in 7, 6 in 4 and 5 in 1). Untrimmed f0 at code 7 has a sigma
+of 1.23 % (490.2 to 517.0 Hz).
+
+=============================  =========  ========  ===============  ==============
+Figure                         Mean       Sigma     Range            Mean ± 3 sigma
+=============================  =========  ========  ===============  ==============
+f0 error after trim, 500 Hz    −0.111 %   0.531 %   −0.96 to +0.95   −1.70 to +1.48
+f0 error after trim, 8 kHz     −0.136 %   0.742 %   −2.07 to +1.38   −2.36 to +2.09
+=============================  =========  ========  ===============  ==============
+
+On the 500 Hz setting the error stays within half a step. On the 8 kHz
+setting, which has no search of its own, mismatch between the settings
+adds to it: one sample of 30 lies at −2.07 %, and mean ± 3 sigma reaches
+−2.36 % and +2.09 %, beyond ±2 %. A normal fit puts about 0.8 % of parts
+outside ±2 % on the 8 kHz setting. The trim rows take no mismatch, so no
+row fails, but the figure stands here unmet as a yield figure. A second
+search on the 8 kHz setting or a finer step would narrow it; neither
+has been run.
+
+Q under mismatch at mean ± 3 sigma is 1.683 to 2.272 at code 0 and
+1.749 to 2.323 at code 15 on the 500 Hz setting, and 1.792 to 2.001 and
+2.050 to 2.284 on the 8 kHz setting, all inside 1.5 to 2.5.
