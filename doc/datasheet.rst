@@ -160,15 +160,21 @@ of its own run. The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss,
 capacitance). Typical is the tt figure, or for a row under mismatch the
 mean of its samples at tt.
 
-===  =====================================================  =========  ======================================
-Run  Command                                                Netlists   Scope
-===  =====================================================  =========  ======================================
-S    ``signoff run signoff/digsos.toml``                    extracted  every section row, own corners, samples
-C    ``signoff run signoff/core.toml``                      extracted  the five drawn cells alone
-A    ``signoff sim signoff/digsos.toml ac2k --corner tt``   extracted  2 kHz setting at tt
-X    ``make crossings VIEW=``                               extracted  four crossings, no mismatch
-M    ``make margin VIEW=``                                  extracted  ac500, 100 samples, three corners
-===  =====================================================  =========  ======================================
+===  ===================================  ================  ===========================================================
+Run  Command                              Netlists          Scope
+===  ===================================  ================  ===========================================================
+S    ``signoff run signoff/digsos.toml``  extracted         every section row, own corners, samples
+C    ``signoff run signoff/core.toml``    extracted         the five drawn cells alone
+A    ``make datasheet``                   extracted         ac500, ac2k, ac8k, noise8k, step8k, psrr, model at tt
+X    ``make crossings VIEW=``             extracted         four crossings, no mismatch
+M    ``make margin VIEW=``                extracted         ac500, 100 samples, three corners
+T    ``make trimcrossings VIEW=``         extracted         trim bench at the four crossings, and at tt with 30 samples
+Q    ``make qtrack``                      extracted         Q against f0 at nine IF values, three corners
+H    ``make thdsweep``                    extracted, model  LP THD against amplitude, 2 kHz setting, tt
+P    ``make powercodes VIEW=``            extracted         power at codes 0, 7 and 15, three settings, three corners
+CM   ``make commonmode VIEW=``            extracted         input common mode 0.3 to 0.8 V, slow_cold and fast_hot
+L    ``make qlimit VIEW=``                extracted         step500 with IQ raised, three corners
+===  ===================================  ================  ===========================================================
 
 Run S and run C both ended in SIGNOFF PASS, in the CI run of a clean
 clone.
@@ -298,8 +304,10 @@ has not been run.
 =========
 
 The curves are drawn by doc/plots.py from the data files of
-``make datasheet``, which runs ac500, ac2k, ac8k, noise8k, step8k and the
-model bench at tt with no mismatch.
+``make datasheet`` (run A), which runs ac500, ac2k, ac8k, noise8k, step8k,
+psrr and the model bench at tt with no mismatch, and from the records of
+runs Q and H, which their targets write to doc/qtrack.toml and
+doc/thd_amplitude.toml.
 
 .. figure:: datasheet_response.png
    :alt: Bandpass and lowpass response at the three settings
@@ -317,10 +325,31 @@ model bench at tt with no mismatch.
    Bandpass and lowpass step response at the 8 kHz setting, extracted, tt.
 
 .. figure:: datasheet_thd.png
-   :alt: Lowpass THD against input amplitude
+   :alt: Lowpass THD against input amplitude, model
 
    Lowpass THD at 400 Hz against input amplitude at the 2 kHz setting,
-   model fitted to the extracted blocks, tt.
+   model fitted to the extracted blocks, tt (run A).
+
+.. figure:: datasheet_thd_amplitude.png
+   :alt: Lowpass THD against input amplitude, transistors and model
+
+   Lowpass THD at 400 Hz against input amplitude at the 2 kHz setting,
+   extracted transistors beside the model, tt (run H). THD reaches
+   −40 dBc at 161.5 mV peak on the transistors and 161.9 mV on the model.
+
+.. figure:: datasheet_psrr.png
+   :alt: Supply rejection
+
+   Gain from VDD to LP and to BP − LP on the 500 Hz and 8 kHz settings,
+   extracted, tt (run A).
+
+.. figure:: datasheet_qtrack.png
+   :alt: Q against f0 at each setting's IQ/IF
+
+   Q against f0 with IQ/IF held at each setting's ratio, extracted, tt
+   (solid), slow_cold (dashed) and fast_hot (dotted) (run Q). The
+   dash-dot line is the large-signal limit of the Q loop, Q = 2.62
+   (section 9.2).
 
 The drawn core cells are shown below, from left to right wide_ota,
 wide_ota_q, bias_ref, tail_bank and node_cap.
@@ -332,14 +361,14 @@ wide_ota_q, bias_ref, tail_bank and node_cap.
    layout, no corner applies.
 
 The size of each cell and the wiring capacitance that Magic extracts beyond
-the devices are given below (run C).
+the devices are given below, from the extracted netlists of run S.
 
 ==========  ================  ==========  ========
 Cell        Size              Area        Wiring
 ==========  ================  ==========  ========
 wide_ota    71.3 × 44.2 um    3151 um²    138 fF
 wide_ota_q  105.7 × 44.2 um   4673 um²    218 fF
-bias_ref    139.2 × 119.8 um  16683 um²   995 fF
+bias_ref    231.6 × 330.3 um  76488 um²   3763 fF
 tail_bank   161.8 × 46.1 um   7450 um²    428 fF
 node_cap    142.0 × 82.0 um   11644 um²   132 fF
 ==========  ================  ==========  ========
@@ -350,7 +379,10 @@ other cell.
 8. f0 over corners and crossings
 ================================
 
-f0 is set by IF alone, with no trim. The pin currents are held at every
+8.1 Without trim
+----------------
+
+At the reset code f0 is set by IF alone. The pin currents are held at every
 corner, and in weak inversion the OTA gm is proportional to IF/U_T, so f0
 falls as the temperature rises and moves inversely with the node
 capacitance. Over the three corners of run S f0 stays within −5.0 % and
@@ -384,34 +416,114 @@ constant and remove the U_T part of this spread, leaving that of the
 capacitor (node_cap_value 9.06 to 11.05 pF, run C) and of the slope factor.
 No run with such a source has been made.
 
+8.2 Trim
+--------
+
+The trim scales both bias pin currents inside bias_ref by
+
+.. math::
+
+   k(c) = \frac{43 + c}{50}, \qquad c = 0 \ldots 15,
+
+one code for both, so IQ/IF and Q stay put while f0 moves with k. The
+reset code 7 gives k = 1. The code is applied on the eight trim lines of
+section 3; the register that holds it is not part of this section and is
+not built yet.
+
+**Law.** bias_ref copies each pin current into a fixed 43/50 output and a
+16/50 copy, and the copy is split into sixteen equal segments in groups of
+8, 4, 2 and 1, each group steered to the section or to a dump at VDD.
+Over the sixteen codes IQ/IF changes by at most 0.014 % (trim_char, run C).
+The table gives k on the 500 Hz setting from run C, extracted.
+
+===========  ======  =========  ========
+Figure       tt      slow_cold  fast_hot
+===========  ======  =========  ========
+k at c = 0   0.8440  0.8537     0.8415
+k at c = 7   0.9798  0.9923     0.9740
+k at c = 15  1.1371  1.1510     1.1285
+===========  ======  =========  ========
+
+**Step.** The smallest step is 0.935 of the nominal 1/50 on the 500 Hz
+setting and 0.910 on the 8 kHz setting, the largest 1.006 and 1.011, over
+the three corners (trim_monotonic and trim_monotonic_8k, run C), so every
+code raises f0. In f0 a step is 1.79 to 2.30 % at the crossings (run T).
+The off switches pass at most 0.093 of a step at fast_hot
+(trim_off_state, run C, limit 0.25).
+
+**Range against the spread.** At tt code 0 and code 15 move f0 on the
+500 Hz setting by −14.0 % and +16.1 % from code 7, and on the 8 kHz
+setting by −13.2 % and +15.0 % (run T). At 27 C and 1.2 V the untrimmed f0
+at code 7 lies between −11.3 % (ff_hot_low process and capacitor) and
++10.1 % (ss_cold_low) of 500 Hz, and mismatch adds a sigma of 1.23 % at tt
+(run T, 30 samples). The searched codes at the crossings are 2 to 13,
+two codes inside each end.
+
+**Procedure.** Trim at test at 27 C and 1.2 V on the 500 Hz setting: run
+the section at code 7 and 8 to find the direction, halve the codes until
+two neighbours bracket 500 Hz, keep the nearer, and hold that code on
+every setting. The trim bench does this in at most six AC runs. The
+table gives the results after trim (run S at the corners, run T at the
+crossings, extracted, no mismatch). Errors are at 27 C and 1.2 V; the
+drift is from there to the corner's own temperature and supply.
+
+TRIMTABLE
+
+Rows trim_f0_500 and trim_f0_8k hold both errors within ±2 %, and the
+four trim Q rows hold Q within 1.5 to 2.5 at codes 0 and 15 on both
+settings, at every corner of run S. At the crossings the narrowest figure
+is Q = 2.494 at code 15 on the 8 kHz setting at ff_cold_high. With 30
+samples of mismatch at tt the error after trim is −1.70 % to +1.48 % at
+mean ± 3 sigma on the 500 Hz setting and −2.36 % to +2.09 % on the 8 kHz
+setting, where the code is held from the 500 Hz search. The 8 kHz figure
+is beyond ±2 % at 3 sigma; a normal fit puts about 0.8 % of parts
+outside. No row takes the trim under mismatch.
+
+**Drift after trim.** The trim takes out process, capacitor and mismatch at
+27 C, not temperature. Over 0 to 70 C and 1.08 to 1.32 V f0 still drifts
+from about −14 % to +11 % of its trimmed value (table above), because the
+pin currents are held while U_T changes (section 8.1).
+
 9. Recommended operating conditions
 ===================================
 
 9.1 Normal operation
 --------------------
 
-The conditions below are those that the named runs cover. Where a range has
-not been run, only the point in use is given.
+The conditions below are those that the named runs cover.
 
 ======================  ==========================================  =====================================================
 Condition               Value                                       Run, extracted unless stated
 ======================  ==========================================  =====================================================
 Supply                  1.08 to 1.32 V                              every row of run S at slow_cold and fast_hot
 Temperature             0 to 70 C                                   every row of run S at slow_cold and fast_hot
-Input common mode       0.5 V                                       every bench of run S; no other level has been run
-Input amplitude         50 mVpp at 400 Hz, 2 kHz setting            thd2k, run S: −72.6 dBc at worst
-Input amplitude         at most 116 mV peak for −40 dBc at 400 Hz   model bench, 2 kHz setting, ff_hot_low (section 10)
+Input common mode       0.3 to 0.6 V, THD within 2 dB of 0.5 V      run CM, 8 kHz setting, slow_cold and fast_hot
+Input common mode       0.3 to 0.7 V, THD at most −40 dBc           run CM: −41.4 dBc at 0.7 V at slow_cold
+Input amplitude         50 mVpp at 400 Hz, 2 kHz setting            thd2k, run S: THD_S_WORST dBc at worst
+Input amplitude         at most 161 mV peak for −40 dBc at 400 Hz   run H, 2 kHz setting, tt, transistors and model
 Input steps             +20 mV and −100 mV from 0.5 V               step8k and step500, run S: settle at every sample
-IF source               2.37 to 40.7 nA                             the three settings of section 4, run S and run A
-IQ/IF at the pins       1.039 to 1.384, one value a setting         ac500, ac2k, ac8k at tt, run S and run A
+IF source               2.402 to 41.43 nA                           the three settings of section 4, runs S and A
+IQ/IF at the pins       RATIO_RANGE, one value a setting            ac500, ac2k, ac8k at tt, runs S and A
+Trim code               0 to 15, searched at 27 C                   trim, run S; runs T and P
+Supply ripple near f0   at most 90 uVrms                            psrr and noise8k, run S
 ======================  ==========================================  =====================================================
 
-Two limits of the operating range have not been run and are not given.
-The input amplitude at which lowpass THD reaches −40 dBc is taken from the
-model's THD curve (section 10), not from the transistor section. The input common-mode
-range has not been swept. The range of IQ/IF over which Q tunes while a
-large step still settles has not been swept either. The section has been
-run only at the IQ/IF of each setting.
+The input common-mode range is set by slow_cold, where THD at 50 mVpp
+rises from −73.9 dBc at 0.5 V to −62.1 dBc at 0.65 V and −41.4 dBc at
+0.7 V, and the section fails at 0.8 V (−5.3 dBc). At fast_hot THD stays
+at −75 dBc from 0.3 to 0.8 V. The lowpass gain at f0/5 is 1.031 to 1.039
+at every level that works. Levels below 0.3 V have not been run. The
+input amplitude at −40 dBc is 161.5 mV peak on the extracted transistors
+and 161.9 mV on the model at tt (run H); it has been run at tt only, and
+the model gives 116 mV at ff_hot_low (section 10).
+
+Near f0 a ripple on VDD reaches LP at about unity gain (+0.9 to +1.4 dB on
+the 8 kHz setting over the corners, psrr, run S). The supply ripple bound
+keeps the LP ripple below the lowest integrated noise, 101.3 uVrms at
+slow_cold (noise8k, run S), over the largest supply gain at that corner
+(1.12). Far below f0 the supply is rejected by about 45 dB at 100 Hz;
+above f0 about −7 dB of it reaches LP up to 1 MHz, because half of each
+node capacitor returns to VDD.
 
 9.2 Large-signal limit of the Q loop
 ------------------------------------
@@ -420,22 +532,56 @@ While all three OTAs slew, BP − LP grows each half cycle by a factor of
 r(r − 1)/((2 − r)(1 + r)) with r = G3/G, which reaches 1 at r = 1.618
 (Q = 2.62). Above that ratio a large disturbance grows into a limit cycle.
 This is a hand analysis, given in the DIGSOS plan design review, section 2
-(finding R4). The 500 Hz setting carries the highest IQ/IF (1.384 at the pins), so it sets the
-margin. There the step500 bench, which starts BP and LP 0.4 V apart,
-settles in every one of 30 samples at every corner with at most 0.0089 mV
-of residual (stability_mismatch_500, run S), and 1/Q stays at 0.434 or more
-at mean less 3 sigma on 100 samples (run M). IQ/IF must be kept well below
-1.618 at the 500 Hz setting. The IQ/IF at which the extracted
-section stops settling has not been found, because no run sweeps IQ.
+(finding R4). The 500 Hz setting carries the highest IQ/IF (1.382 at the
+pins), so it sets the margin. There the step500 bench, which starts BP and
+LP 0.4 V apart, settles in every one of 30 samples at every corner with
+at most STEP500_WORST mV of residual (stability_mismatch_500, run S), and 1/Q
+stays at 0.434 or more at mean less 3 sigma on 100 samples (run M, made
+before the trim with the earlier pin currents).
+
+Run L raises IQ at fixed IF in steps of 4 % on the same bench. Against the
+1 mV of the stability row the step still settles at IQ/IF = 1.491 at tt,
+1.547 at slow_cold and 1.544 at fast_hot, and no longer settles at 1.546,
+1.602 and 1.598. IQ/IF at the pins must therefore stay below 1.49 on the
+500 Hz setting, 7.9 % above the ratio in use. The trim holds IQ/IF within
+0.014 % over its codes, so it does not move this margin.
+
+Q rises with f0 at a fixed IQ/IF, because the OTAs' gm lag grows with their
+current (run Q, curve in section 7). If f0 is tuned by IF alone at the
+ratio of one setting, Q reaches the limit of 2.62 at the f0 below; the
+ratio of the 8 kHz setting does not reach it below 8 kHz. To hold Q = 2,
+IQ/IF at the pins must follow the second table (run Q).
+
+================  =======  =========  ========
+Ratio held        tt       slow_cold  fast_hot
+================  =======  =========  ========
+500 Hz setting    2012 Hz  2291 Hz    1717 Hz
+2 kHz setting     4207 Hz  4774 Hz    3565 Hz
+8 kHz setting     none     none       none
+================  =======  =========  ========
+
+=========  ========  ======  =========  ========
+IF source  f0 at tt  tt      slow_cold  fast_hot
+=========  ========  ======  =========  ========
+2.402 nA   500 Hz    1.378   1.388      1.377
+4.849 nA   1002 Hz   1.334   1.347      1.327
+9.787 nA   2000 Hz   1.266   1.283      1.255
+20.14 nA   4033 Hz   1.166   1.187      1.150
+41.43 nA   7993 Hz   1.030   1.058      1.009
+=========  ========  ======  =========  ========
+
+The second table gives IQ/IF at the pins for Q = 2 at every second IF of
+the nine that run Q took; doc/qtrack.toml holds all nine. The same IF
+gives a lower f0 at fast_hot (480 Hz to 7353 Hz over the sweep).
 
 9.3 Supply ramp and open bias pins
 ----------------------------------
 
 With both bias currents present and the supply ramped from 0 V to VDD in
 100 us on the 500 Hz setting, LP and BP − LP come within 5 mV of their
-final values in 2.29 to 4.27 ms over the three corners (startup, run S).
-One operating point of that bench converged only through ngspice's
-transient fallback. Slower ramps, and bias currents that arrive after the
+final values in 2.01 to 4.07 ms over the three corners (startup, run S).
+One operating point of this bench converged only through ngspice's
+transient fallback in an earlier run; run S was not checked for it. Slower ramps, and bias currents that arrive after the
 supply, have not been run.
 
 With a bias pin open the section behaves as below, on the 500 Hz setting
@@ -453,49 +599,50 @@ integrator OTAs carry no current and no signal passes: the lowpass gain at
 
 The runs below would give the figures that sections 9.1 to 9.3 leave open.
 
-* ac500, ac8k and step500 with IQ swept at fixed IF on each setting, for
-  the range over which Q tunes and the IQ/IF at which a large step stops
-  settling
-* thd2k and offset500 with the input common mode swept, for the
-  common-mode range
-* thd2k with the input amplitude swept on the extracted section, beside
-  the model's THD curve
+* commonmode8k below 0.3 V of common mode, for the lower end of the range
+* THD against amplitude on the extracted transistors at slow_cold and
+  fast_hot (run H is at tt only)
 * startup with ramp times beyond 100 us and bias currents that start
   after the supply
-* power8k at slow_cold and fast_hot
+* the 100-sample Q margin (run M) again with the trimmed bias_ref and the
+  present pin currents
 
 10. Model
 =========
 
 The Verilog-A model (model/ota.va, compiled by OpenVAF) represents each OTA
 as I_out = I_max·tanh((v+ − v− − V_os)/V_L) through one pole, less
-g_o·(v_out − V_cm), with white and 1/f input noise. At every corner the
-model bench fits these parameters to wide_ota and wide_ota_q on the
-extracted bias_ref and tail_bank, measures node_cap, runs the model section
-with the transistor section's source, loads and wire estimates, and runs
-the extracted transistor section beside it. The table gives the comparison
-at the three corners (run S) and at the two crossings that move f0 most
-(``make modelcrossings``, extracted cells).
+g_o·(v_out − V_cm), with white and 1/f input noise, a capacitance c_in
+from each input to ground, c_diff between the inputs and c_out at the
+output. At every corner the model bench fits these parameters to wide_ota
+and wide_ota_q on the extracted bias_ref and tail_bank, measures node_cap,
+runs the model section with the transistor section's source, loads and
+wire estimates, and runs the extracted transistor section beside it. The
+table gives the comparison at the three corners (run S) and at the two
+crossings that move f0 most (``make modelcrossings``, extracted cells).
 
 ==============  ===========  ===========  =========  =============  ========
 Corner          f0 error,    f0 error,    Q error,   Model Q,       DR,
                 500 Hz       8 kHz        larger     500 Hz/8 kHz   2 kHz
 ==============  ===========  ===========  =========  =============  ========
-tt              +2.50 %      +1.45 %      +4.49 %    2.11/2.12      58.9 dB
-slow_cold       +2.25 %      +1.45 %      +3.89 %    2.06/1.99      59.0 dB
-fast_hot        +2.42 %      +1.53 %      +6.07 %    2.14/2.25      57.8 dB
-ss_cold_low     +2.65 %      +1.35 %      +4.92 %    2.18/2.37      60.6 dB
-ff_hot_low      +2.04 %      +1.59 %      +5.16 %    2.05/1.91      55.7 dB
+tt              −0.15 %      −1.09 %      +0.36 %    2.03/2.04      59.1 dB
+slow_cold       −0.12 %      −0.90 %      +0.50 %    1.99/1.93      59.2 dB
+fast_hot        −0.64 %      −1.27 %      +1.39 %    2.04/2.13      57.8 dB
+ss_cold_low     MC_SCL
+ff_hot_low      MC_FHL
 ==============  ===========  ===========  =========  =============  ========
 
-The model runs high by a nearly fixed amount everywhere, 1.4 to 2.7 % in
-f0 and 3.9 to 6.1 % in Q. It leaves out the OTAs' own terminal capacitance
-and any lag beyond one pole. The dynamic range is the rms input amplitude
-at which lowpass THD at 400 Hz reaches −40 dBc, over the model's lowpass
-output noise from 1 Hz to 80 kHz, both at the 2 kHz setting. The −40 dBc
-point is 164 mV peak at tt and 116 mV at ff_hot_low. The model's lowpass
-noise at the 8 kHz setting is 113.1 uVrms at tt against 114.0 uVrms for the
-extracted section (noise8k, run S).
+Before the terminal capacitances were added the model ran 1.4 to 2.7 %
+high in f0 and 3.9 to 6.1 % high in Q at every corner. With them the
+larger f0 error is −0.9 to −1.3 % and the larger Q error +0.2 to +1.4 %
+(model_f0_fit within ±2 % and model_q_error within ±5 %, run S). The
+DIGSOS design notes, section 11.1, give the three tries. The dynamic range
+is the rms input amplitude at which lowpass THD at 400 Hz reaches
+−40 dBc, over the model's lowpass output noise from 1 Hz to 80 kHz, both
+at the 2 kHz setting. The −40 dBc point of the model is 161.9 mV peak at
+tt, 147.8 mV at slow_cold and 160.4 mV at fast_hot (run S). The model's
+lowpass noise at the 8 kHz setting is 109.8 uVrms at tt against
+114.1 uVrms for the extracted section (noise8k, run S).
 
 The fitted parameters at tt are listed below, each from the model bench of
 run S. The model bench prints them at every corner.
@@ -504,14 +651,17 @@ run S. The model bench prints them at every corner.
 Parameter       wide_ota      wide_ota_q    wide_ota      wide_ota_q    wide_ota      wide_ota_q
                 500 Hz        500 Hz        2 kHz         2 kHz         8 kHz         8 kHz
 ==============  ============  ============  ============  ============  ============  ============
-I_max           2.202 nA      3.061 nA      8.758 nA      11.20 nA      35.79 nA      37.30 nA
+I_max           2.204 nA      3.063 nA      8.785 nA      11.23 nA      35.91 nA      37.43 nA
 V_L             62.6 mV       62.6 mV       62.7 mV       62.6 mV       63.4 mV       63.1 mV
-gm lag at f0    4.12°         4.38°         7.38°         8.09°         14.48°        17.41°
-pole            7.03 kHz      6.60 kHz      15.5 kHz      14.1 kHz      31.4 kHz      25.8 kHz
-g_o             40.6 pS       56.6 pS       158 pS        202 pS        657 pS        683 pS
+gm lag at f0    4.12°         4.38°         7.39°         8.11°         14.51°        17.44°
+pole            7.03 kHz      6.61 kHz      15.5 kHz      14.2 kHz      31.4 kHz      25.9 kHz
+g_o             40.6 pS       56.7 pS       159 pS        202 pS        659 pS        686 pS
 V_os            −0.54 mV      −0.54 mV      −0.52 mV      −0.52 mV      −0.49 mV      −0.50 mV
-white noise     1776 nV/√Hz   1509 nV/√Hz   858 nV/√Hz    763 nV/√Hz    401 nV/√Hz    399 nV/√Hz
-1/f corner      12.4 Hz       11.5 Hz       46.0 Hz       39.6 Hz       172 Hz        122 Hz
+c_in            7.6 fF        11.9 fF       7.6 fF        11.8 fF       7.6 fF        11.7 fF
+c_diff          78.0 fF       118.1 fF      79.5 fF       120.1 fF      86.6 fF       127.2 fF
+c_out           24.8 fF       44.0 fF       25.3 fF       44.7 fF       26.4 fF       45.5 fF
+white noise     1776 nV/√Hz   1509 nV/√Hz   857 nV/√Hz    762 nV/√Hz    400 nV/√Hz    399 nV/√Hz
+1/f corner      12.4 Hz       11.5 Hz       46.2 Hz       39.7 Hz       173 Hz        123 Hz
 ==============  ============  ============  ============  ============  ============  ============
 
 The node capacitor is 10.05 pF at tt. gm is I_max/V_L, and these agree with

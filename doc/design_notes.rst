@@ -1497,9 +1497,60 @@ against 0.388 uW at tt on the 8 kHz setting), because the dumped segments
 carry 9/50 of each pin current from VDD and the pin currents were raised
 by about 2 % (section 12.5).
 
-CM_PLACEHOLDER
+``make commonmode VIEW=`` runs the section on the 8 kHz setting with
+50 mVpp at 1.6 kHz (f0/5) on an input common mode of 0.3 to 0.8 V, at
+slow_cold and fast_hot, and reads lowpass THD, the lowpass gain at the
+tone and the DC shift of LP from the input.
 
-QLIMIT_PLACEHOLDER
+===========  ================  ================  ================  ================
+Common mode  THD, slow_cold    Gain, slow_cold   THD, fast_hot     Gain, fast_hot
+===========  ================  ================  ================  ================
+0.30 V       −73.3 dBc         1.031             −73.1 dBc         1.038
+0.50 V       −73.9 dBc         1.031             −74.8 dBc         1.039
+0.60 V       −73.8 dBc         1.032             −75.0 dBc         1.039
+0.65 V       −62.1 dBc         1.032             −75.0 dBc         1.039
+0.70 V       −41.4 dBc         1.039             −75.0 dBc         1.039
+0.80 V       −5.3 dBc          1.440             −75.1 dBc         1.039
+===========  ================  ================  ================  ================
+
+At 1.08 V and 0 C THD rises by 12 dB at 0.65 V, is barely inside −40 dBc
+at 0.7 V, and the section fails at 0.8 V. The likely cause is the
+headroom between VDD and the tail of each OTA's PMOS input pair; no run
+has isolated it. At 1.32 V nothing changes up to
+0.8 V. LP stays within 1.7 mV of the input at DC at every level but 0.8 V
+at slow_cold (8.4 mV). The input common-mode range is therefore 0.3 to
+0.6 V for full linearity over the corners and 0.3 to 0.7 V for the
+specification's −40 dBc; levels below 0.3 V were not run.
+
+``make qlimit VIEW=`` runs step500 on the 500 Hz setting with IQ raised
+in steps of 4 % above the setting's source current at fixed IF, at every
+corner. The bench starts BP and LP 0.4 V apart, steps the input by
++20 mV and −100 mV, and reads the BP residual at the end of each step, as
+step500 does. The table gives the residual against IQ/IF at the pins.
+
+=======  ===========  ===========  ===========
+Scale    tt           slow_cold    fast_hot
+=======  ===========  ===========  ===========
+1.00     1.382:       1.384:       1.381:
+         0.0016 mV    0.0010 mV    0.0026 mV
+1.04     1.437:       1.438:       1.436:
+         0.0064 mV    0.0025 mV    0.0070 mV
+1.08     1.491:       1.493:       1.490:
+         0.115 mV     0.036 mV     0.019 mV
+1.12     1.546:       1.547:       1.544:
+         5.02 mV      0.958 mV     0.310 mV
+1.16     1.600:       1.602:       1.598:
+         206.6 mV     95.6 mV      7.87 mV
+=======  ===========  ===========  ===========
+
+Against the 1 mV of the stability row, the last IQ/IF at which the step
+settles is 1.491 at tt, 1.547 at slow_cold and 1.544 at fast_hot, and the
+first at which it does not is 1.546, 1.602 and 1.598. At tt the section
+at 1.600 ends the run 207 mV from its final value, half of the 0.4 V it
+started from, so the disturbance has not decayed; the hand analysis of the large-signal limit puts it at 1.618
+(DIGSOS plan: design review, section 2, finding R4). The 500 Hz setting
+runs at 1.382, 7.9 % below the last settling ratio at tt. The trim holds
+IQ/IF within 0.014 % over its codes, so it does not move this margin.
 
 ``make thdsweep`` runs lowpass THD at 400 Hz on the 2 kHz setting at tt
 against input amplitude, on the extracted transistors and on the model

@@ -3,7 +3,9 @@
 DIGSOS is a Lyon–Mead second-order section in subthreshold gm-C form, with lowpass and bandpass outputs,
 for the always-on acoustic and vibration channel of a sensor chip. It is built on IHP SG13G2 with
 sg13_lv MOS and cap_cmim at 1.2 V. The pin current IF tunes f0 from 500 Hz to 8 kHz and IQ sets Q,
-and the whole section draws under 1 uW. Nothing in it is clocked.
+and the whole section draws under 1 uW. A 4-bit trim code scales both pin currents inside the section
+by k(c) = (43 + c)/50, so that f0 can be trimmed at test; the register that holds the code is not built
+yet. Nothing in the section is clocked.
 
 The core (the three OTAs, their bias mirrors and the split node capacitors) is drawn from the kit's
 PCells and every row is signed off on its extracted netlists. A Verilog-A model, whose OTAs are fitted
@@ -18,7 +20,8 @@ read differentially as BP − LP.
 ```
    IF ──►┌──────────┐ f_sink ┌───────────┐ tail1, tail2 ──► OTA1, OTA2
    IQ ──►│ bias_ref │───────►│ tail_bank │ tailq ─────────► OTAQ
-         └──────────┘ q_sink └───────────┘
+ trim ──►└──────────┘ q_sink └───────────┘
+ (8 lines)  k(c) = (43 + c)/50 on both sinks
 
    IN ──►(+)OTA1──┬─────────────►(+)OTA2──┬──────────► LP
        ┌─►(−)     │ BP               ┌─►(−)│
@@ -107,8 +110,13 @@ The section's pins are listed below in the order of the `digsos` subcircuit.
 | bp  | output    | first integrator output; the bandpass is BP − LP |
 | if  | bias in   | current into the chip, sets f0 |
 | iq  | bias in   | current into the chip, sets Q |
+| trim3 … trim0 | input | trim code c, trim3 the most significant bit; high (VDD) steers 2^K/50 of each pin current to the section |
+| trimb3 … trimb0 | input | complement of each trim line; high steers the same current to a dump at VDD |
 | vdd | supply    | 1.08 V to 1.32 V |
 | vss | supply    | ground |
+
+Exactly one line of each trim pair is high, driven full swing from VDD. The reset code is 7 (trim2,
+trim1 and trim0 high, trim3 low), where k = 1. The trim lines drive MOS gates only.
 
 ## 4. Settings
 
@@ -141,9 +149,10 @@ make test
 
 `make BENCH CORNER=NAME` runs one testbench at one corner, for example `make ac500 CORNER=fast_hot`.
 `make layout` draws the core into build/layout/ and `make model` compiles model/ota.va into
-build/model/ota.osdi. The records outside CI are `make margin`, `make widthterm`, `make qsplit` and
-`make crossings`, on the schematic unless `VIEW=` is given, and `make modelcrossings` on the drawn cells.
-`make pins` runs the section with either bias pin open. `make datasheet` runs the testbenches at tt and
+build/model/ota.osdi. The records outside CI are `make margin`, `make widthterm`, `make qsplit`,
+`make crossings`, `make trimcrossings`, `make powercodes`, `make commonmode` and `make qlimit`, on the
+schematic unless `VIEW=` is given, and `make modelcrossings`, `make qtrack` and `make thdsweep` on the
+drawn cells. `make pins` runs the section with either bias pin open. `make datasheet` runs the testbenches at tt and
 draws the datasheet's curves with doc/plots.py.
 
 ## 6. Sign-off
@@ -166,11 +175,11 @@ The repository is laid out as follows.
 | Path | Contents |
 |------|----------|
 | spice/ | one block a file: bias_ref, tail_bank, wide_ota (both sizes), node_cap, follower_integrator, digsos; cells.py types out the three repeated-unit netlists |
-| layout/ | draw_core.py draws the five leaf cells, rules.py measures LU.b and wide-line spacing, picture.py draws the PNG |
+| layout/ | draw_core.py draws the five leaf cells, bias_ref with its trim DAC, rules.py measures LU.b and wide-line spacing, picture.py draws the PNG |
 | benches/ | ngspice testbenches, the shared section fixture and the pin settings |
 | model/ | ota.va, the tanh OTA model, and the decks of the model bench |
-| measure/ | Python measurement scripts that the testbenches run after ngspice, the model fits and the model bench |
-| sweeps/ | configurations of the records outside CI and the script that makes their kit copies |
+| measure/ | Python measurement scripts that the testbenches run after ngspice, the model fits, the model bench and the trim search |
+| sweeps/ | configurations and scripts of the records outside CI |
 | tests/ | pytest tests of the measurement and rule scripts and netlists, test inputs, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the open list |
 | doc/ | datasheet, design review, design notes, the plot script and its PNGs, and the layout picture |
