@@ -13,9 +13,11 @@ DIGSOS is a continuous-time second-order section of the Lyon–Mead kind,
 built in subthreshold gm-C form with a lowpass and a bandpass output. It is
 made for the always-on acoustic and vibration channel of a sensor chip. Two
 bias pin currents set its response: IF tunes f0 from 500 Hz to 8 kHz and IQ
-sets Q, which is held near 2. The section draws 0.388 uW at tt on the
-8 kHz setting (power8k, run S of section 6.1, extracted) and contains no
-clock.
+sets Q, which is held near 2. A 4-bit code scales both pin currents
+inside the section by k(c) = (43 + c)/50, so that f0 can be trimmed at
+test (section 8.2). The section draws 0.407 uW at tt on the 8 kHz setting
+at the reset code (power8k, run S of section 6.1, extracted) and contains
+no clock.
 
 It is built on IHP SG13G2 with sg13_lv MOS devices and cap_cmim capacitors
 at a 1.2 V supply. The three OTAs, their bias mirrors and the node
@@ -142,7 +144,7 @@ Both tail groups sit in one common-centroid row of unit columns in
 tail_bank, with the F diode and both integrator tails exactly centred and
 the Q diode and Q tail 1/18 of a column pitch either side of the centre.
 The two pin mirrors of bias_ref share one centroid in the same way. The
-copy error of IQ/IF is 1.000 to 1.012 in bias_ref and 1.001 to 1.007 in
+copy error of IQ/IF is 1.001 to 1.011 in bias_ref and 1.001 to 1.007 in
 tail_bank over the corners (bias_ref_ratio and tail_bank_ratio, run C,
 extracted). The mismatch budget behind these choices is given in the
 DIGSOS plan design review, section 2 (finding R1).
@@ -160,24 +162,28 @@ of its own run. The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss,
 capacitance). Typical is the tt figure, or for a row under mismatch the
 mean of its samples at tt.
 
-===  ===================================  ================  ===========================================================
-Run  Command                              Netlists          Scope
-===  ===================================  ================  ===========================================================
-S    ``signoff run signoff/digsos.toml``  extracted         every section row, own corners, samples
-C    ``signoff run signoff/core.toml``    extracted         the five drawn cells alone
-A    ``make datasheet``                   extracted         ac500, ac2k, ac8k, noise8k, step8k, psrr, model at tt
-X    ``make crossings VIEW=``             extracted         four crossings, no mismatch
-M    ``make margin VIEW=``                extracted         ac500, 100 samples, three corners
-T    ``make trimcrossings VIEW=``         extracted         trim bench at the four crossings, and at tt with 30 samples
-Q    ``make qtrack``                      extracted         Q against f0 at nine IF values, three corners
-H    ``make thdsweep``                    extracted, model  LP THD against amplitude, 2 kHz setting, tt
-P    ``make powercodes VIEW=``            extracted         power at codes 0, 7 and 15, three settings, three corners
-CM   ``make commonmode VIEW=``            extracted         input common mode 0.3 to 0.8 V, slow_cold and fast_hot
-L    ``make qlimit VIEW=``                extracted         step500 with IQ raised, three corners
-===  ===================================  ================  ===========================================================
+===  ========================================  ================  ===========================================================
+Run  Command                                   Netlists          Scope
+===  ========================================  ================  ===========================================================
+S    ``signoff run signoff/digsos.toml``       extracted         every section row, own corners, samples
+C    ``signoff run signoff/core.toml``         extracted         the five drawn cells alone
+A    ``make datasheet``                        extracted         ac500, ac2k, ac8k, noise8k, step8k, psrr, model at tt
+R    ``signoff sim signoff/digsos.toml psrr``  extracted         psrr at tt, slow_cold and fast_hot
+X    ``make crossings VIEW=``                  extracted         four crossings, no mismatch
+M    ``make margin VIEW=``                     extracted         ac500, 100 samples, three corners
+T    ``make trimcrossings VIEW=``              extracted         trim bench at the four crossings, and at tt with 30 samples
+Q    ``make qtrack``                           extracted         Q against f0 at nine IF values, three corners
+H    ``make thdsweep``                         extracted, model  LP THD against amplitude, 2 kHz setting, tt
+P    ``make powercodes VIEW=``                 extracted         power at codes 0, 7 and 15, three settings, three corners
+CM   ``make commonmode VIEW=``                 extracted         input common mode 0.3 to 0.8 V, slow_cold and fast_hot
+L    ``make qlimit VIEW=``                     extracted         step500 with IQ raised, three corners
+===  ========================================  ================  ===========================================================
 
 Run S and run C both ended in SIGNOFF PASS, in the CI run of a clean
-clone.
+clone. Run S does not run psrr, because no row reads it, so run R runs it
+at the three corners. Runs X, T, P, CM and L take the section at the pin
+currents of section 4; run M was made before the trim, with the earlier
+pin currents and the earlier bias_ref.
 
 6.2 Specification rows
 ----------------------
@@ -186,56 +192,66 @@ The binding rows of the specification are listed below, each from run S
 on the extracted netlists. Sampled rows give the mean less and plus
 3 sigma of 30 samples.
 
-=============  ========================================  =========  =========  =========  ==============  =====  ===========
-Row            Condition                                 Least      Typical    Greatest   Limit           Unit   Bench
-=============  ========================================  =========  =========  =========  ==============  =====  ===========
-f0_500         500 Hz setting, no trim                   474.8      499.7      501.2      350 to 650      Hz     ac500
-f0_8k          8 kHz setting, no trim                    7436       7963       7984       5600 to 10400   Hz     ac8k
-q_500          500 Hz setting                            1.984      2.020      2.021      1.5 to 2.7             ac500
-q_8k           8 kHz setting                             1.918      2.031      2.135      1.5 to 2.7             ac8k
-thd_lp         LP, 50 mVpp at 400 Hz, 2 kHz setting      −74.5      −74.2      −72.6      at most −40     dBc    thd2k
-noise_lp       LP, 1 Hz to 80 kHz, 8 kHz setting         101.2      114.0      131.8      at most 150     uVrms  noise8k
-offset_lp      LP to IN at DC, tt, 30 samples            −3.98      0.57       5.12       −15 to 15       mV     offset500
-power          VDD and both pins, 8 kHz setting, tt      –          0.388      –          at most 1       uW     power8k
-model_f0       model against extracted, both settings    +2.25      +2.50      +2.50      −5 to 5         %      model
-dynamic_range  LP at 2 kHz, model (stretch)              57.8       58.9       59.0       at least 45     dB     model
-function_tt    BP gain at 8 kHz, 8 kHz setting, tt       –          1.931      –          1.8 to 2.2             tone8k
-function       BP gain at 8 kHz, 8 kHz setting           1.837      1.931      1.931      1.0 to 2.7             tone8k
-q_mismatch     500 Hz setting, tt, 30 samples            1.740      2.044      2.349      1.5 to 2.7             ac500
-stability      BP residual after 20 and 100 mV steps     0.00014    0.00027    0.00031    at most 1       mV     step8k
-startup        supply ramp until LP follows IN           2.29       3.03       4.27       at most 20      ms     startup
-=============  ========================================  =========  =========  =========  ==============  =====  ===========
+=============  ======================================  =======  =======  ========  =============  =====  =========
+Row            Condition                               Least    Typical  Greatest  Limit          Unit   Bench
+=============  ======================================  =======  =======  ========  =============  =====  =========
+f0_500         500 Hz setting, reset code              480.1    499.8    503.4     350 to 650     Hz     ac500
+f0_8k          8 kHz setting, reset code               7340     7989     8044      5600 to 10400  Hz     ac8k
+q_500          500 Hz setting                          1.984    2.022    2.022     1.5 to 2.7            ac500
+q_8k           8 kHz setting                           1.924    2.035    2.124     1.5 to 2.7            ac8k
+thd_lp         LP, 50 mVpp at 400 Hz, 2 kHz setting    −74.2    −74.2    −72.8     at most −40    dBc    thd2k
+noise_lp       LP, 1 Hz to 80 kHz, 8 kHz setting       101.3    114.1    131.6     at most 150    uVrms  noise8k
+offset_lp      LP to IN at DC, tt, 30 samples          −2.98    1.29     5.56      −15 to 15      mV     offset500
+power          VDD and both pins, 8 kHz setting, tt    –        0.407    –         at most 1      uW     power8k
+model_f0       model against extracted, both settings  −1.27    −1.09    −0.90     −5 to 5        %      model
+dynamic_range  LP at 2 kHz, model (stretch)            57.8     59.1     59.2      at least 45    dB     model
+function_tt    BP gain at 8 kHz, 8 kHz setting, tt     –        1.936    –         1.8 to 2.2            tone8k
+function       BP gain at 8 kHz, 8 kHz setting         1.847    1.936    1.936     1.0 to 2.7            tone8k
+q_mismatch     500 Hz setting, tt, 30 samples          1.717    2.002    2.288     1.5 to 2.7            ac500
+stability      BP residual after 20 and 100 mV steps   0.00014  0.00028  0.00028   at most 1      mV     step8k
+startup        supply ramp until LP follows IN         2.01     2.83     4.07      at most 20     ms     startup
+=============  ======================================  =======  =======  ========  =============  =====  =========
 
 Power and function_tt are specified at tt only, so they have one figure.
 model_f0 gives the larger error of the two settings at each corner, with
 its sign. In thd_lp the
-least figure is the lowest distortion (fast_hot) and the greatest the
-highest (slow_cold).
+least figure is the lowest distortion (tt) and the greatest the highest
+(slow_cold). The section runs at the reset code 7 in every row.
 
 6.3 Project rows
 ----------------
 
 The project holds four rows of its own on the Q loop, each from run S on
-the extracted netlists with 30 samples at every corner, and three on the
-model section. The two residual rows take every sample, and their typical
-figure is the median of the tt samples.
+the extracted netlists with 30 samples at every corner, four on the model
+section and six on the trim. The two residual rows take every sample, and
+their typical figure is the median of the tt samples. The trim rows come
+from the trim bench with no mismatch: the f0 errors at 27 C and 1.2 V
+after the search, Q at the corner's own conditions.
 
-======================  =============================================  ========  ========  =========  =============  ====  =======
-Row                     Condition                                      Least     Typical   Greatest   Limit          Unit  Bench
-======================  =============================================  ========  ========  =========  =============  ====  =======
-q_margin_mismatch       1/Q, 500 Hz setting, mean less 3 sigma         0.418     0.490     0.578      at least 0.4         ac500
-stability_mismatch      BP residual, 8 kHz setting, every sample       0.00009   0.00018   0.00049    at most 1      mV    step8k
-stability_mismatch_500  BP residual, 500 Hz setting, every sample      0.00056   0.0029    0.0089     at most 1      mV    step500
-q_mismatch_8k           Q, 8 kHz setting, mean and 3 sigma             1.817     2.036     2.246      1.5 to 2.7           ac8k
-model_q_500             model Q, 500 Hz setting                        2.056     2.110     2.144      1.5 to 2.7           model
-model_q_8k              model Q, 8 kHz setting                         1.993     2.121     2.247      1.5 to 2.7           model
-model_q_error           model Q against extracted, larger of the two   +3.89     +4.49     +6.07      −10 to 10      %     model
-======================  =============================================  ========  ========  =========  =============  ====  =======
+======================  =============================================  =======  =======  ========  ============  ====  =======
+Row                     Condition                                      Least    Typical  Greatest  Limit         Unit  Bench
+======================  =============================================  =======  =======  ========  ============  ====  =======
+q_margin_mismatch       1/Q, 500 Hz setting, mean less 3 sigma         0.431    0.500    0.587     at least 0.4        ac500
+stability_mismatch      BP residual, 8 kHz setting, every sample       0.00007  0.00018  0.00044   at most 1     mV    step8k
+stability_mismatch_500  BP residual, 500 Hz setting, every sample      0.00081  0.0032   0.0115    at most 1     mV    step500
+q_mismatch_8k           Q, 8 kHz setting, mean and 3 sigma             1.806    2.020    2.212     1.5 to 2.7          ac8k
+model_q_500             model Q, 500 Hz setting                        1.987    2.030    2.043     1.5 to 2.7          model
+model_q_8k              model Q, 8 kHz setting                         1.933    2.042    2.133     1.5 to 2.7          model
+model_q_error           model Q against extracted, larger of the two   +0.36    +0.36    +1.39     −5 to 5       %     model
+model_f0_fit            model f0 against extracted, larger of the two  −1.27    −1.09    −0.90     −2 to 2       %     model
+trim_f0_500             f0 after trim, 500 Hz setting, 27 C, 1.2 V     −0.53    −0.04    −0.04     −2 to 2       %     trim
+trim_f0_8k              f0 after trim, 8 kHz setting, 27 C, 1.2 V      −1.00    −0.15    −0.05     −2 to 2       %     trim
+trim_q_500_c0           Q at code 0, 500 Hz setting                    1.967    1.989    1.993     1.5 to 2.5          trim
+trim_q_500_c15          Q at code 15, 500 Hz setting                   2.012    2.054    2.064     1.5 to 2.5          trim
+trim_q_8k_c0            Q at code 0, 8 kHz setting                     1.815    1.908    1.981     1.5 to 2.5          trim
+trim_q_8k_c15           Q at code 15, 8 kHz setting                    2.048    2.182    2.293     1.5 to 2.5          trim
+======================  =============================================  =======  =======  ========  ============  ====  =======
 
 The limit of q_margin_mismatch applies to the least figure, mean less
 3 sigma of 1/Q, and its greatest figure is the largest mean plus 3 sigma.
-On 100 samples (run M) mean less 3 sigma of 1/Q is 0.434, 0.437 and 0.440
-at tt, slow_cold and fast_hot. The model rows are held because the locked
+On 100 samples (run M, made before the trim with the earlier pin
+currents) mean less 3 sigma of 1/Q is 0.434, 0.437 and 0.440 at tt,
+slow_cold and fast_hot. The model rows are held because the locked
 corners nearly cancel the f0 shift, so a model without the OTAs' lag would
 pass model_f0 at the wrong Q.
 
@@ -245,17 +261,24 @@ pass model_f0 at the wrong Q.
 Each drawn cell carries rows of its own, on its extracted netlist with its
 bias chain, from run C at the three corners.
 
-==================  ====================================================  =======  =======  ========  ============  ====  =========
-Row                 Condition                                             Least    Typical  Greatest  Limit         Unit  Bench
-==================  ====================================================  =======  =======  ========  ============  ====  =========
-node_cap_value      node capacitance, both rails at AC ground             9.06     10.05    11.05     8.8 to 11.6   pF    cap_char
-wide_ota_gm         integrator OTA gm, 8 kHz setting                      481.4    563.0    611.3     387 to 719    nS    ota_char
-wide_ota_offset     integrator OTA as a follower, 500 Hz setting          0.216    0.345    0.807     −1 to 1       mV    ota_char
-wide_ota_q_offset   Q OTA as a follower, 500 Hz setting                   0.217    0.344    0.837     −1 to 1       mV    ota_char
-wide_ota_q_density  gm per tail current, Q OTA over integrator, 8 kHz     1.0049   1.0074   1.0082    0.98 to 1.02        ota_char
-bias_ref_ratio      IQ/IF copy of the pin mirrors, 500 Hz setting         1.0004   1.0016   1.0117    0.97 to 1.03        bias_char
-tail_bank_ratio     IQ/IF copy of the tail mirrors, 500 Hz setting        1.0012   1.0030   1.0069    0.97 to 1.03        bias_char
-==================  ====================================================  =======  =======  ========  ============  ====  =========
+==================  =================================================  ======  =======  ========  ============  ====  =========
+Row                 Condition                                          Least   Typical  Greatest  Limit         Unit  Bench
+==================  =================================================  ======  =======  ========  ============  ====  =========
+node_cap_value      node capacitance, both rails at AC ground          9.06    10.05    11.05     8.8 to 11.6   pF    cap_char
+wide_ota_gm         integrator OTA gm, 8 kHz setting                   475.0   564.9    616.1     387 to 719    nS    ota_char
+wide_ota_offset     integrator OTA as a follower, 500 Hz setting       0.217   0.343    0.802     −1 to 1       mV    ota_char
+wide_ota_q_offset   Q OTA as a follower, 500 Hz setting                0.217   0.342    0.832     −1 to 1       mV    ota_char
+wide_ota_q_density  gm per tail current, Q OTA over integrator, 8 kHz  1.0048  1.0074   1.0082    0.98 to 1.02        ota_char
+bias_ref_ratio      IQ/IF copy of the pin mirrors, 500 Hz setting      1.0012  1.0027   1.0112    0.97 to 1.03        bias_char
+trim_monotonic      smallest trim step, 500 Hz setting                 0.9353  0.9614   0.9614    above 0       1/50  trim_char
+trim_monotonic_8k   smallest trim step, 8 kHz setting                  0.9102  0.9404   0.9404    above 0       1/50  trim_char
+trim_off_state      off switches at codes 0 and 15, fast_hot           –       –        0.0934    below 0.25    step  trim_char
+tail_bank_ratio     IQ/IF copy of the tail mirrors, 500 Hz setting     1.0011  1.0031   1.0068    0.97 to 1.03        bias_char
+==================  =================================================  ======  =======  ========  ============  ====  =========
+
+trim_char runs bias_ref alone at every code; section 8.2 gives k at the
+ends of the code and at the reset code. trim_off_state is judged at
+fast_hot only, where the off switches leak most.
 
 The project also measures two layout rules of the kit on every drawn cell
 from the cells that run C extracted. No corner changes the geometry, so
@@ -278,27 +301,47 @@ every cell, and its planted fault (one capacitor unit of node_cap without
 its TopVia2 array) failed LVS as it must. In run S the planted fault with
 the inputs of OTAQ swapped was caught by q_8k, and the planted tail-ratio
 slip (the third Q tail unit's drain on a net of its own, in netlist and
-drawing alike) was caught by model_q_500, where the model's Q fell to 1.04
-to 1.05.
+drawing alike) was caught by model_q_500, where the model's Q fell to 1.03
+to 1.05, and the swapped inputs took q_8k to 0.60 to 0.65.
 
-6.5 Power with the bias pins at VDD
------------------------------------
+6.5 Power
+---------
 
 The power row counts each bias pin at its own pin voltage, which is what
 the section itself dissipates. A bias generator that supplies IF and IQ
 from VDD draws more from the supply. From the power8k figures of run S at
-tt on the 8 kHz setting (extracted), the section draws 0.3482 uW from VDD
-and 0.0395 uW at the two pins, 0.388 uW in all.
+tt on the 8 kHz setting at the reset code (extracted), the section draws
+0.3652 uW from VDD and 0.0418 uW at the two pins, 0.407 uW in all. The
+dumped trim segments draw 9/50 of each pin current from VDD at the reset
+code, which is part of the VDD figure. ac8k prints 36.57 nA and 37.96 nA
+at the pins at tt; counted at 1.2 V they take 0.0894 uW, so the section
+with its bias currents drawn from VDD takes 0.455 uW at tt on the 8 kHz
+setting.
 
-The pin currents were recovered from the pin powers of the same run. Each
-testbench source delivers its source current I less V/(5 V/I) into the pin
-at voltage V, so a pin power P fixes V through P = V·I·(1 − V/5 V). The
-20.42 nW at IF and 19.12 nW at IQ give pins at 0.566 V and 0.510 V carrying
-36.10 nA and 37.50 nA, the same currents that ac8k prints at tt. Counted at
-1.2 V the two pins take 73.60 nA × 1.2 V = 0.0883 uW, so the section with
-its bias currents drawn from VDD takes 0.3482 + 0.0883 = 0.437 uW at tt on
-the 8 kHz setting. Power on the other settings and at the other corners
-has not been run.
+Run P gives power on every setting at every corner at codes 0, 7 and 15,
+in uW. The first table counts the pins at their own voltage.
+
+=========  ======================  ======================  ======================
+Corner     500 Hz, c0/c7/c15       2 kHz, c0/c7/c15        8 kHz, c0/c7/c15
+=========  ======================  ======================  ======================
+tt         0.0246/0.0271/0.0299    0.0962/0.1058/0.1168    0.3707/0.4070/0.4488
+slow_cold  0.0223/0.0248/0.0273    0.0885/0.0970/0.1068    0.3410/0.3733/0.4106
+fast_hot   0.0284/0.0312/0.0344    0.1022/0.1126/0.1245    0.3881/0.4270/0.4717
+=========  ======================  ======================  ======================
+
+The second counts the pin currents as drawn from VDD. Run P prints it on
+the 8 kHz setting at every corner and on the other two at tt.
+
+=========  ======================  ======================  ======================
+Corner     500 Hz, c0/c7/c15       2 kHz, c0/c7/c15        8 kHz, c0/c7/c15
+=========  ======================  ======================  ======================
+tt         0.0293/0.0318/0.0346    0.1119/0.1215/0.1325    0.4183/0.4547/0.4965
+slow_cold  not run                 not run                 0.3715/0.4038/0.4411
+fast_hot   not run                 not run                 0.4555/0.4944/0.5392
+=========  ======================  ======================  ======================
+
+The greatest figure is 0.539 uW, on the 8 kHz setting at fast_hot at
+code 15 with the pins drawn from VDD, against the 1 uW of the power row.
 
 7. Curves
 =========
@@ -385,31 +428,33 @@ other cell.
 At the reset code f0 is set by IF alone. The pin currents are held at every
 corner, and in weak inversion the OTA gm is proportional to IF/U_T, so f0
 falls as the temperature rises and moves inversely with the node
-capacitance. Over the three corners of run S f0 stays within −5.0 % and
-+0.3 % of its tt figure on the 500 Hz setting and within −6.6 % and +0.3 %
+capacitance. Over the three corners of run S f0 stays within −3.9 % and
++0.7 % of its tt figure on the 500 Hz setting and within −8.1 % and +0.7 %
 on the 8 kHz setting. The corners tie low supply to cold and slow process,
 where the temperature and capacitance terms partly cancel.
 
 The specification's ranges also allow the crossings of process, supply,
 temperature and capacitor corner that the sign-off corners leave out. The
 four crossings of the DIGSOS design notes, section 6, were run on the
-extracted netlists (run X, no mismatch). The table gives f0 and Q there.
+extracted netlists at the reset code (run X, no mismatch). The table gives
+f0 and Q there.
 
 ============  ===========  ===========  ===========  ============
 Figure        ss_hot_low   ff_hot_low   ss_cold_low  ff_cold_high
 ============  ===========  ===========  ===========  ============
-f0 at 500 Hz  399.7 Hz     391.1 Hz     598.4 Hz     588.2 Hz
-Q at 500 Hz   1.954        1.950        2.076        2.092
-f0 at 8 kHz   6396 Hz      6275 Hz      9409 Hz      9440 Hz
-Q at 8 kHz    1.832        1.836        2.255        2.300
+f0 at 500 Hz  402.0 Hz     390.1 Hz     601.0 Hz     584.1 Hz
+Q at 500 Hz   1.952        1.940        2.077        2.093
+f0 at 8 kHz   6441 Hz      6187 Hz      9478 Hz      9374 Hz
+Q at 8 kHz    1.837        1.829        2.264        2.292
 ============  ===========  ===========  ===========  ============
 
-f0 moves from −21.8 % to +19.7 % of nominal at 500 Hz and from −21.6 % to
-+18.0 % at 8 kHz, inside the specification's 30 %. The process corner
-moves it by only about 2 % between the two hot crossings. The low figures
-are hot with the high capacitance corner and the high figures cold with the
-low one, so the spread is that of U_T and of the capacitor, as in any
-current-set gm-C filter.
+f0 moves from −22.0 % to +20.2 % of nominal at 500 Hz and from −22.7 % to
++18.5 % at 8 kHz, inside the specification's 30 %, with no trim. The
+process corner moves it by only about 3 % between the two hot crossings.
+The low figures are hot with the high capacitance corner and the high
+figures cold with the low one, so the spread is that of U_T and of the
+capacitor, as in any current-set gm-C filter. Section 8.2 gives the trim,
+which takes out the process and capacitor part at 27 C.
 
 A pin current proportional to absolute temperature would hold IF/U_T
 constant and remove the U_T part of this spread, leaving that of the
@@ -467,7 +512,17 @@ table gives the results after trim (run S at the corners, run T at the
 crossings, extracted, no mismatch). Errors are at 27 C and 1.2 V; the
 drift is from there to the corner's own temperature and supply.
 
-TRIMTABLE
+============  ====  =============  ============  =============  ============  ===
+Corner        Code  Error, 500 Hz  Error, 8 kHz  Drift, 500 Hz  Drift, 8 kHz  Run
+============  ====  =============  ============  =============  ============  ===
+tt            7     −0.04 %        −0.15 %       0              0             S
+slow_cold     11    −0.36 %        −1.00 %       +9.16 %        +9.16 %       S
+fast_hot      4     −0.53 %        −0.05 %       −9.37 %        −13.41 %      S
+ss_hot_low    11    −0.36 %        −1.00 %       −12.81 %       −12.53 %      T
+ff_hot_low    13    −0.48 %        −0.03 %       −12.05 %       −13.81 %      T
+ss_cold_low   2     −0.88 %        −1.60 %       +6.90 %        +9.17 %       T
+ff_cold_high  4     −0.53 %        −0.05 %       +10.30 %       +10.66 %      T
+============  ====  =============  ============  =============  ============  ===
 
 Rows trim_f0_500 and trim_f0_8k hold both errors within ±2 %, and the
 four trim Q rows hold Q within 1.5 to 2.5 at codes 0 and 15 on both
@@ -481,7 +536,7 @@ outside. No row takes the trim under mismatch.
 
 **Drift after trim.** The trim takes out process, capacitor and mismatch at
 27 C, not temperature. Over 0 to 70 C and 1.08 to 1.32 V f0 still drifts
-from about −14 % to +11 % of its trimmed value (table above), because the
+from −13.8 % to +10.7 % of its trimmed value (table above), because the
 pin currents are held while U_T changes (section 8.1).
 
 9. Recommended operating conditions
@@ -499,13 +554,13 @@ Supply                  1.08 to 1.32 V                              every row of
 Temperature             0 to 70 C                                   every row of run S at slow_cold and fast_hot
 Input common mode       0.3 to 0.6 V, THD within 2 dB of 0.5 V      run CM, 8 kHz setting, slow_cold and fast_hot
 Input common mode       0.3 to 0.7 V, THD at most −40 dBc           run CM: −41.4 dBc at 0.7 V at slow_cold
-Input amplitude         50 mVpp at 400 Hz, 2 kHz setting            thd2k, run S: THD_S_WORST dBc at worst
-Input amplitude         at most 161 mV peak for −40 dBc at 400 Hz   run H, 2 kHz setting, tt, transistors and model
+Input amplitude         50 mVpp at 400 Hz, 2 kHz setting            thd2k, run S: −72.8 dBc at worst
+Input amplitude         at most 111 mV peak for −40 dBc at 400 Hz   model, 2 kHz setting, run S and modelcrossings
 Input steps             +20 mV and −100 mV from 0.5 V               step8k and step500, run S: settle at every sample
 IF source               2.402 to 41.43 nA                           the three settings of section 4, runs S and A
 IQ/IF at the pins       RATIO_RANGE, one value a setting            ac500, ac2k, ac8k at tt, runs S and A
 Trim code               0 to 15, searched at 27 C                   trim, run S; runs T and P
-Supply ripple near f0   at most 90 uVrms                            psrr and noise8k, run S
+Supply ripple near f0   at most 90 uVrms                            psrr, run R; noise8k, run S
 ======================  ==========================================  =====================================================
 
 The input common-mode range is set by slow_cold, where THD at 50 mVpp
@@ -514,16 +569,19 @@ rises from −73.9 dBc at 0.5 V to −62.1 dBc at 0.65 V and −41.4 dBc at
 at −75 dBc from 0.3 to 0.8 V. The lowpass gain at f0/5 is 1.031 to 1.039
 at every level that works. Levels below 0.3 V have not been run. The
 input amplitude at −40 dBc is 161.5 mV peak on the extracted transistors
-and 161.9 mV on the model at tt (run H); it has been run at tt only, and
-the model gives 116 mV at ff_hot_low (section 10).
+and 161.9 mV on the model at tt (run H). On the transistors it has been
+run at tt only. The model gives 147.8 mV at slow_cold and 111.1 mV at
+ff_hot_low (section 10), and the lowest figure is the one given above.
 
 Near f0 a ripple on VDD reaches LP at about unity gain (+0.9 to +1.4 dB on
-the 8 kHz setting over the corners, psrr, run S). The supply ripple bound
+the 8 kHz setting and +0.4 to +0.5 dB on the 500 Hz setting over the
+corners, psrr, run R). The supply ripple bound
 keeps the LP ripple below the lowest integrated noise, 101.3 uVrms at
 slow_cold (noise8k, run S), over the largest supply gain at that corner
-(1.12). Far below f0 the supply is rejected by about 45 dB at 100 Hz;
-above f0 about −7 dB of it reaches LP up to 1 MHz, because half of each
-node capacitor returns to VDD.
+(1.12, the LP peak at slow_cold). Below f0 the supply gain falls about
+20 dB a decade, to −45 dB at 100 Hz on the 8 kHz setting and −24 dB on
+the 500 Hz setting. Above f0 about −7 dB of it reaches LP up to 1 MHz,
+because half of each node capacitor returns to VDD.
 
 9.2 Large-signal limit of the Q loop
 ------------------------------------
@@ -535,7 +593,7 @@ This is a hand analysis, given in the DIGSOS plan design review, section 2
 (finding R4). The 500 Hz setting carries the highest IQ/IF (1.382 at the
 pins), so it sets the margin. There the step500 bench, which starts BP and
 LP 0.4 V apart, settles in every one of 30 samples at every corner with
-at most STEP500_WORST mV of residual (stability_mismatch_500, run S), and 1/Q
+at most 0.0115 mV of residual (stability_mismatch_500, run S), and 1/Q
 stays at 0.434 or more at mean less 3 sigma on 100 samples (run M, made
 before the trim with the earlier pin currents).
 
@@ -628,19 +686,22 @@ Corner          f0 error,    f0 error,    Q error,   Model Q,       DR,
 tt              −0.15 %      −1.09 %      +0.36 %    2.03/2.04      59.1 dB
 slow_cold       −0.12 %      −0.90 %      +0.50 %    1.99/1.93      59.2 dB
 fast_hot        −0.64 %      −1.27 %      +1.39 %    2.04/2.13      57.8 dB
-ss_cold_low     MC_SCL
-ff_hot_low      MC_FHL
+ss_cold_low     −0.17 %      −1.32 %      +0.20 %    2.08/2.26      60.8 dB
+ff_hot_low      −0.52 %      −0.86 %      +1.44 %    1.97/1.84      55.6 dB
 ==============  ===========  ===========  =========  =============  ========
 
 Before the terminal capacitances were added the model ran 1.4 to 2.7 %
 high in f0 and 3.9 to 6.1 % high in Q at every corner. With them the
 larger f0 error is −0.9 to −1.3 % and the larger Q error +0.2 to +1.4 %
-(model_f0_fit within ±2 % and model_q_error within ±5 %, run S). The
+at the corners and the two crossings (model_f0_fit within ±2 % and
+model_q_error within ±5 % in run S). The
 DIGSOS design notes, section 11.1, give the three tries. The dynamic range
 is the rms input amplitude at which lowpass THD at 400 Hz reaches
 −40 dBc, over the model's lowpass output noise from 1 Hz to 80 kHz, both
 at the 2 kHz setting. The −40 dBc point of the model is 161.9 mV peak at
-tt, 147.8 mV at slow_cold and 160.4 mV at fast_hot (run S). The model's
+tt, 147.8 mV at slow_cold and 160.4 mV at fast_hot (run S), and
+202.0 mV at ss_cold_low and 111.1 mV at ff_hot_low (``make
+modelcrossings``). The model's
 lowpass noise at the 8 kHz setting is 109.8 uVrms at tt against
 114.1 uVrms for the extracted section (noise8k, run S).
 
@@ -703,21 +764,21 @@ listed below with the bench that covers each.
        devices the pin mirrors copied 2.4 times too much at fast_hot,
        because a diode at 1.2 nA sat at 7 to 20 mV and the input cascode fell
        into triode (DIGSOS design notes, section 3.1).
-     - bias_char (bias_ref_ratio 1.0004 to 1.0117, run C).
+     - bias_char (bias_ref_ratio 1.0012 to 1.0112, run C).
    * - Stacked mirror devices
      - Every mirror device is a series stack of 10 um long devices (ten
        0.35/10 um a unit in the OTA NMOS mirrors, twenty-four a side at
        the bottom of bias_ref), so that the diode VGS stays at 2.5 U_T or
        more at fast_hot and the mismatch meets the Q margin (DIGSOS design
        notes, sections 3.1, 3.5 and 4.5).
-     - ota_char (wide_ota_offset at most 0.81 mV, run C), q_margin_mismatch
+     - ota_char (wide_ota_offset at most 0.80 mV, run C), q_margin_mismatch
        (run S) and the 100-sample margin (run M).
    * - Three-unit Q OTA
      - OTAQ has three units of every device against two in each integrator
        OTA, and the tail bank holds both tail groups in one matched row, so
        G3/G is a drawn unit ratio (section 5).
-     - ota_char (wide_ota_q_density 1.0049 to 1.0082) and bias_char
-       (tail_bank_ratio 1.0012 to 1.0069), run C, and q_mismatch (run S).
+     - ota_char (wide_ota_q_density 1.0048 to 1.0082) and bias_char
+       (tail_bank_ratio 1.0011 to 1.0068), run C, and q_mismatch (run S).
    * - Pin currents chosen with the lag in place
      - The mirror poles lag each OTA's gm at f0, which raises Q. IQ and IF
        are chosen per setting at tt with the lag in place, so IQ/IF at the

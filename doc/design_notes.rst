@@ -898,11 +898,16 @@ extracts beyond the devices.
      - 4673 um²
      - 218 fF
      - 138
-   * - bias_ref
+   * - bias_ref, before the trim
      - 139.2 x 119.8 um
      - 16683 um²
      - 995 fF
      - 112
+   * - bias_ref, with the trim
+     - 231.6 x 330.3 um
+     - 76488 um²
+     - 3763 fF
+     - 484
    * - tail_bank
      - 161.8 x 46.1 um
      - 7450 um²
@@ -1041,7 +1046,8 @@ At tt, 1.2 V and 27 C the extracted section gave f0 of 499.7 Hz, 1993 Hz
 and 7963 Hz and Q of 2.020, 2.030 and 2.031 on the three settings (ac500,
 ac2k and ac8k), against 502.2 Hz, 2009 Hz, 8047 Hz and 1.997, 1.999, 1.995
 on the schematic. Both stay within 2 % in f0 and 5 % in Q of nominal, so
-the pin currents of section 4.5 were kept.
+the pin currents of section 4.5 were kept. With the trim in bias_ref they
+were chosen again (section 12.5).
 
 9.2 Rows
 --------
@@ -1450,7 +1456,10 @@ Ratio held        tt       slow_cold  fast_hot
 ---------------------
 
 The psrr bench drives VDD with 1 V of AC and reads LP and BP − LP from
-10 Hz to 1 MHz on the 8 kHz and 500 Hz settings at every corner. The trim
+10 Hz to 1 MHz on the 8 kHz and 500 Hz settings. It is listed in
+signoff/digsos.toml, but ``signoff run`` leaves it out because no row
+reads it, so ``signoff sim signoff/digsos.toml psrr --corner
+tt,slow_cold,fast_hot`` runs it at the three corners. The trim
 lines that are high at the reset code ride on VDD too, because their
 register shares the supply. Near f0 the supply reaches LP at about unity
 gain (+0.9 to +1.4 dB at 8 kHz, +0.4 to +0.5 dB at 500 Hz) and falls 20 dB
@@ -1460,6 +1469,25 @@ ripple. BP − LP rejects the supply above f0, where both nodes move
 together (−41 dB at 100 kHz on the 8 kHz setting). The ripple bound of the
 datasheet is the lowest noise8k figure (101.3 uVrms at slow_cold) over the
 largest LP supply gain at that corner (1.12).
+
+The figures, gain from VDD in dB (extracted, no mismatch):
+
+=================  =======  ======  =====  ====  =======
+Setting, corner    Output   100 Hz  1 kHz  f0    100 kHz
+=================  =======  ======  =====  ====  =======
+8 kHz, tt          LP       −45.1   −25.2  +1.2  −6.9
+8 kHz, tt          BP − LP  −45.0   −25.0  −1.0  −41.2
+8 kHz, slow_cold   LP       −44.9   −25.2  +0.9  −6.8
+8 kHz, slow_cold   BP − LP  −44.9   −24.9  −1.4  −40.0
+8 kHz, fast_hot    LP       −44.5   −24.6  +1.4  −7.0
+8 kHz, fast_hot    BP − LP  −44.4   −24.3  −0.8  −44.1
+500 Hz, tt         LP       −24.4   −4.6   +0.5  −6.9
+500 Hz, tt         BP − LP  −20.7   −11.1  −0.9  −50.7
+500 Hz, slow_cold  LP       −24.4   −4.4   +0.4  −6.8
+500 Hz, slow_cold  BP − LP  −20.6   −10.9  −1.0  −51.7
+500 Hz, fast_hot   LP       −24.2   −4.9   +0.4  −7.0
+500 Hz, fast_hot   BP − LP  −20.4   −11.7  −1.1  −49.5
+=================  =======  ======  =====  ====  =======
 
 11.4 Operating range
 --------------------
@@ -1702,7 +1730,21 @@ and 15 at the corner's own conditions for Q.
 
 The search conditions of a corner are its process and capacitor corner
 only, so slow_cold and ss_hot_low search the same part, as do fast_hot
-and ff_cold_high. TRIMROWS_PLACEHOLDER
+and ff_cold_high. In ``signoff run signoff/digsos.toml``
+(extracted, no mismatch) every trim row is met at the three corners.
+
+=========  ====  ====  =======  =======  =======  ========  ===========  ===========
+Corner     Code  Runs  Error,   Error,   Drift,   Drift,    Q, 500 Hz,   Q, 8 kHz,
+                       500 Hz   8 kHz    500 Hz   8 kHz     c0/c15       c0/c15
+=========  ====  ====  =======  =======  =======  ========  ===========  ===========
+tt         7     3     −0.04 %  −0.15 %  0        0         1.989/2.054  1.908/2.182
+slow_cold  11    5     −0.36 %  −1.00 %  +9.16 %  +9.16 %   1.993/2.012  1.815/2.048
+fast_hot   4     5     −0.53 %  −0.05 %  −9.37 %  −13.41 %  1.967/2.064  1.981/2.293
+=========  ====  ====  =======  =======  =======  ========  ===========  ===========
+
+slow_cold finds the same code and errors as ss_hot_low below, and
+fast_hot the same as ff_cold_high, as they must; only the drift and Q
+differ.
 
 ``make trimcrossings VIEW=`` runs the trim bench at the four crossings
 (no mismatch). Every trim row is met at each of them. Each search took
