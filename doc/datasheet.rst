@@ -77,8 +77,8 @@ Pin     Direction  Function                                    Level
 in      input      signal input                                0.5 V common mode
 lp      output     lowpass output                              follows IN at DC
 bp      output     first integrator output, bandpass is BP−LP  follows IN at DC
-if      bias in    current into the chip, sets f0              2.2 to 36 nA, pin at 0.31 to 0.57 V
-iq      bias in    current into the chip, sets Q               3.1 to 38 nA, pin at 0.29 to 0.51 V
+if      bias in    current into the chip, sets f0              2.2 to 37 nA, pin at 0.33 to 0.59 V
+iq      bias in    current into the chip, sets Q               3.1 to 38 nA, pin at 0.32 to 0.54 V
 trim3   input      trim code bit 3, most significant           0 V or VDD, full swing
 trim2   input      trim code bit 2                             0 V or VDD, full swing
 trim1   input      trim code bit 1                             0 V or VDD, full swing
@@ -105,26 +105,26 @@ line from a DC source through 1.5 kOhm.
 4. Settings
 ===========
 
-The pin currents of the three settings were chosen at tt, 1.2 V and 27 C so
-that f0 is within 2 % and Q within 5 % of nominal there, and are held fixed
-at every corner. The source currents are those of the testbench sources,
-each with a 5 V/I output resistance, so the pin receives 6 to 11 % less.
-The table gives both, with f0 and Q of the extracted section at tt. The
-500 Hz and 8 kHz figures come from run S and the 2 kHz figures from run A
-(section 6.1).
+The pin currents of the three settings were chosen at tt, 1.2 V and 27 C
+at the reset code of the trim, so that f0 is within 2 % and Q within 5 %
+of nominal there, and are held fixed at every corner. The source currents
+are those of the testbench sources, each with a 5 V/I output resistance,
+so the pin receives 6 to 12 % less. The table gives both, with f0 and Q of
+the extracted section at tt. The 500 Hz and 8 kHz figures come from run S
+and the 2 kHz figures from run A (section 6.1).
 
 =======  =========  =========  =========  =========  =============  ========  =====
 Setting  IF source  IQ source  IF at pin  IQ at pin  IQ/IF at pins  f0        Q
 =======  =========  =========  =========  =========  =============  ========  =====
-500 Hz   2.37 nA    3.268 nA   2.223 nA   3.077 nA   1.384          499.7 Hz  2.020
-2 kHz    9.62 nA    12.2 nA    8.814 nA   11.241 nA  1.275          1993 Hz   2.029
-8 kHz    40.7 nA    41.76 nA   36.096 nA  37.501 nA  1.039          7963 Hz   2.031
+500 Hz   2.402 nA   3.312 nA   2.244 nA   3.102 nA   1.382          499.8 Hz  2.022
+2 kHz    9.787 nA   12.41 nA   8.929 nA   11.373 nA  1.274          1999 Hz   2.031
+8 kHz    41.43 nA   42.51 nA   36.574 nA  37.959 nA  1.038          7989 Hz   2.035
 =======  =========  =========  =========  =========  =============  ========  =====
 
 IQ/IF at the pins is below the 1.5 that weak-inversion theory gives for
 Q = 2. The mirror poles of each OTA lag the gm, and the lag raises Q, so
 the pin currents were chosen with the lag in place. The lag grows with f0,
-which is why IQ/IF falls from 1.384 at 500 Hz to 1.039 at 8 kHz.
+which is why IQ/IF falls from 1.382 at 500 Hz to 1.038 at 8 kHz.
 
 5. Q set by a drawn unit ratio
 ==============================
@@ -558,7 +558,7 @@ Input amplitude         50 mVpp at 400 Hz, 2 kHz setting            thd2k, run S
 Input amplitude         at most 111 mV peak for −40 dBc at 400 Hz   model, 2 kHz setting, run S and modelcrossings
 Input steps             +20 mV and −100 mV from 0.5 V               step8k and step500, run S: settle at every sample
 IF source               2.402 to 41.43 nA                           the three settings of section 4, runs S and A
-IQ/IF at the pins       RATIO_RANGE, one value a setting            ac500, ac2k, ac8k at tt, runs S and A
+IQ/IF at the pins       1.038 to 1.382, one value a setting         ac500, ac2k, ac8k at tt, runs S and A
 Trim code               0 to 15, searched at 27 C                   trim, run S; runs T and P
 Supply ripple near f0   at most 90 uVrms                            psrr, run R; noise8k, run S
 ======================  ==========================================  =====================================================
@@ -782,6 +782,6 @@ listed below with the bench that covers each.
    * - Pin currents chosen with the lag in place
      - The mirror poles lag each OTA's gm at f0, which raises Q. IQ and IF
        are chosen per setting at tt with the lag in place, so IQ/IF at the
-       pins is 1.384, 1.275 and 1.039 instead of 1.5 (section 4).
+       pins is 1.382, 1.274 and 1.038 instead of 1.5 (section 4).
      - ac500 and ac8k (run S) and ac2k (run A) at tt, and q_8k and
        q_mismatch_8k over the corners (run S).

@@ -1701,7 +1701,12 @@ Setting  IF source, before    IQ source, before
 8 kHz    40.7 → 41.43 nA      41.76 → 42.51 nA
 =======  ===================  ===================
 
-RESET_PLACEHOLDER
+At these currents the extracted section at tt gives f0 of 499.8 Hz,
+1999 Hz and 7989 Hz and Q of 2.022, 2.031 and 2.035 on the three settings,
+with IQ/IF at the pins of 1.382, 1.274 and 1.038 (ac500 and ac8k in
+``signoff run signoff/digsos.toml``, ac2k in ``make datasheet``). That
+run ended in SIGNOFF PASS with every row met at every corner at the reset
+code. power8k rose from 0.388 uW to 0.407 uW at tt (section 11.4).
 
 12.6 Search
 -----------

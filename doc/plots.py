@@ -176,6 +176,16 @@ def step(root, folder):
     save(handle, folder, "datasheet_step.png")
 
 
+def thd_axes(axes, title):
+    """The -40 dBc line, labels and legend of a THD-against-amplitude plot."""
+    axes.axhline(THD_LEVEL, color="0.3", linestyle=":", label=f"{THD_LEVEL:.0f} dBc".replace("-", "\u2212"))
+    axes.grid(True, which="minor", color="0.93")
+    axes.set_xlabel("Input amplitude (mV peak)")
+    axes.set_ylabel("THD (dBc)")
+    axes.set_title(title, fontsize=10)
+    axes.legend(fontsize=8, loc="upper left")
+
+
 def thd(root, folder):
     path = bench_file(root, "model", "thd_curve.dat")
     amplitude, level = read(path, ["amplitude_mv", "thd_dbc"])
@@ -183,12 +193,7 @@ def thd(root, folder):
 
     handle, axes = figure()
     axes.semilogx(amplitude, level, color="tab:orange", marker=".", label="lowpass THD")
-    axes.axhline(THD_LEVEL, color="0.3", linestyle=":", label=f"{THD_LEVEL:.0f} dBc".replace("-", "\u2212"))
-    axes.grid(True, which="minor", color="0.93")
-    axes.set_xlabel("Input amplitude (mV peak)")
-    axes.set_ylabel("THD (dBc)")
-    axes.set_title(f"Lowpass THD, model, {CORNER}, 2 kHz setting", fontsize=10)
-    axes.legend(fontsize=8, loc="upper left")
+    thd_axes(axes, f"Lowpass THD, model, {CORNER}, 2 kHz setting")
     save(handle, folder, "datasheet_thd.png")
 
 
@@ -237,12 +242,7 @@ def thd_amplitude(root, folder):
         amplitude, level = series(path, curves, [CORNER, key], ["amplitude_mv", "thd_dbc"])
         positive(path, "amplitude_mv", amplitude)
         axes.semilogx(amplitude, level, color=color, linestyle=line, marker=".", label=label)
-    axes.axhline(THD_LEVEL, color="0.3", linestyle=":", label=f"{THD_LEVEL:.0f} dBc".replace("-", "\u2212"))
-    axes.grid(True, which="minor", color="0.93")
-    axes.set_xlabel("Input amplitude (mV peak)")
-    axes.set_ylabel("THD (dBc)")
-    axes.set_title(f"Lowpass THD at 400 Hz, extracted, {CORNER}, 2 kHz setting", fontsize=10)
-    axes.legend(fontsize=8, loc="upper left")
+    thd_axes(axes, f"Lowpass THD at 400 Hz, extracted, {CORNER}, 2 kHz setting")
     save(handle, folder, "datasheet_thd_amplitude.png")
 
 

@@ -7,7 +7,7 @@ import os
 import numpy as np
 
 from measure import ac, data, fit, noise, spectrum
-from measure.runs import folder, simulate, table, write
+from measure.runs import command_base, folder, simulate, table, write
 
 SETTINGS   = {"500": ("if_500", "iq_500", 500.0),
               "2k":  ("if_2k", "iq_2k", 2000.0),
@@ -143,10 +143,7 @@ def errors(model, transistor):
 
 def main(arguments):
     options = data.parser().parse_args(arguments)
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if name not in os.environ:
-            raise data.MeasureError(f"{name} is not set")
-    base = options.file or os.environ["SIGNOFF_DIR"]
+    base = command_base(options)
     root = os.getcwd()
     figures = {}
     model, transistor = {}, {}

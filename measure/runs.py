@@ -11,6 +11,14 @@ from measure import data
 MINUTES = 10
 
 
+def command_base(options):
+    """Run folder of a command bench, after checking what signoff sets."""
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name not in os.environ:
+            raise data.MeasureError(f"{name} is not set")
+    return options.file or os.environ["SIGNOFF_DIR"]
+
+
 def folder(base, name):
     path = os.path.join(base, name)
     os.makedirs(path, exist_ok=True)

@@ -6,7 +6,7 @@ import os
 import re
 
 from measure import ac, data
-from measure.runs import folder, simulate, table, write
+from measure.runs import command_base, folder, simulate, table, write
 
 CODES       = 16
 DECK        = "benches/trim_ac.sp"
@@ -138,10 +138,7 @@ class Runner:
 
 def main(arguments):
     options = data.parser().parse_args(arguments)
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if name not in os.environ:
-            raise data.MeasureError(f"{name} is not set")
-    base = options.file or os.environ["SIGNOFF_DIR"]
+    base = command_base(options)
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         original = handle.read()
     trimmed = trim_header(original)

@@ -52,31 +52,42 @@ The rows are listed in the order of the specification, then the project's own ro
 
 | Row | Limit | Worst | Corner | Testbench | From |
 |-----|-------|-------|--------|-----------|------|
-| f0_500 | 350 to 650 Hz | 474.8 Hz | fast_hot | ac500 | extracted |
-| f0_8k | 5.6 to 10.4 kHz | 7436 Hz | fast_hot | ac8k | extracted |
-| q_500 | 1.5 to 2.7 | 1.984 to 2.021 | slow_cold, fast_hot | ac500 | extracted |
-| q_8k | 1.5 to 2.7 | 1.918 to 2.135 | slow_cold, fast_hot | ac8k | extracted |
-| thd_lp | at most −40 dBc | −72.6 dBc | slow_cold | thd2k | extracted |
-| noise_lp | at most 150 uVrms | 131.8 uVrms | fast_hot | noise8k | extracted |
-| offset_lp | ±15 mV, 3 sigma | −4.0 to 5.1 mV | tt, 30 samples | offset500 | extracted |
-| power | at most 1 uW | 0.388 uW | tt | power8k | extracted |
-| model_f0 | ±5 % | +2.50 % | tt | model | model against extracted |
+| f0_500 | 350 to 650 Hz | 480.1 Hz | fast_hot | ac500 | extracted |
+| f0_8k | 5.6 to 10.4 kHz | 7340 Hz | fast_hot | ac8k | extracted |
+| q_500 | 1.5 to 2.7 | 1.984 to 2.022 | slow_cold, tt | ac500 | extracted |
+| q_8k | 1.5 to 2.7 | 1.924 to 2.124 | slow_cold, fast_hot | ac8k | extracted |
+| thd_lp | at most −40 dBc | −72.8 dBc | slow_cold | thd2k | extracted |
+| noise_lp | at most 150 uVrms | 131.6 uVrms | fast_hot | noise8k | extracted |
+| offset_lp | ±15 mV, 3 sigma | −3.0 to 5.6 mV | tt, 30 samples | offset500 | extracted |
+| power | at most 1 uW | 0.407 uW | tt | power8k | extracted |
+| model_f0 | ±5 % | −1.27 % | fast_hot | model | model against extracted |
 | dynamic_range (stretch) | at least 45 dB | 57.8 dB | fast_hot | model | model |
-| function_tt | 1.8 to 2.2 | 1.931 | tt | tone8k | extracted |
-| function | 1.0 to 2.7 | 1.837 | slow_cold | tone8k | extracted |
-| q_mismatch | 1.5 to 2.7, 3 sigma | 1.74 to 2.35 | tt, 30 samples | ac500 | extracted |
-| stability | at most 1 mV | 0.0003 mV | fast_hot | step8k | extracted |
-| startup | at most 20 ms | 4.27 ms | fast_hot | startup | extracted |
-| q_margin_mismatch (project) | 1/Q at least 0.4, 3 sigma | 0.418 | tt, 30 samples | ac500 | extracted |
-| stability_mismatch (project) | at most 1 mV, every sample | 0.0005 mV | fast_hot, 30 samples | step8k | extracted |
-| stability_mismatch_500 (project) | at most 1 mV, every sample | 0.0089 mV | fast_hot, 30 samples | step500 | extracted |
-| q_mismatch_8k (project) | 1.5 to 2.7, 3 sigma | 1.82 to 2.25 | slow_cold, fast_hot, 30 samples | ac8k | extracted |
-| model_q_500 (project) | 1.5 to 2.7 | 2.06 to 2.14 | slow_cold, fast_hot | model | model |
-| model_q_8k (project) | 1.5 to 2.7 | 1.99 to 2.25 | slow_cold, fast_hot | model | model |
-| model_q_error (project) | ±10 % | +6.07 % | fast_hot | model | model against extracted |
+| function_tt | 1.8 to 2.2 | 1.936 | tt | tone8k | extracted |
+| function | 1.0 to 2.7 | 1.847 | slow_cold | tone8k | extracted |
+| q_mismatch | 1.5 to 2.7, 3 sigma | 1.72 to 2.29 | tt, 30 samples | ac500 | extracted |
+| stability | at most 1 mV | 0.0003 mV | tt | step8k | extracted |
+| startup | at most 20 ms | 4.07 ms | fast_hot | startup | extracted |
+| q_margin_mismatch (project) | 1/Q at least 0.4, 3 sigma | 0.431 | tt, 30 samples | ac500 | extracted |
+| stability_mismatch (project) | at most 1 mV, every sample | 0.0004 mV | fast_hot, 30 samples | step8k | extracted |
+| stability_mismatch_500 (project) | at most 1 mV, every sample | 0.0115 mV | tt, 30 samples | step500 | extracted |
+| q_mismatch_8k (project) | 1.5 to 2.7, 3 sigma | 1.81 to 2.21 | slow_cold, fast_hot, 30 samples | ac8k | extracted |
+| model_q_500 (project) | 1.5 to 2.7 | 1.99 to 2.04 | slow_cold, fast_hot | model | model |
+| model_q_8k (project) | 1.5 to 2.7 | 1.93 to 2.13 | slow_cold, fast_hot | model | model |
+| model_q_error (project) | ±5 % | +1.39 % | fast_hot | model | model against extracted |
+| model_f0_fit (project) | ±2 % | −1.27 % | fast_hot | model | model against extracted |
+| trim_f0_500 (project) | ±2 % at 27 C after trim | −0.53 % | fast_hot | trim | extracted |
+| trim_f0_8k (project) | ±2 % at 27 C, code held | −1.00 % | slow_cold | trim | extracted |
+| trim_q_500_c0 (project) | 1.5 to 2.5 | 1.967 to 1.993 | fast_hot, slow_cold | trim | extracted |
+| trim_q_500_c15 (project) | 1.5 to 2.5 | 2.012 to 2.064 | slow_cold, fast_hot | trim | extracted |
+| trim_q_8k_c0 (project) | 1.5 to 2.5 | 1.815 to 1.981 | slow_cold, fast_hot | trim | extracted |
+| trim_q_8k_c15 (project) | 1.5 to 2.5 | 2.048 to 2.293 | slow_cold, fast_hot | trim | extracted |
 
-The model figures are from the same `signoff run signoff/digsos.toml` as the rest. The model runs 1.4 to 2.7 % high in f0 and 3.9 to 6.1 % high in Q at every
-corner and at the two crossings that move f0 most (doc/design_notes.rst, section 10).
+Every row is taken at the reset code 7 of the trim except the trim rows. The trim rows come from the
+trim bench: at each corner it searches the code on the 500 Hz setting at that corner's process and
+capacitor with 27 C and 1.2 V, holds it, and gives f0 after trim at 27 C on both settings and Q at codes
+0 and 15 at the corner's own temperature and supply. The model, with each OTA's terminal capacitances
+fitted, runs 0.9 to 1.3 % low in f0 and 0.2 to 1.4 % high in Q at every corner and at the two crossings
+that move f0 most (doc/design_notes.rst, section 11.1).
 
 The drawn cells are signed off on their own by `signoff run signoff/core.toml`: no DRC violation in the
 kit's deck, an LVS match for each cell, one row on each block with its bias, the project's own
@@ -90,14 +101,23 @@ cells are shown below, from left to right, with their sizes in the table that fo
 |------|------|------|------------------|
 | wide_ota | 71.3 × 44.2 um | 3151 um² | 138 fF |
 | wide_ota_q | 105.7 × 44.2 um | 4673 um² | 218 fF |
-| bias_ref | 139.2 × 119.8 um | 16683 um² | 995 fF |
+| bias_ref, with the trim DAC | 231.6 × 330.3 um | 76488 um² | 3763 fF |
 | tail_bank | 161.8 × 46.1 um | 7450 um² | 428 fF |
 | node_cap (two in the section) | 142.0 × 82.0 um | 11644 um² | 132 fF |
 
-Records made outside CI are kept in doc/design_notes.rst: the Q margin on 100 samples (1/Q at mean
-less 3 sigma of 0.434 at worst, extracted), the split of the Q spread, and the four crossings of the
-corner ranges, where f0 moves from −21.8 % to +19.7 % on the extracted netlists, and the model against
-the transistors at two of them.
+signoff/core.toml also holds trim_char on bias_ref alone: k at every code, the smallest step (0.91 of
+the nominal 1/50 at worst, so every code raises k) and the off-state error at fast_hot (0.093 of a step,
+limit 0.25).
+
+Records made outside CI are kept in doc/design_notes.rst, each on the extracted netlists: the Q margin
+on 100 samples (1/Q at mean less 3 sigma of 0.434 at worst, made before the trim), the split of the Q
+spread, the four crossings of the corner ranges, where f0 moves from −22.7 % to +20.2 % without trim,
+and the model against the transistors at two of them; the trim at the four crossings (f0 after trim
+within −1.60 % and −0.03 %) and at tt with 30 samples (−1.70 % to +1.48 % at mean ± 3 sigma on the
+500 Hz setting, −2.36 % to +2.09 % on the 8 kHz setting, where the code is held); Q against f0 at
+fixed IQ/IF; power at codes 0, 7 and 15 on every setting and corner (0.539 uW at most, pins drawn from
+VDD); the input common-mode range (0.3 to 0.7 V for −40 dBc); the IQ/IF at which a large step stops
+settling (above 1.491 at tt); and THD against amplitude on the transistors beside the model.
 
 ## 3. Pins
 
@@ -120,18 +140,19 @@ trim1 and trim0 high, trim3 low), where k = 1. The trim lines drive MOS gates on
 
 ## 4. Settings
 
-The pin currents were chosen at tt, 1.2 V and 27 C, so that f0 is within 2 % and Q within 5 % of
-nominal there, and are held fixed at every corner. They are the bench source currents, each with its
-5 V/I source resistance, in benches/settings.spice. After extraction f0 and Q stayed within those
-bounds at tt, so the currents were kept.
+The pin currents were chosen at tt, 1.2 V and 27 C at the reset code of the trim, so that f0 is within 2 %
+and Q within 5 % of nominal there, and are held fixed at every corner. They are the bench source
+currents, each with its 5 V/I source resistance, in benches/settings.spice. They were chosen again when
+the trim DAC entered bias_ref, because the reset code's k came out about 2 % below 1.
 
-| Setting | f0     | IF      | IQ       | IQ/IF at the pins |
-|---------|--------|---------|----------|-------------------|
-| low     | 500 Hz | 2.37 nA | 3.268 nA | 1.384 |
-| mid     | 2 kHz  | 9.62 nA | 12.2 nA  | 1.275 |
-| high    | 8 kHz  | 40.7 nA | 41.76 nA | 1.039 |
+| Setting | f0     | IF       | IQ       | IQ/IF at the pins |
+|---------|--------|----------|----------|-------------------|
+| low     | 500 Hz | 2.402 nA | 3.312 nA | 1.382 |
+| mid     | 2 kHz  | 9.787 nA | 12.41 nA | 1.274 |
+| high    | 8 kHz  | 41.43 nA | 42.51 nA | 1.038 |
 
-The IQ/IF at the pins is printed by ac500, ac2k and ac8k at tt.
+The IQ/IF at the pins is printed by ac500, ac2k and ac8k at tt. benches/section.spice drives the trim
+lines from DC sources at the parameter trim_code, 7 unless a bench sets another code.
 
 ## 5. Set-up
 
