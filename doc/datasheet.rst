@@ -450,7 +450,7 @@ Q at 8 kHz    1.837        1.829        2.264        2.292
 
 f0 moves from −22.0 % to +20.2 % of nominal at 500 Hz and from −22.7 % to
 +18.5 % at 8 kHz, inside the specification's 30 %, with no trim. The
-process corner moves it by only about 3 % between the two hot crossings.
+process corner moves it by only 3 to 4 % between the two hot crossings.
 The low figures are hot with the high capacitance corner and the high
 figures cold with the low one, so the spread is that of U_T and of the
 capacitor, as in any current-set gm-C filter. Section 8.2 gives the trim,

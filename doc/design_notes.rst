@@ -1650,7 +1650,9 @@ with its gate at VSS and its ends at the sink or VDD and at the group
 node, so that each replica passes what the real switch passes when off. It
 sums the off steering switches at code 0, which take current from the
 sink, and the off dump switches at code 15, which take it from the groups,
-on the 500 Hz setting, and gives the larger in steps. The row trim_off_state asks for less than a quarter of a step at
+on the 500 Hz setting, and gives the larger in steps. ``signoff run
+signoff/core.toml`` notes the eight replicas as kit devices that are in no
+layout: they belong to the bench, not to bias_ref. The row trim_off_state asks for less than a quarter of a step at
 fast_hot. Run C gives 0.093 steps at fast_hot, 0.010 at tt and 0.001 at
 slow_cold.
 

@@ -186,8 +186,12 @@ signoff/core.toml with its planted layout fault caught by LVS, and signoff/digso
 at every corner and its two planted circuit faults caught (otaq_swapped by q_8k, tail_ratio by
 model_q_500). signoff/pending holds only later work.
 
-`.ci/run` was run on a clean clone with an empty HOME and exited 0 in 29 minutes 32 seconds on eight
-cores. The sampled step500 runs and the model bench with its fault take most of it.
+`.ci/run` was run on a clean clone with an empty HOME and exited 0 in 48 minutes 7 seconds on eight
+cores, against 29 minutes 32 seconds before the trim. Both configurations ended in SIGNOFF PASS in that
+run. The spec group of signoff/digsos.toml took 41 minutes of it, and the sampled step8k and step500
+runs (90 each) took four fifths of its simulation time, about 83 s a run. bias_ref with its trim DAC
+holds 484 devices against 112 before, which every section bench now carries. CI misses the 30-minute
+aim; no bench was shortened to meet it.
 
 ## 7. Files
 
