@@ -143,7 +143,7 @@ def errors(model, transistor):
 
 def main(arguments):
     options = data.parser().parse_args(arguments)
-    base = command_base(options)
+    base = command_base(options.file)
     root = os.getcwd()
     figures = {}
     model, transistor = {}, {}

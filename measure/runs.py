@@ -11,12 +11,12 @@ from measure import data
 MINUTES = 10
 
 
-def command_base(options):
+def command_base(file=None):
     """Run folder of a command bench, after checking what signoff sets."""
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if name not in os.environ:
             raise data.MeasureError(f"{name} is not set")
-    return options.file or os.environ["SIGNOFF_DIR"]
+    return file or os.environ["SIGNOFF_DIR"]
 
 
 def folder(base, name):

@@ -138,7 +138,7 @@ class Runner:
 
 def main(arguments):
     options = data.parser().parse_args(arguments)
-    base = command_base(options)
+    base = command_base(options.file)
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         original = handle.read()
     trimmed = trim_header(original)

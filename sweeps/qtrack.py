@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 
 from measure import ac, data  # noqa: E402
-from measure.runs import folder, simulate, table, write  # noqa: E402
+from measure.runs import command_base, folder, simulate, table, write  # noqa: E402
 
 SETTINGS    = {"500": 500.0, "2k": 2000.0, "8k": 8000.0}
 POINTS      = 9
@@ -124,10 +124,7 @@ def crossing(f0, q_inverse, target):
 # ----------------------------------------------------------------------------
 
 def bench():
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if name not in os.environ:
-            raise data.MeasureError(f"{name} is not set")
-    base = os.environ["SIGNOFF_DIR"]
+    base = command_base()
     root = os.getcwd()
     currents = pin_currents(root)
     ratios = {tag: currents[f"iq_{tag}"] / currents[f"if_{tag}"] for tag in SETTINGS}
