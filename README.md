@@ -105,7 +105,7 @@ cells are shown below, from left to right, with their sizes in the table that fo
 | tail_bank | 161.8 × 46.1 um | 7450 um² | 428 fF |
 | node_cap (two in the section) | 142.0 × 82.0 um | 11644 um² | 132 fF |
 
-signoff/core.toml also holds trim_char on bias_ref alone: k at every code, the smallest step (0.91 of
+signoff/core.toml also holds trim_char on the extracted bias_ref alone: k at every code, the smallest step (0.91 of
 the nominal 1/50 at worst, so every code raises k) and the off-state error at fast_hot (0.093 of a step,
 limit 0.25).
 
@@ -151,7 +151,8 @@ the trim DAC entered bias_ref, because the reset code's k came out about 2 % bel
 | mid     | 2 kHz  | 9.787 nA | 12.41 nA | 1.274 |
 | high    | 8 kHz  | 41.43 nA | 42.51 nA | 1.038 |
 
-The IQ/IF at the pins is printed by ac500, ac2k and ac8k at tt. benches/section.spice drives the trim
+The IQ/IF at the pins is printed by ac500, ac2k and ac8k at tt on the extracted netlists (ac500 and ac8k
+in `signoff run signoff/digsos.toml`, ac2k in `make datasheet`). benches/section.spice drives the trim
 lines from DC sources at the parameter trim_code, 7 unless a bench sets another code.
 
 ## 5. Set-up
@@ -184,7 +185,9 @@ row not met with its best figure and each part not built yet. CI runs `make test
 FAIL, so a row that was met and is missed fails CI. Both configurations end in SIGNOFF PASS:
 signoff/core.toml with its planted layout fault caught by LVS, and signoff/digsos.toml with every row met
 at every corner and its two planted circuit faults caught (otaq_swapped by q_8k, tail_ratio by
-model_q_500). signoff/pending holds only later work.
+model_q_500). signoff/pending holds the later work and one figure that no row takes: the f0 error after
+trim on the 8 kHz setting under mismatch (−2.36 to +2.09 % at mean ± 3 sigma against ±2 %, made outside
+CI by `make trimcrossings VIEW=` on the extracted netlists).
 
 `.ci/run` was run on a clean clone with an empty HOME and exited 0 in 48 minutes 7 seconds on eight
 cores, against 29 minutes 32 seconds before the trim. Both configurations ended in SIGNOFF PASS in that
