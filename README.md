@@ -189,7 +189,7 @@ model_q_500). signoff/pending holds the later work and one figure that no row ta
 trim on the 8 kHz setting under mismatch (−2.36 to +2.09 % at mean ± 3 sigma against ±2 %, made outside
 CI by `make trimcrossings VIEW=` on the extracted netlists).
 
-`.ci/run` was run on a clean clone with an empty HOME and exited 0 in 48 minutes 7 seconds on eight
+`.ci/run` was run on a clean clone with an empty HOME and exited 0 in 48 minutes 21 seconds on eight
 cores, against 29 minutes 32 seconds before the trim. Both configurations ended in SIGNOFF PASS in that
 run. The spec group of signoff/digsos.toml took 41 minutes of it, and the sampled step8k and step500
 runs (90 each) took four fifths of its simulation time, about 83 s a run. bias_ref with its trim DAC
