@@ -9,8 +9,11 @@
 
 Vdd      vdd      0        {vdd}
 
-* step8k scaled by 16: +20 mV at 32 ms, -100 mV at 64 ms, 160 us edges
-Vin      src      0        pwl(0 0.5  32m 0.5  32.16m 0.52  64m 0.52  64.16m 0.42)
+* step8k scaled by 16: +20 mV at 32 ms, -100 mV at 48 ms, 160 us edges
+* The 16 ms after each step hold 10 decay times (2Q/w0 = 1.6 ms at
+* Q = 2.5), and the large-signal recovery from the initial condition
+* keeps 32 ms.
+Vin      src      0        pwl(0 0.5  32m 0.5  32.16m 0.52  48m 0.52  48.16m 0.42)
 
 * start with BP and LP 0.4 V apart, far beyond the linear range
 .ic v(bp)=0.7 v(lp)=0.3
@@ -20,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 16u 96m 0 16u
+tran 16u 64m 0 16u
 wrdata tran.dat in bp lp
 .endc
 .end

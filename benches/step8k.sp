@@ -9,8 +9,11 @@
 
 Vdd      vdd      0        {vdd}
 
-* +20 mV at 2 ms, -100 mV at 4 ms, 10 us edges
-Vin      src      0        pwl(0 0.5  2m 0.5  2.01m 0.52  4m 0.52  4.01m 0.42)
+* +20 mV at 2 ms, -100 mV at 3 ms, 10 us edges
+* At Q = 2.5 a small-signal ring decays with 2Q/w0 = 0.1 ms, so the 1 ms
+* after each step holds 10 decay times. The recovery from the initial
+* condition is a large-signal ring-down, slower than that, and keeps 2 ms.
+Vin      src      0        pwl(0 0.5  2m 0.5  2.01m 0.52  3m 0.52  3.01m 0.42)
 
 * start with BP and LP 0.4 V apart, far beyond the linear range
 .ic v(bp)=0.7 v(lp)=0.3
@@ -20,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 1u 6m 0 1u
+tran 1u 4m 0 1u
 wrdata tran.dat in bp lp
 .endc
 .end

@@ -92,9 +92,9 @@ def iq_figures(deck):
 
         # a section stuck or ringing beyond the row's limit has not settled
         try:
-            residual = step.measure(time, vin, bp, lp, EVENTS, AMPLITUDES, STEP_WINDOW)["bp_residual_mv"]
+            residual = step.measure(time, vin, bp, lp, EVENTS, AMPLITUDES, [STEP_WINDOW] * len(EVENTS))["bp_residual_mv"]
         except data.MeasureError as error:
-            if "stuck" not in str(error) and "does not respond" not in str(error):
+            if not any(text in str(error) for text in ("stuck", "does not respond", "not within 1 mV")):
                 raise
             residual = None
         if residual is not None:

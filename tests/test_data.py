@@ -16,7 +16,7 @@ COMMANDS = [
     "spectrum gain --freq 8000 --periods 10",
     "noise --low 1 --high 80000 --split 1000",
     "offset --window 1e-3",
-    "step --events 0,5e-3 --amplitudes 0.4,0.02 --window 5e-4",
+    "step --events 0,5e-3 --amplitudes 0.4,0.02 --windows 1e-3,5e-4",
     "settle --band 5e-3 --window 1e-2",
     "power --window 1e-3",
 ]

@@ -10,9 +10,10 @@ from measure import step
 EVENTS = [0.0, 5e-3, 10e-3]
 AMPLITUDES = [0.4, 0.02, -0.1]
 STOP = 15e-3
-WINDOW = 0.5e-3
+WINDOWS = [1e-3, 0.5e-3, 0.5e-3]
 OMEGA = 2 * np.pi * 8000
-ARGUMENTS = "step --events 0,5e-3,10e-3 --amplitudes 0.4,0.02,-0.1 --window 5e-4"
+ARGUMENTS = "step --events 0,5e-3,10e-3 --amplitudes 0.4,0.02,-0.1 --windows 1e-3,5e-4,5e-4"
+SETTLED = (5e-4, 5e-4, 5e-4)
 
 
 def difference(time, decays, tone=0.0, rings=AMPLITUDES):
@@ -35,14 +36,22 @@ def record(uneven, decays, tone=0.0, gap=0.002, rings=AMPLITUDES):
 
 def expected(decays, tone=0.0):
     ends = EVENTS[1:] + [STOP]
-    return [np.ptp(difference(np.linspace(end - WINDOW, end, 200001), decays, tone)) * 1e3 for end in ends]
+    return [np.ptp(difference(np.linspace(end - window, end, 200001), decays, tone)) * 1e3
+            for end, window in zip(ends, WINDOWS)]
+
+
+def expected_recovery(decays):
+    time = np.linspace(0, EVENTS[1], 400001)
+    values = difference(time, decays)
+    settled = np.mean(values[time >= EVENTS[1] - WINDOWS[0]])
+    return time[np.flatnonzero(np.abs(values - settled) > 1e-3)[-1]] * 1e3
 
 
 def run(columns):
-    return step.measure(columns["time"], columns["in"], columns["bp"], columns["lp"], EVENTS, AMPLITUDES, WINDOW)
+    return step.measure(columns["time"], columns["in"], columns["bp"], columns["lp"], EVENTS, AMPLITUDES, WINDOWS)
 
 
-@pytest.mark.parametrize("decays, worst", [((1e-3, 5e-4, 5e-4), 1), ((5e-4, 5e-4, 1e-3), 3)])
+@pytest.mark.parametrize("decays, worst", [((7e-4, 5e-4, 5e-4), 1), ((5e-4, 5e-4, 1e-3), 3)])
 def test_worst_interval(uneven, decays, worst):
     figures = run(record(uneven, decays))
     residuals = expected(decays)
@@ -53,10 +62,27 @@ def test_worst_interval(uneven, decays, worst):
 
 
 def test_command(command, uneven):
-    decays = (1e-3, 5e-4, 5e-4)
+    decays = (7e-4, 5e-4, 5e-4)
     figures = command(ARGUMENTS, files={"tran.dat": record(uneven, decays)}).figures()
-    assert list(figures) == ["bp_residual_mv", "residual_1_mv", "residual_2_mv", "residual_3_mv"]
+    assert list(figures) == ["bp_residual_mv", "residual_1_mv", "residual_2_mv", "residual_3_mv", "recovery_ms"]
     assert figures["bp_residual_mv"] == pytest.approx(max(expected(decays)), rel=0.01)
+
+
+@pytest.mark.parametrize("decays", [(3e-4, 5e-4, 5e-4), (7e-4, 5e-4, 5e-4)])
+def test_recovery(uneven, decays):
+    figures = run(record(uneven, decays))
+    assert figures["recovery_ms"] == pytest.approx(expected_recovery(decays), abs=0.01)
+
+
+def test_windows_per_event(uneven):
+    # a 0.25 ms window on the last event sees the same decay later in its interval
+    decays = (5e-4, 5e-4, 1e-3)
+    columns = record(uneven, decays)
+    wide = step.measure(columns["time"], columns["in"], columns["bp"], columns["lp"], EVENTS, AMPLITUDES,
+                        [1e-3, 0.5e-3, 1e-3])
+    narrow = run(columns)
+    assert wide["residual_1_mv"] == pytest.approx(narrow["residual_1_mv"])
+    assert wide["residual_3_mv"] > narrow["residual_3_mv"]
 
 
 def test_steady_tone_is_not_hidden(command, uneven):
@@ -70,36 +96,45 @@ def test_steady_tone_is_not_hidden(command, uneven):
 # Records that print nothing
 # ----------------------------------------------------------------------------
 
+def test_unrecovered_prints_nothing(command, uneven):
+    columns = record(uneven, (2e-3, 5e-4, 5e-4))
+    assert "not within 1 mV" in command(ARGUMENTS, files={"tran.dat": columns}).reason()
+
+
 def test_dead_section_prints_nothing(command, uneven):
-    columns = record(uneven, (1e-3, 5e-4, 5e-4))
+    columns = record(uneven, SETTLED)
     columns["bp"] = columns["lp"] + 0.005
     assert "does not respond" in command(ARGUMENTS, files={"tran.dat": columns}).reason()
 
 
 def test_dead_after_start_prints_nothing(command, uneven):
-    columns = record(uneven, (1e-3, 5e-4, 5e-4), rings=[0.4, 0, 0])
+    columns = record(uneven, SETTLED, rings=[0.4, 0, 0])
     assert "event 2" in command(ARGUMENTS, files={"tran.dat": columns}).reason()
 
 
 def test_weak_step_response_prints_nothing(command, uneven):
-    columns = record(uneven, (1e-3, 5e-4, 5e-4))
-    arguments = "step --events 0,5e-3,10e-3 --amplitudes 0.4,0.2,-0.1 --window 5e-4"
+    columns = record(uneven, SETTLED)
+    arguments = "step --events 0,5e-3,10e-3 --amplitudes 0.4,0.2,-0.1 --windows 1e-3,5e-4,5e-4"
     assert "event 2" in command(arguments, files={"tran.dat": columns}).reason()
 
 
 @pytest.mark.parametrize("gap", [0.040, -0.040])
 def test_stuck_prints_nothing(command, uneven, gap):
-    columns = record(uneven, (1e-3, 5e-4, 5e-4), gap=gap)
+    columns = record(uneven, SETTLED, gap=gap)
     assert "stuck" in command(ARGUMENTS, files={"tran.dat": columns}).reason()
 
 
 @pytest.mark.parametrize("arguments, reason", [
-    ("--events 0,5e-3 --amplitudes 0.4,0.02,-0.1 --window 5e-4", "same"),
-    ("--events 0,10e-3,5e-3 --amplitudes 0.4,0.02,-0.1 --window 5e-4", "rise"),
-    ("--events 0,5e-3,10e-3 --amplitudes 0.4,0.02,-0.1 --window 6e-3", "window"),
-    ("--events 0,5e-3,16e-3 --amplitudes 0.4,0.02,-0.1 --window 5e-4", "window"),
-    ("--events 0,5e-3,x --amplitudes 0.4,0.02,-0.1 --window 5e-4", "events"),
+    ("--events 0,5e-3 --amplitudes 0.4,0.02,-0.1 --windows 1e-3,5e-4", "same"),
+    ("--events 0,10e-3,5e-3 --amplitudes 0.4,0.02,-0.1 --windows 1e-3,5e-4,5e-4", "rise"),
+    ("--events 0,5e-3,10e-3 --amplitudes 0.4,0.02,-0.1 --windows 1e-3,6e-3,5e-4", "window"),
+    ("--events 0,5e-3,16e-3 --amplitudes 0.4,0.02,-0.1 --windows 1e-3,5e-4,5e-4", "window"),
+    ("--events 0,5e-3,10e-3 --amplitudes 0.4,0.02,-0.1 --windows 1e-3,5e-4", "one each"),
+    ("--events 0,5e-3,10e-3 --amplitudes 0.4,0.02,-0.1 --windows 1e-3,5e-4,5e-4,5e-4", "one each"),
+    ("--events 0,5e-3,10e-3 --amplitudes 0.4,0.02,-0.1 --windows 1e-3,0,5e-4", "positive"),
+    ("--events 0,5e-3,10e-3 --amplitudes 0.4,0.02,-0.1 --window 5e-4", "windows"),
+    ("--events 0,5e-3,x --amplitudes 0.4,0.02,-0.1 --windows 1e-3,5e-4,5e-4", "events"),
 ])
 def test_bad_events_print_nothing(command, uneven, arguments, reason):
-    columns = record(uneven, (1e-3, 5e-4, 5e-4))
+    columns = record(uneven, SETTLED)
     assert reason in command(f"step {arguments}", files={"tran.dat": columns}).reason()
