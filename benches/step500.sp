@@ -23,6 +23,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* 125 points a period of f0. At 62 the residual at fast_hot rose by 23 %,
+* past the 10 % allowed, so the finer step stays.
 tran 16u 64m 0 16u
 wrdata tran.dat in bp lp
 .endc

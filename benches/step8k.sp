@@ -23,6 +23,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* 125 points a period of f0. At 62 the first event's sub-uV residual
+* moved 2.5 times at tt, past the 10 % allowed, so the finer step stays.
 tran 1u 4m 0 1u
 wrdata tran.dat in bp lp
 .endc
