@@ -26,16 +26,22 @@ FLATTEST    = 0.002
 # Search
 # ----------------------------------------------------------------------------
 
-def search(f0, target, codes=CODES):
-    known = {}
+def search(f0, target, codes=CODES, held=()):
+    settings = [(f0, target)] + list(held)
+    tables = [{} for _ in settings]
+    known = tables[0]
 
-    def probe(code):
-        if code not in known:
-            value = f0(code)
+    def probe(code, setting=0):
+        table = tables[setting]
+        if code not in table:
+            value = settings[setting][0](code)
             if not value > 0:
                 raise data.MeasureError(f"f0 at code {code} is {value:g}, not positive")
-            known[code] = value
-        return known[code]
+            table[code] = value
+        return table[code]
+
+    def error(code):
+        return max(abs(probe(code, setting) / aim - 1) for setting, (_, aim) in enumerate(settings))
 
     # first halving on the middle pair, which also gives the direction
     lower, upper = codes // 2 - 1, codes // 2
@@ -58,20 +64,22 @@ def search(f0, target, codes=CODES):
         else:
             last = middle
 
-    # nearer of the pair, then its neighbours
+    # of the pair, the smaller larger error over the settings, then its neighbours
     pair = [code for code in (first, last) if 0 <= code < codes]
-    chosen = min(pair, key=lambda code: abs(probe(code) - target))
+    errors = {code: (error(code), abs(probe(code) - target)) for code in pair}
+    chosen = min(errors, key=errors.get)
     for code in (chosen - 1, chosen + 1):
         if 0 <= code < codes:
             probe(code)
 
-    # every step seen must rise the same way
-    ordered = sorted(known)
-    for left, right in zip(ordered, ordered[1:]):
-        rise = sign * (known[right] - known[left]) / (right - left)
-        if rise < FLATTEST * known[left]:
-            raise data.MeasureError(f"f0 is not monotonic between codes {left} and {right} "
-                                    f"({known[left]:g} Hz and {known[right]:g} Hz)")
+    # every step seen must rise the same way, on every setting
+    for table in tables:
+        ordered = sorted(table)
+        for left, right in zip(ordered, ordered[1:]):
+            rise = sign * (table[right] - table[left]) / (right - left)
+            if rise < FLATTEST * table[left]:
+                raise data.MeasureError(f"f0 is not monotonic between codes {left} and {right} "
+                                        f"({table[left]:g} Hz and {table[right]:g} Hz)")
 
     # a target beyond an end code by more than half a step is out of range
     for end, inner in ((0, 1), (codes - 1, codes - 2)):
@@ -116,11 +124,14 @@ class Runner:
         self.base = base
         self.root = root
         self.header = header
+        self.done = {}
         self.count = 0
 
     def run(self, tag, code, condition):
         if not 0 <= code < CODES:
             raise data.MeasureError(f"code {code} is outside 0 to {CODES - 1}")
+        if (tag, code, condition) in self.done:
+            return self.done[tag, code, condition]
         path = folder(self.base, f"{condition}_{tag}_c{code:02d}")
         if condition == "trim":
             link = os.path.join(path, "header.spice")
@@ -129,7 +140,8 @@ class Runner:
         write(path, "setting.spice", setting_lines(tag, code))
         simulate(path, DECK, self.root)
         self.count += 1
-        return response(path)
+        self.done[tag, code, condition] = response(path)
+        return self.done[tag, code, condition]
 
 
 # ----------------------------------------------------------------------------
@@ -145,11 +157,15 @@ def main(arguments):
     runner = Runner(base, os.getcwd(), trimmed)
 
     # search at 27 C and 1.2 V
-    target = SETTINGS[SEARCHED][2]
-    code, known = search(lambda value: runner.run(SEARCHED, value, "trim")["f0_hz"], target)
+    # The search measures every setting at the kept code, so the f0 below
+    # comes from the runs it made.
+    def measured(tag):
+        return lambda code: runner.run(tag, code, "trim")["f0_hz"]
+
+    held = [(measured(tag), SETTINGS[tag][2]) for tag in SETTINGS if tag != SEARCHED]
+    code, _ = search(measured(SEARCHED), SETTINGS[SEARCHED][2], held=held)
     searched = runner.count
-    f0_trim = {SEARCHED: known[code]}
-    f0_trim["8k"] = runner.run("8k", code, "trim")["f0_hz"]
+    f0_trim = {tag: measured(tag)(code) for tag in SETTINGS}
 
     # held code at the corner's own temperature and supply
     # At a corner that is already at 27 C and 1.2 V the trim runs stand.
@@ -162,7 +178,7 @@ def main(arguments):
         for end in ENDS:
             q_own[tag, end] = runner.run(tag, end, "own")["q"]
 
-    figures = {"code": code, "search_runs": searched}
+    figures = {"code": code, "ac_runs": searched}
     for tag in SETTINGS:
         nominal = SETTINGS[tag][2]
         figures[f"f0_error_{tag}_pct"] = 100 * (f0_trim[tag] / nominal - 1)

@@ -96,6 +96,82 @@ def test_no_peak_raises():
 
 
 # ----------------------------------------------------------------------------
+# Both settings
+# ----------------------------------------------------------------------------
+
+# the kept code, the pair that brackets 500 Hz, and whether the nearer code wins
+RULE_CASES = [("trim_rising.dat", "trim_rising_8k_low.dat", 2, (1, 2), True),
+              ("trim_rising.dat", "trim_rising_8k_high.dat", 1, (1, 2), False),
+              ("trim_falling.dat", "trim_falling_8k_high.dat", 3, (2, 3), True),
+              ("trim_falling.dat", "trim_falling_8k_low.dat", 2, (2, 3), False)]
+
+
+def larger_error(tables, targets, code):
+    return max(abs(table[code] / target - 1) for table, target in zip(tables, targets))
+
+
+@pytest.mark.parametrize("name, held_name, code, pair, nearer", RULE_CASES)
+def test_rule_known_code(name, held_name, code, pair, nearer):
+    table, held_table = case(name), case(held_name)
+    f0, held = Counted(table), Counted(held_table)
+    chosen, known = trim.search(f0, 500.0, held=[(held, 8000.0)])
+    assert chosen == code
+    assert known[code] == table[code]
+    other = sum(pair) - code
+    errors = [larger_error((table, held_table), (500.0, 8000.0), value) for value in (code, other)]
+    assert errors[0] < errors[1]
+    assert (abs(table[code] - 500.0) < abs(table[other] - 500.0)) == nearer
+    assert len(f0.codes) == len(set(f0.codes)) <= 6
+    assert sorted(held.codes) == list(pair)
+
+
+@pytest.mark.parametrize("name, held_name", [entry[:2] for entry in RULE_CASES])
+def test_rule_over_every_target(name, held_name):
+    # the 8 kHz target moves with the 500 Hz one, so the tracking holds
+    table, held_table = case(name), case(held_name)
+    low, high = sorted((table[0], table[-1]))
+    step = np.min(np.abs(np.diff(table)))
+    for target in np.linspace(low - 0.45 * step, high + 0.45 * step, 400):
+        f0, held = Counted(table), Counted(held_table)
+        targets = (target, 16 * target)
+        chosen, _ = trim.search(f0, target, held=[(held, targets[1])])
+        assert len(set(f0.codes)) <= 6 and len(held.codes) == len(set(held.codes)) <= 2
+        assert chosen in held.codes
+        if not low <= target <= high:
+            assert held.codes == [chosen] and chosen in (0, 15)
+            continue
+
+        # the pair that brackets the target, and the bound of the rule
+        pair = sorted(held.codes)
+        assert pair[1] - pair[0] == 1
+        assert min(table[pair[0]], table[pair[1]]) <= target <= max(table[pair[0]], table[pair[1]])
+        errors = {code: larger_error((table, held_table), targets, code) for code in pair}
+        assert errors[chosen] == min(errors.values())
+        spacing = abs(table[pair[1]] - table[pair[0]]) / target
+        tracking = max(abs(held_table[code] / targets[1] - table[code] / target) for code in pair)
+        assert errors[chosen] <= (spacing + tracking) / 2 + 1e-4
+
+
+def test_rule_out_of_range_raises():
+    held = [(Counted(case("trim_rising_8k_low.dat")), 8000.0)]
+    with pytest.raises(data.MeasureError, match="out of the trim range"):
+        trim.search(Counted(case("trim_high.dat")), 500.0, held=held)
+
+
+def test_rule_flat_held_step_raises():
+    held_table = case("trim_rising_8k_high.dat")
+    held_table[2] = held_table[1]
+    with pytest.raises(data.MeasureError, match="not monotonic between codes 1 and 2"):
+        trim.search(Counted(case("trim_rising.dat")), 500.0, held=[(Counted(held_table), 8000.0)])
+
+
+def test_rule_reversed_held_law_raises():
+    held_table = case("trim_falling_8k_low.dat")
+    with pytest.raises(data.MeasureError, match="not monotonic"):
+        trim.search(Counted(case("trim_rising.dat")), 500.0, held=[(Counted(held_table), 8000.0)])
+
+
+# ----------------------------------------------------------------------------
 # Run output
 # ----------------------------------------------------------------------------
 
@@ -110,6 +186,13 @@ def test_garbled_run_output_raises(tmp_path):
     shutil.copy(CASES / "trim_garbled.dat", tmp_path / "ac.dat")
     with pytest.raises(data.MeasureError, match="line 20 does not parse"):
         trim.search(lambda code: trim.response(str(tmp_path))["f0_hz"], 500.0)
+
+
+def test_garbled_held_run_output_raises(tmp_path):
+    shutil.copy(CASES / "trim_garbled.dat", tmp_path / "ac.dat")
+    held = [(lambda code: trim.response(str(tmp_path))["f0_hz"], 8000.0)]
+    with pytest.raises(data.MeasureError, match="line 20 does not parse"):
+        trim.search(Counted(case("trim_rising.dat")), 500.0, held=held)
 
 
 # ----------------------------------------------------------------------------
@@ -134,7 +217,7 @@ def test_header_without_one_line_raises(header, line):
 # Bench
 # ----------------------------------------------------------------------------
 
-def section_f0(path):
+def section_f0(path, tracking=1.0):
     # f0 of a made-up part: 8 % high at 27 C, falling with temperature as U_T
     with open(os.path.join(path, "header.spice")) as handle:
         header = handle.read()
@@ -143,13 +226,17 @@ def section_f0(path):
     temperature = float(re.search(r"^\.temp (\S+)", header, re.MULTILINE).group(1))
     code = int(re.search(r"trim_code = (\d+)", setting).group(1))
     nominal = 500.0 if "if_500" in setting else 8000.0
-    return nominal * 1.08 * (43 + code) / 50 * (300.15 / (temperature + 273.15)), code, nominal
+    scale = 1.0 if nominal < 1000 else tracking
+    return nominal * scale * 1.08 * (43 + code) / 50 * (300.15 / (temperature + 273.15)), code, nominal
 
 
-def fake_simulate(garble=None):
+def fake_simulate(garble=None, tracking=1.0, unreadable=None):
     def simulate(path, deck, root):
         assert deck == trim.DECK
-        f0, code, nominal = section_f0(path)
+        if os.path.basename(path) == unreadable:
+            shutil.copy(CASES / "trim_garbled.dat", os.path.join(path, "ac.dat"))
+            return
+        f0, code, nominal = section_f0(path, tracking)
         frequency = 20 * 10 ** (np.arange(401) / 100)
         s = 1j * frequency / f0
         quality = 2.0 + 0.02 * (code - 7) * (nominal > 1000)
@@ -177,7 +264,7 @@ def test_bench_figures(bench, monkeypatch):
     figures = trim.main([])
     # 1.08 (43 + c)/50 is nearest 1 at c = 3
     assert figures["code"] == 3
-    assert figures["search_runs"] <= 6
+    assert figures["ac_runs"] == 8
     assert figures["f0_error_500_pct"] == pytest.approx(100 * (1.08 * 46 / 50 - 1), abs=0.05)
     assert figures["f0_error_8k_pct"] == pytest.approx(100 * (1.08 * 46 / 50 - 1), abs=0.05)
     assert figures["drift_500_pct"] == pytest.approx(100 * (300.15 / 273.15 - 1), abs=0.05)
@@ -185,7 +272,7 @@ def test_bench_figures(bench, monkeypatch):
     assert figures["q_500_c0"] == pytest.approx(2.0, rel=0.01)
     assert figures["q_8k_c0"] == pytest.approx(1.86, rel=0.01)
     assert figures["q_8k_c15"] == pytest.approx(2.16, rel=0.01)
-    assert set(figures) == {"code", "search_runs", "f0_error_500_pct", "f0_error_8k_pct", "drift_500_pct",
+    assert set(figures) == {"code", "ac_runs", "f0_error_500_pct", "f0_error_8k_pct", "drift_500_pct",
                             "drift_8k_pct", "q_500_c0", "q_500_c15", "q_8k_c0", "q_8k_c15"}
 
     # the search ran at 27 C and 1.2 V, the held code at the corner
@@ -193,11 +280,31 @@ def test_bench_figures(bench, monkeypatch):
     assert ".temp 27" in (run / "trim_500_c03" / "header.spice").read_text()
     assert os.path.realpath(run / "own_500_c03" / "header.spice") == str(bench / "header.spice")
     assert "trim_code = 3" in (run / "own_8k_c03" / "setting.spice").read_text()
+    assert sorted(path.name for path in run.glob("trim_8k_*")) == ["trim_8k_c03", "trim_8k_c04"]
+
+
+def test_bench_8k_decides(bench, monkeypatch):
+    # 8 kHz 1 % below the law: code 3 leaves it at -1.6 %, code 4 at +0.5 %
+    monkeypatch.setattr(trim, "simulate", fake_simulate(tracking=0.99))
+    figures = trim.main([])
+    assert figures["code"] == 4
+    assert figures["ac_runs"] == 7
+    assert figures["f0_error_500_pct"] == pytest.approx(100 * (1.08 * 47 / 50 - 1), abs=0.05)
+    assert figures["f0_error_8k_pct"] == pytest.approx(100 * (0.99 * 1.08 * 47 / 50 - 1), abs=0.05)
+    run = bench / "run"
+    assert sorted(path.name for path in run.glob("trim_8k_*")) == ["trim_8k_c03", "trim_8k_c04"]
 
 
 def test_bench_failed_run_raises(bench, monkeypatch):
     monkeypatch.setattr(trim, "simulate", fake_simulate(garble=7))
     with pytest.raises(data.MeasureError, match="must be positive"):
+        trim.main([])
+
+
+@pytest.mark.parametrize("unreadable", ["trim_8k_c04", "trim_500_c05"])
+def test_bench_unreadable_run_raises(bench, monkeypatch, unreadable):
+    monkeypatch.setattr(trim, "simulate", fake_simulate(unreadable=unreadable))
+    with pytest.raises(data.MeasureError, match="line 20 does not parse"):
         trim.main([])
 
 
