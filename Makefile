@@ -12,7 +12,8 @@ BENCHES := ac500 ac2k ac8k thd2k tone8k noise8k psrr offset500 power8k step8k st
 
 # runs outside CI, on the schematic unless VIEW= asks for the drawn cells
 VIEW        ?= --schematic
-SIGNOFF_SIM := signoff sim -j 4 $(VIEW)
+JOBS        ?= 4
+SIGNOFF_SIM := signoff sim -j $(JOBS) $(VIEW)
 CORNERS     := tt,slow_cold,fast_hot
 CROSSINGS   := ss_hot_low,ff_hot_low,ss_cold_low,ff_cold_high
 SPLITS      := ota bias
@@ -130,10 +131,10 @@ qtrack: layout model
 	test $$status -eq 0 && python3 sweeps/qtrack.py collect build/qtrack/run doc/qtrack.toml
 
 # lowpass THD against amplitude on the transistors beside the model's, 2 kHz
-# setting, extracted, tt; the record goes to doc/thd_amplitude.toml
+# setting, extracted, three corners; the record goes to doc/thd_amplitude.toml
 thdsweep: layout model
 	mkdir -p build/thdsweep
-	signoff sim -j 2 sweeps/thdsweep.toml thd2k_sweep model --corner tt --samples 0 \
+	signoff sim -j $(JOBS) sweeps/thdsweep.toml thd2k_sweep model --corner $(CORNERS) --samples 0 \
 	    --out build/thdsweep/run > build/thdsweep/thdsweep.log 2>&1; \
 	status=$$?; grep -E "^(thd2k_sweep|model) " build/thdsweep/thdsweep.log; \
 	test $$status -eq 0 && python3 sweeps/thdsweep.py collect build/thdsweep/run doc/thd_amplitude.toml
@@ -179,3 +180,36 @@ qlimit: layout model
 	signoff sim -j 2 $(VIEW) sweeps/operating.toml step500_iq --corner $(CORNERS) --samples 0 \
 	    --out build/operating/qlimit > build/operating/qlimit.log 2>&1; \
 	status=$$?; grep -E "^step500_iq " build/operating/qlimit.log; exit $$status
+
+# start-up with the bias 1 ms late and from a 10 ms supply ramp, beside the
+# signed-off bench, three corners; a line per run with its operating point
+.PHONY: startups
+startups: layout model
+	mkdir -p build/records/startups
+	@status=0; \
+	signoff sim -j 3 $(VIEW) signoff/digsos.toml startup --corner $(CORNERS) --samples 0 \
+	    --out build/records/startups/signed > build/records/startups/signed.log 2>&1 || status=1; \
+	signoff sim -j 3 $(VIEW) sweeps/startup.toml startup_bias_late startup_ramp10m \
+	    --corner $(CORNERS) --samples 0 \
+	    --out build/records/startups/added > build/records/startups/added.log 2>&1 || status=1; \
+	python3 sweeps/startups.py summary build/records/startups/signed || status=1; \
+	python3 sweeps/startups.py summary build/records/startups/added || status=1; \
+	exit $$status
+
+# Q at trim codes 0 and 15 under 30 samples at the fast corners, then step8k
+# at code 15 on the same samples. At code 15 the f0 rows miss on the fast
+# corners, as the untrimmed end of the range must, so the AC run's status is
+# left out and codeends.py checks instead that every sample printed its Q.
+.PHONY: codeends
+codeends: layout model
+	mkdir -p build/records/codeends
+	@status=0; \
+	signoff sim -j 3 $(VIEW) sweeps/crossings.toml ac500 ac8k --corner fast_hot,ff_cold_high \
+	    --samples 30 --at trim_code=0,15 \
+	    --out build/records/codeends/ac > build/records/codeends/ac.log 2>&1; \
+	signoff sim -j 3 $(VIEW) sweeps/crossings.toml step8k --corner ff_cold_high \
+	    --samples 30 --at trim_code=15 \
+	    --out build/records/codeends/step > build/records/codeends/step.log 2>&1 || status=1; \
+	grep -E "^row" build/records/codeends/ac.log build/records/codeends/step.log; \
+	python3 sweeps/codeends.py 30 build/records/codeends/ac build/records/codeends/step || status=1; \
+	exit $$status

@@ -19,7 +19,7 @@ set wr_vecnames
 * 50 mVpp at f0/5, 1.5 ms to settle, then 8 periods
 * A 1 us step gives 625 points a period, half of thd2k's, to keep the
 * extracted runs near two minutes a level.
-foreach vcm 0.3 0.5 0.6 0.65 0.7 0.8
+foreach vcm 0.1 0.2 0.3 0.5 0.6 0.65 0.7 0.8
   alterparam vcm = $vcm
   reset
   tran 1u 6.5m 0 1u
