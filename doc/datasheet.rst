@@ -173,17 +173,19 @@ X    ``make crossings VIEW=``                  extracted         four crossings,
 M    ``make margin VIEW=``                     extracted         ac500, 100 samples, three corners
 T    ``make trimcrossings VIEW=``              extracted         trim bench at the four crossings, and at tt with 30 samples
 Q    ``make qtrack``                           extracted         Q against f0 at nine IF values, three corners
-H    ``make thdsweep``                         extracted, model  LP THD against amplitude, 2 kHz setting, tt
+H    ``make thdsweep``                         extracted, model  LP THD against amplitude, 2 kHz setting, three corners
 P    ``make powercodes VIEW=``                 extracted         power at codes 0, 7 and 15, three settings, three corners
-CM   ``make commonmode VIEW=``                 extracted         input common mode 0.3 to 0.8 V, slow_cold and fast_hot
+CM   ``make commonmode VIEW=``                 extracted         input common mode 0.1 to 0.8 V, slow_cold and fast_hot
 L    ``make qlimit VIEW=``                     extracted         step500 with IQ raised, three corners
+E    ``make codeends VIEW=``                   extracted         ac500, ac8k at codes 0 and 15, step8k at 15, 30 samples
+U    ``make startups VIEW=``                   extracted         start-up, late bias and 10 ms ramp, three corners
 ===  ========================================  ================  ===========================================================
 
 Run S and run C both ended in SIGNOFF PASS, in the CI run of a clean
 clone. Run S does not run psrr, because no row reads it, so run R runs it
-at the three corners. Runs X, T, P, CM and L take the section at the pin
-currents of section 4; run M was made before the trim, with the earlier
-pin currents and the earlier bias_ref.
+at the three corners. Run E takes fast_hot and ff_cold_high (ff, 1.32 V,
+0 C, low capacitance). Every run takes the section at the pin currents of
+section 4 with the trimmed bias_ref.
 
 6.2 Specification rows
 ----------------------
@@ -249,9 +251,8 @@ trim_q_8k_c15           Q at code 15, 8 kHz setting                    2.048    
 
 The limit of q_margin_mismatch applies to the least figure, mean less
 3 sigma of 1/Q, and its greatest figure is the largest mean plus 3 sigma.
-On 100 samples (run M, made before the trim with the earlier pin
-currents) mean less 3 sigma of 1/Q is 0.434, 0.437 and 0.440 at tt,
-slow_cold and fast_hot. The model rows are held because the locked
+On 100 samples (run M) mean less 3 sigma of 1/Q is 0.431, 0.433 and
+0.441 at tt, slow_cold and fast_hot. The model rows are held because the locked
 corners nearly cancel the f0 shift, so a model without the OTAs' lag would
 pass model_f0 at the wrong Q.
 
@@ -501,13 +502,14 @@ The off switches pass at most 0.093 of a step at fast_hot
 setting by −13.2 % and +15.0 % (run T). At 27 C and 1.2 V the untrimmed f0
 at code 7 lies between −11.3 % (ff_hot_low process and capacitor) and
 +10.1 % (ss_cold_low) of 500 Hz, and mismatch adds a sigma of 1.23 % at tt
-(run T, 30 samples). The searched codes at the crossings are 2 to 13,
+(run T, 30 samples). The searched codes at the crossings are 3 to 13,
 two codes inside each end.
 
 **Procedure.** Trim at test at 27 C and 1.2 V on the 500 Hz setting: run
 the section at code 7 and 8 to find the direction, halve the codes until
-two neighbours bracket 500 Hz, keep the nearer, and hold that code on
-every setting. The trim bench does this in at most six AC runs. The
+two neighbours bracket 500 Hz, run the 8 kHz setting at both, keep the
+code whose larger error over the two settings is smaller, and hold that
+code on every setting. The trim bench does this in at most eight AC runs. The
 table gives the results after trim (run S at the corners, run T at the
 crossings, extracted, no mismatch). Errors are at 27 C and 1.2 V; the
 drift is from there to the corner's own temperature and supply.
@@ -520,19 +522,38 @@ slow_cold     11    −0.36 %        −1.00 %       +9.16 %        +9.16 %     
 fast_hot      4     −0.53 %        −0.05 %       −9.37 %        −13.41 %      S
 ss_hot_low    11    −0.36 %        −1.00 %       −12.81 %       −12.53 %      T
 ff_hot_low    13    −0.48 %        −0.03 %       −12.05 %       −13.81 %      T
-ss_cold_low   2     −0.88 %        −1.60 %       +6.90 %        +9.17 %       T
+ss_cold_low   3     +1.31 %        +0.44 %       +9.20 %        +9.16 %       T
 ff_cold_high  4     −0.53 %        −0.05 %       +10.30 %       +10.66 %      T
 ============  ====  =============  ============  =============  ============  ===
 
 Rows trim_f0_500 and trim_f0_8k hold both errors within ±2 %, and the
 four trim Q rows hold Q within 1.5 to 2.5 at codes 0 and 15 on both
 settings, at every corner of run S. At the crossings the narrowest figure
-is Q = 2.494 at code 15 on the 8 kHz setting at ff_cold_high. With 30
-samples of mismatch at tt the error after trim is −1.70 % to +1.48 % at
-mean ± 3 sigma on the 500 Hz setting and −2.36 % to +2.09 % on the 8 kHz
-setting, where the code is held from the 500 Hz search. The 8 kHz figure
-is beyond ±2 % at 3 sigma; a normal fit puts about 0.8 % of parts
-outside. No row takes the trim under mismatch.
+is Q = 2.494 at code 15 on the 8 kHz setting at ff_cold_high.
+
+Under mismatch the code ends were run at the two fast corners, where Q is
+highest (run E, 30 samples). The table gives Q at mean ± 3 sigma.
+
+=============  ==============  ==============  ==============  ==============
+Corner         500 Hz, c = 0   500 Hz, c = 15  8 kHz, c = 0    8 kHz, c = 15
+=============  ==============  ==============  ==============  ==============
+fast_hot       1.711 to 2.198  1.799 to 2.298  1.870 to 2.070  2.163 to 2.394
+ff_cold_high   1.699 to 2.385  1.778 to 2.456  1.971 to 2.244  2.313 to 2.634
+=============  ==============  ==============  ==============  ==============
+
+At code 15 on the 8 kHz setting at ff_cold_high, Q reaches 2.634 at
+mean + 3 sigma, inside the 2.7 of the specification. step8k at that code
+and corner settles in every one of the same 30 samples, with at most
+0.0091 mV of residual.
+
+With 30 samples of mismatch at tt the error after trim lies between
+−1.11 % and +1.31 % on the 500 Hz setting and between −1.39 % and
++1.19 % on the 8 kHz setting (run T). The 8 kHz error less the 500 Hz
+error has a mean of −0.03 % and a sigma of 0.57 %. For 3 sigma of that
+tracking the search bounds the larger of the two errors at half the sum
+of the largest step and the tracking, 1.98 %. The error after trim is a
+bounded quantization error, so it is given as a range and a bound rather
+than as mean ± 3 sigma. No row takes the trim under mismatch.
 
 **Drift after trim.** The trim takes out process, capacitor and mismatch at
 27 C, not temperature. Over 0 to 70 C and 1.08 to 1.32 V f0 still drifts
@@ -553,7 +574,7 @@ Condition               Value                                       Run, extract
 Supply                  1.08 to 1.32 V                              every row of run S at slow_cold and fast_hot
 Temperature             0 to 70 C                                   every row of run S at slow_cold and fast_hot
 Input common mode       0.3 to 0.6 V, THD within 2 dB of 0.5 V      run CM, 8 kHz setting, slow_cold and fast_hot
-Input common mode       0.3 to 0.7 V, THD at most −40 dBc           run CM: −41.4 dBc at 0.7 V at slow_cold
+Input common mode       0.2 to 0.7 V, THD at most −40 dBc           run CM: −40.9 dBc at 0.2 V at fast_hot
 Input amplitude         50 mVpp at 400 Hz, 2 kHz setting            thd2k, run S: −72.8 dBc at worst
 Input amplitude         at most 111 mV peak for −40 dBc at 400 Hz   model, 2 kHz setting, run S and modelcrossings
 Input steps             +20 mV and −100 mV from 0.5 V               step8k and step500, run S: settle at every sample
@@ -563,15 +584,18 @@ Trim code               0 to 15, searched at 27 C                   trim, run S;
 Supply ripple near f0   at most 90 uVrms                            psrr, run R; noise8k, run S
 ======================  ==========================================  =====================================================
 
-The input common-mode range is set by slow_cold, where THD at 50 mVpp
+The upper end of the input common-mode range is set by slow_cold, where THD at 50 mVpp
 rises from −73.9 dBc at 0.5 V to −62.1 dBc at 0.65 V and −41.4 dBc at
 0.7 V, and the section fails at 0.8 V (−5.3 dBc). At fast_hot THD stays
-at −75 dBc from 0.3 to 0.8 V. The lowpass gain at f0/5 is 1.031 to 1.039
-at every level that works. Levels below 0.3 V have not been run. The
-input amplitude at −40 dBc is 161.5 mV peak on the extracted transistors
-and 161.9 mV on the model at tt (run H). On the transistors it has been
-run at tt only. The model gives 147.8 mV at slow_cold and 111.1 mV at
-ff_hot_low (section 10), and the lowest figure is the one given above.
+at −75 dBc from 0.3 to 0.8 V. The lowpass gain at f0/5 is 1.020 to 1.039
+at every level from 0.2 to 0.7 V. Below 0.3 V fast_hot degrades first: THD is
+−40.9 dBc at 0.2 V (−56.6 dBc at slow_cold), and at 0.1 V the section no
+longer works at either corner (−14.0 and −19.4 dBc, lowpass gain 0.47 and
+0.76). The
+input amplitude at −40 dBc is 161.5, 147.5 and 160.5 mV peak on the
+extracted transistors at tt, slow_cold and fast_hot, and 161.9, 147.8 and
+160.4 mV on the model (run H). The model gives 111.1 mV at ff_hot_low
+(section 10), and the lowest figure is the one given above.
 
 Near f0 a ripple on VDD reaches LP at about unity gain (+0.9 to +1.4 dB on
 the 8 kHz setting and +0.4 to +0.5 dB on the 500 Hz setting over the
@@ -594,10 +618,10 @@ This is a hand analysis, given in the DIGSOS plan design review, section 2
 pins), so it sets the margin. There the step500 bench, which starts BP and
 LP 0.4 V apart, settles in every one of 30 samples at every corner with
 at most 0.0115 mV of residual (stability_mismatch_500, run S), and 1/Q
-stays at 0.434 or more at mean less 3 sigma on 100 samples (run M, made
-before the trim with the earlier pin currents).
+stays at 0.431 or more at mean less 3 sigma on 100 samples (run M).
 
-Run L raises IQ at fixed IF in steps of 4 % on the same bench. Against the
+Run L raises IQ at fixed IF in steps of 4 % on the same bench, with
+every event given 32 ms (benches/step500_iq.sp). Against the
 1 mV of the stability row the step still settles at IQ/IF = 1.491 at tt,
 1.547 at slow_cold and 1.544 at fast_hot, and no longer settles at 1.546,
 1.602 and 1.598. IQ/IF at the pins must therefore stay below 1.49 on the
@@ -638,9 +662,24 @@ gives a lower f0 at fast_hot (480 Hz to 7353 Hz over the sweep).
 With both bias currents present and the supply ramped from 0 V to VDD in
 100 us on the 500 Hz setting, LP and BP − LP come within 5 mV of their
 final values in 2.01 to 4.07 ms over the three corners (startup, run S).
-One operating point of this bench converged only through ngspice's
-transient fallback in an earlier run; run S was not checked for it. Slower ramps, and bias currents that arrive after the
-supply, have not been run.
+Bias currents that arrive 1 ms after the supply, and a 10 ms supply ramp
+with the trim lines rising with VDD, were run at the three corners
+(run U). The table gives the settling time from the start and from the
+bias edge or the end of the ramp.
+
+=====================  ===========  ===========  ===========  ======================
+Start-up               tt           slow_cold    fast_hot     From
+=====================  ===========  ===========  ===========  ======================
+100 us ramp            2.83 ms      2.01 ms      4.07 ms      start
+Bias 1 ms after VDD    3.80 ms      3.62 ms      4.48 ms      bias edge
+10 ms ramp             1.87 ms      1.15 ms      1.93 ms      end of the ramp
+=====================  ===========  ===========  ===========  ======================
+
+The operating point at the start of each run converged by gmin stepping or
+directly, except with the bias held off at slow_cold, where ngspice's
+transient fallback found it after gmin and source stepping failed. With no
+supply and no bias that point is not well defined, and the run that follows
+settles normally.
 
 With a bias pin open the section behaves as below, on the 500 Hz setting
 (``make pins``, benches/pins_open.sp, extracted, tt, slow_cold and
@@ -651,19 +690,6 @@ but Q falls to 0.53 to 0.57 (the bandpass peak gain). With IF open, the
 integrator OTAs carry no current and no signal passes: the lowpass gain at
 1 Hz is below 0.0006 and LP rests at 0.10 to 0.47 V and BP at 0.3 to
 247 mV, set by leakage.
-
-9.4 Runs still needed
----------------------
-
-The runs below would give the figures that sections 9.1 to 9.3 leave open.
-
-* commonmode8k below 0.3 V of common mode, for the lower end of the range
-* THD against amplitude on the extracted transistors at slow_cold and
-  fast_hot (run H is at tt only)
-* startup with ramp times beyond 100 us and bias currents that start
-  after the supply
-* the 100-sample Q margin (run M) again with the trimmed bias_ref and the
-  present pin currents
 
 10. Model
 =========

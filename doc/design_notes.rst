@@ -1718,17 +1718,19 @@ process and capacitor corner at 27 C and 1.2 V, and runs AC on the 500 Hz
 setting at the codes that the search asks for. The search first runs
 codes 7 and 8, which give the direction of the law, and halves the
 interval that holds 500 Hz until two neighbouring codes bracket it. It
-keeps the nearer of the two and runs its other neighbour too, so that the
-step on both sides of the kept code is known. That is at most six AC runs
-for sixteen codes. A step smaller than 0.2 % of f0 or of the wrong sign, a
+then runs the 8 kHz setting at both codes and keeps the one whose larger
+f0 error over the two settings is smaller, and runs its other neighbour
+too, so that the step on both sides of the kept code is known. That is at
+most eight AC runs for sixteen codes (section 13.3). A step smaller than 0.2 % of f0 or of the wrong sign, a
 target beyond an end code by more than half a step, or an AC run with no
 peak raises an error, and the bench then prints no figure, so its rows
 fail. tests/test_trim.py runs the search on known f0(c) tables rising and
 falling, with a flat step, a reversed step, targets beyond both ends, a
-run with no peak and a garbled run output.
+run with no peak and a garbled run output, and on pairs of 500 Hz and
+8 kHz tables where either setting decides the code.
 
-The code found is held. The bench then runs the 500 Hz and 8 kHz settings
-at 27 C and 1.2 V for the errors after trim, the same two at the corner's
+The code found is held. The errors after trim at 27 C and 1.2 V come from
+the search's own runs at that code. The bench then runs the same two at the corner's
 own temperature and supply for the drift, and both settings at codes 0
 and 15 at the corner's own conditions for Q.
 
@@ -1744,9 +1746,9 @@ and ff_cold_high. In ``signoff run signoff/digsos.toml``
 Corner     Code  Runs  Error,   Error,   Drift,   Drift,    Q, 500 Hz,   Q, 8 kHz,
                        500 Hz   8 kHz    500 Hz   8 kHz     c0/c15       c0/c15
 =========  ====  ====  =======  =======  =======  ========  ===========  ===========
-tt         7     3     −0.04 %  −0.15 %  0        0         1.989/2.054  1.908/2.182
-slow_cold  11    5     −0.36 %  −1.00 %  +9.16 %  +9.16 %   1.993/2.012  1.815/2.048
-fast_hot   4     5     −0.53 %  −0.05 %  −9.37 %  −13.41 %  1.967/2.064  1.981/2.293
+tt         7     5     −0.04 %  −0.15 %  0        0         1.989/2.054  1.908/2.182
+slow_cold  11    7     −0.36 %  −1.00 %  +9.16 %  +9.16 %   1.993/2.012  1.815/2.048
+fast_hot   4     7     −0.53 %  −0.05 %  −9.37 %  −13.41 %  1.967/2.064  1.981/2.293
 =========  ====  ====  =======  =======  =======  ========  ===========  ===========
 
 slow_cold finds the same code and errors as ss_hot_low below, and
@@ -1754,8 +1756,10 @@ fast_hot the same as ff_cold_high, as they must; only the drift and Q
 differ.
 
 ``make trimcrossings VIEW=`` runs the trim bench at the four crossings
-(no mismatch). Every trim row is met at each of them. Each search took
-five AC runs.
+(no mismatch). Every trim row is met at each of them. The searches took
+seven or eight AC runs on the two settings. At ss_cold_low the 8 kHz
+setting decided the code: code 2, the nearer on the 500 Hz setting, left
+−0.88 % and −1.60 %, and code 3 leaves +1.31 % and +0.44 %.
 
 ============  ====  ========  ========  ========  ========  ===========  ===========
 Crossing      Code  Error,    Error,    Drift,    Drift,    Q, 500 Hz,   Q, 8 kHz,
@@ -1763,14 +1767,15 @@ Crossing      Code  Error,    Error,    Drift,    Drift,    Q, 500 Hz,   Q, 8 kH
 ============  ====  ========  ========  ========  ========  ===========  ===========
 ss_hot_low    11    −0.36 %   −1.00 %   −12.81 %  −12.53 %  1.930/1.980  1.741/1.947
 ff_hot_low    13    −0.48 %   −0.03 %   −12.05 %  −13.81 %  1.909/1.975  1.733/1.939
-ss_cold_low   2     −0.88 %   −1.60 %   +6.90 %   +9.17 %   2.081/2.114  2.100/2.458
+ss_cold_low   3     +1.31 %   +0.44 %   +9.20 %   +9.16 %   2.081/2.114  2.100/2.458
 ff_cold_high  4     −0.53 %   −0.05 %   +10.30 %  +10.66 %  2.056/2.135  2.122/2.494
 ============  ====  ========  ========  ========  ========  ===========  ===========
 
 The step at the searched code, from the neighbouring codes that the search
 ran, is 1.79 to 2.30 % of f0, so the error on the 500 Hz setting is at
-most about 1.15 %, half a step. The 8 kHz setting has no search of its
-own and carries the difference of the two settings' f0 errors on top.
+most about 1.15 %, half a step, where the 500 Hz setting decides the
+code. Where the 8 kHz setting decides it, the 500 Hz error can reach a
+step less the 8 kHz error (section 13.3).
 Drift is taken from 27 C and 1.2 V to the crossing's own temperature and
 supply, and it is that of U_T and the slope factor, which no code held
 from test can remove. Q at code 15 on the 8 kHz setting reaches 2.494 at
@@ -1783,32 +1788,243 @@ The untrimmed f0 at code 7 on the 500 Hz setting at 27 C and 1.2 V is
 At tt code 0 and code 15 give 429.7 Hz and 580.4 Hz against 499.8 Hz at
 code 7, −14.0 % and +16.1 %. The range therefore covers the spread at
 27 C with two codes to spare at each end: ff_hot_low needs code 13 and
-ss_cold_low code 2.
+ss_cold_low code 2 or 3.
 
 12.8 Mismatch
 -------------
 
 The same target runs the trim bench at tt with 30 samples of mismatch.
-The search took three to six AC runs and chose codes 5 to 8 (code 7 in
-18 samples, 8 in 7, 6 in 4 and 5 in 1). Untrimmed f0 at code 7 has a sigma
-of 1.23 % (490.2 to 517.0 Hz).
+Section 13.3 gives the record with the search of section 12.6. Q under
+mismatch at mean ± 3 sigma, from the same run, is 1.683 to 2.272 at
+code 0 and 1.749 to 2.323 at code 15 on the 500 Hz setting, and 1.792 to
+2.001 and 2.050 to 2.284 on the 8 kHz setting, all inside 1.5 to 2.5.
 
-=============================  =========  ========  ===============  ==============
-Figure                         Mean       Sigma     Range            Mean ± 3 sigma
-=============================  =========  ========  ===============  ==============
-f0 error after trim, 500 Hz    −0.111 %   0.531 %   −0.96 to +0.95   −1.70 to +1.48
-f0 error after trim, 8 kHz     −0.136 %   0.742 %   −2.07 to +1.38   −2.36 to +2.09
-=============================  =========  ========  ===============  ==============
+13. Repairs after the review of the trim
+========================================
 
-On the 500 Hz setting the error stays within half a step. On the 8 kHz
-setting, which has no search of its own, mismatch between the settings
-adds to it: one sample of 30 lies at −2.07 %, and mean ± 3 sigma reaches
-−2.36 % and +2.09 %, beyond ±2 %. A normal fit puts about 0.8 % of parts
-outside ±2 % on the 8 kHz setting. The trim rows take no mismatch, so no
-row fails, but the figure stands here unmet as a yield figure. A second
-search on the 8 kHz setting or a finer step would narrow it; neither
-has been run.
+13.1 Step benches
+-----------------
 
-Q under mismatch at mean ± 3 sigma is 1.683 to 2.272 at code 0 and
-1.749 to 2.323 at code 15 on the 500 Hz setting, and 1.792 to 2.001 and
-2.050 to 2.284 on the 8 kHz setting, all inside 1.5 to 2.5.
+step8k and step500 took most of the sign-off's simulation time, because
+every event had 25 decay times (2Q/ω0) before its window. The two small
+steps (+20 mV, −100 mV) now get 1 ms at 8 kHz and 16 ms at 500 Hz, about
+10 decay times at Q = 2.5, and each is judged in the last quarter of its
+interval (0.25 ms and 4 ms). Their windows thus start earlier after their
+edges than before. The first event, the recovery from BP and LP 0.4 V
+apart, keeps its 2 ms and 32 ms and its 0.5 ms and 8 ms windows, because
+it is a large-signal ring-down slower than 2Q/ω0. Each bench simulates
+two thirds of its former time. The events, amplitudes, edges, initial
+condition, sample counts and rows are unchanged, and measure/step.py takes
+a window for each event.
+
+The table gives the residuals at 125 points a period, extracted, no
+mismatch (``signoff sim`` of step8k and step500 at the three corners).
+
+==========  ==========  ==========  ==========  ===========
+Bench       Corner      Worst       Recovery    Run time
+==========  ==========  ==========  ==========  ===========
+step8k      tt          0.0122 mV   0.562 ms    44 s
+step8k      slow_cold   0.0068 mV   0.571 ms    42 s
+step8k      fast_hot    0.0409 mV   0.587 ms    42 s
+step500     tt          0.0151 mV   12.95 ms    46 s
+step500     slow_cold   0.0129 mV   13.24 ms    39 s
+step500     fast_hot    0.0171 mV   12.12 ms    48 s
+==========  ==========  ==========  ==========  ===========
+
+The recovery is the time from the start until BP − LP stays within 1 mV
+of its settled value. It is printed as step8k.recovery_ms and
+step500.recovery_ms with no row. step500 at slow_cold with 30 samples,
+run before the whole of CI, left at most 0.047 mV (sample 6) with
+recoveries of 10.9 to 15.7 ms, against 1 mV for stability_mismatch_500.
+
+Two speed-ups were tried on the same runs and not kept:
+
+* A point every 1/62 of a period (2 us and 32 us) halved the run time,
+  but the residuals moved by more than the 10 % allowed: step500 at
+  fast_hot rose from 0.0171 to 0.0210 mV (+23 %), its second event at
+  fast_hot from 2.6 to 7.5 uV, and the first event of step8k at tt from
+  0.12 to 0.29 uV. The decks keep 125 points a period.
+* KLU as the linear solver (``option klu``, step8k and step500 at tt)
+  ran 13 % and 7 % faster, but moved step500's worst residual from 0.0151
+  to 0.0134 mV (−11 %) and its first event from 1.0 to 5.1 uV. At these
+  levels the residual is at the solver's noise, so KLU is not set.
+
+13.3 A trim code for both settings
+----------------------------------
+
+The first search kept the code nearer 500 Hz and held it on every
+setting. The 8 kHz setting then carried the half-step quantization plus
+the tracking between the settings, and with 30 samples at tt one sample
+lay at −2.07 % on the 8 kHz setting. That record also gave the error after
+trim as mean ± 3 sigma (−2.36 to +2.09 % at 8 kHz), which overstates a
+bounded quantization error by about 1.7 times.
+
+The search now runs the 8 kHz setting at both codes that bracket 500 Hz
+and keeps the one whose larger error over the two settings is smaller
+(section 12.6). For a tracking t = e8k − e500 the worst larger error is
+then half the sum of a step and |t|. The bound for 3 sigma of the
+tracking is
+
+.. math::
+
+   e_{max} = \frac{s_{max} + |\bar t| + 3\sigma_t}{2},
+
+with s_max the largest step seen. The table gives the record of
+``make trimcrossings VIEW=`` at tt with 30 samples, extracted. The steps
+are those between the bracketing codes of each setting.
+
+=================================  ======================
+Figure                             Value
+=================================  ======================
+Error after trim, 500 Hz           −1.11 to +1.31 %
+Error after trim, 8 kHz            −1.39 to +1.19 %
+Larger of the two errors           0.06 to 1.39 %
+Tracking e8k − e500                mean −0.03 %, sigma 0.57 %
+Step, 500 Hz                       1.48 to 2.22 %
+Step, 8 kHz                        1.36 to 2.08 %
+Bound at 3 sigma of the tracking   1.98 %
+Codes chosen                       6 to 8
+AC runs of a search                5 to 8
+=================================  ======================
+
+The 8 kHz setting decided the code in 2 of the 30 samples. In one of them
+the nearer code would have left −2.07 % on the 8 kHz setting. The worst
+larger error falls from 2.07 % to 1.39 %, and the bound is within ±2 % on
+both settings, with 0.02 % to spare. The bound uses the largest step at
+tt. At the crossings a step reaches 2.30 % (section 12.7), and with the
+same tracking the bound there would be about 2.0 %; the crossings have
+not been run with mismatch. tests/test_trim.py checks the rule on rising
+and falling laws, with a case where the 500 Hz setting alone decides, a
+case where the 8 kHz error decides, a sweep of 400 targets against the
+bound, a flat or reversed 8 kHz step, and an unreadable run output.
+
+13.4 Q at the code ends under mismatch
+--------------------------------------
+
+The trim rows hold Q at codes 0 and 15 without mismatch, and at code 15 on
+the 8 kHz setting Q reached 2.494 at ff_cold_high against their 2.5.
+``make codeends VIEW=`` runs ac500 and ac8k at codes 0 and 15 with
+30 samples at fast_hot and ff_cold_high, and step8k at code 15 on the same
+samples at ff_cold_high (extracted). The table gives Q.
+
+=======  ====  ============  =======  ======  =======================  ==============
+Bench    Code  Corner        Mean     Sigma   Mean ± 3 sigma           Samples
+=======  ====  ============  =======  ======  =======================  ==============
+ac500    0     fast_hot      1.955    0.081   1.711 to 2.198           1.823 to 2.217
+ac500    0     ff_cold_high  2.042    0.114   1.699 to 2.385           1.848 to 2.405
+ac500    15    fast_hot      2.049    0.083   1.799 to 2.298           1.906 to 2.315
+ac500    15    ff_cold_high  2.117    0.113   1.778 to 2.456           1.918 to 2.469
+ac8k     0     fast_hot      1.970    0.033   1.870 to 2.070           1.922 to 2.070
+ac8k     0     ff_cold_high  2.107    0.045   1.971 to 2.244           2.047 to 2.244
+ac8k     15    fast_hot      2.278    0.038   2.163 to 2.394           2.217 to 2.393
+ac8k     15    ff_cold_high  2.473    0.054   2.313 to 2.634           2.394 to 2.633
+=======  ====  ============  =======  ======  =======================  ==============
+
+On the 8 kHz setting at code 15 and ff_cold_high, Q reaches 2.634 at
+mean + 3 sigma, past the 2.5 that the trim rows hold nominally and inside
+the specification's 2.7. IQ/IF there is 1.04, far from the slewing limit
+of 1.618, and step8k on the same 30 samples settles in every one, with at
+most 0.0091 mV of residual (sample 6) and recoveries of 0.47 to 0.54 ms.
+On the 500 Hz setting at code 15 and ff_cold_high, 1/Q at mean less
+3 sigma is 0.400, at the 0.4 of q_margin_mismatch. That row takes the
+reset code at the three corners, and no row takes the code ends under
+mismatch. At code 15 the f0 rows miss at ff_cold_high (679 Hz and
+10.76 kHz), as the untrimmed end of the range must, so the target checks
+that every sample printed its Q instead of the run's status.
+
+13.5 Start-up
+-------------
+
+``make startups VIEW=`` runs the signed-off startup bench beside two new
+ones on the 500 Hz setting at the three corners (extracted): the bias
+currents held off until 1 ms after the 100 us supply ramp
+(benches/startup_bias_late.sp), and a 10 ms supply ramp with the high trim
+lines ramped with it (benches/startup_ramp10m.sp). Settling is read as in
+the startup bench (LP and BP − LP within 5 mV of their final values). The
+convergence of each operating point is read from the ngspice log.
+
+=================  ==========  =======  ====================  ===============================
+Bench              Corner      Settle   After bias or ramp    Operating point
+=================  ==========  =======  ====================  ===============================
+startup            tt          2.83 ms  −                     dynamic gmin stepping
+startup            slow_cold   2.01 ms  −                     dynamic gmin stepping
+startup            fast_hot    4.07 ms  −                     direct
+startup_bias_late  tt          4.80 ms  3.80 ms               direct
+startup_bias_late  slow_cold   4.62 ms  3.62 ms               transient fallback
+startup_bias_late  fast_hot    5.48 ms  4.48 ms               direct
+startup_ramp10m    tt          11.87 ms 1.87 ms               dynamic gmin stepping
+startup_ramp10m    slow_cold   11.15 ms 1.15 ms               dynamic gmin stepping
+startup_ramp10m    fast_hot    11.93 ms 1.93 ms               direct
+=================  ==========  =======  ====================  ===============================
+
+Every run settles, well inside the 20 ms of the startup row. With the
+bias held off at slow_cold, dynamic gmin, true gmin and source stepping
+all failed, and the transient fallback set in the [spice] section of
+signoff/digsos.toml found the operating point. Its end state is the
+expected one for no supply and no bias (pins at about −1 mV, BP and LP
+within 0.5 mV of 0 V), and the transient that follows settles normally.
+With the supply at 0 V and no bias the DC problem has no well-defined
+solution, so this fallback is expected at t = 0. In the ramp runs ngspice
+notes that the DC value of each high trim line is used for the operating
+point; the initial solution and the waveforms show every line at 0 V at
+the start and equal to VDD along the ramp.
+
+13.6 Records left open
+----------------------
+
+**Q margin.** ``make margin VIEW=`` ran again with the trimmed bias_ref and
+the pin currents of section 12.5 (ac500, 100 samples, extracted).
+
+==========  ========  ========  ==================  ==========  =======
+Corner      Mean 1/Q  Sigma     Mean less 3 sigma   Least 1/Q   Max Q
+==========  ========  ========  ==================  ==========  =======
+tt          0.4946    0.0214    0.4305              0.4351      2.299
+slow_cold   0.5044    0.0237    0.4332              0.4369      2.289
+fast_hot    0.4956    0.0183    0.4408              0.4438      2.253
+==========  ========  ========  ==================  ==========  =======
+
+Every corner holds the 0.43 aim of section 4 and the 0.4 of
+q_margin_mismatch, tt with 0.0005 to spare. Against the extracted record
+made before the trim (section 9.3: 0.434, 0.437 and 0.440) mean less
+3 sigma fell by 0.004 at tt and slow_cold and rose by 0.001 at fast_hot,
+within the statistic's standard error of about 0.005.
+
+**Input common mode.** ``make commonmode VIEW=`` now starts at 0.1 V
+(commonmode8k, 8 kHz setting, 50 mVpp at 1.6 kHz, extracted). The table
+gives the two new levels; the levels from 0.3 V up repeat the figures of
+section 11.4.
+
+===========  ================  ================  ================  ================
+Common mode  THD, slow_cold    Gain, slow_cold   THD, fast_hot     Gain, fast_hot
+===========  ================  ================  ================  ================
+0.10 V       −19.4 dBc         0.764             −14.0 dBc         0.473
+0.20 V       −56.6 dBc         1.028             −40.9 dBc         1.020
+0.30 V       −73.3 dBc         1.031             −73.1 dBc         1.038
+===========  ================  ================  ================  ================
+
+Below 0.3 V fast_hot degrades first, the reverse of the upper end. No run
+has isolated the device that limits it. At 0.2 V
+THD is −40.9 dBc at fast_hot, inside −40 dBc by 0.9 dB, and at 0.1 V the
+section no longer works (gain 0.47 and LP 23 mV above the input at
+fast_hot). The input common-mode range is therefore 0.2 to 0.7 V for the
+specification's −40 dBc and 0.3 to 0.6 V for full linearity.
+
+**THD against amplitude.** ``make thdsweep`` now runs at slow_cold and
+fast_hot as well as tt (2 kHz setting, 400 Hz tone, extracted transistors
+beside the model) and writes all three to doc/thd_amplitude.toml. The
+table gives the peak input amplitude at −40 dBc.
+
+==========  ===========  ===========  ==================
+Corner      Transistors  Model        LP follows IN up to
+==========  ===========  ===========  ==================
+tt          161.5 mV     161.9 mV     316 mV
+slow_cold   147.5 mV     147.8 mV     501 mV
+fast_hot    160.5 mV     160.4 mV     398 mV
+==========  ===========  ===========  ==================
+
+The model stays within 0.4 mV of the transistors at every corner, and the
+lowest figure, 147.5 mV at slow_cold, is above the 111.1 mV that the model
+gives at ff_hot_low (DIGSOS subthreshold second-order section datasheet,
+section 10), which the datasheet keeps as the
+bound. LP follows IN, with its DC shift under 4 mV, up to the amplitude
+in the last column, which at slow_cold is the end of the sweep.

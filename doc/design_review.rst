@@ -345,3 +345,70 @@ it is named.
        each landing.
      - The CI time stated in the README, from a clean clone with an empty
        HOME.
+
+6. Review of the trim's analog half
+===================================
+
+The trim's analog half and the repairs G1 to G4 were read and run on the
+extracted netlists, with the run folders of a clean-clone CI run
+(DIGSOS plan: design review, section 7). Findings K1 to K5 follow. No
+limit was eased, and no sample count, corner or row was dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Ref
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - CI took 48 minutes on a clean clone before the trim register, the
+       flow and the band filter. step8k and step500 took 83 % of the
+       simulation time, because every event had 25 decay times before its
+       window, where the small steps leave microvolts.
+     - The small steps get about 10 decay times at Q = 2.5 (1 ms and
+       16 ms), judged in the last quarter of the interval; the first event
+       keeps its interval and window. The benches print the overload
+       recovery. A coarser time step and KLU were tried and not kept,
+       because they moved the residuals by more than 10 %. CI is timed per
+       bench in core-minutes from its run folders.
+     - Rows stability_mismatch and stability_mismatch_500 in ``signoff
+       run signoff/digsos.toml``; tests of measure/step.py with a window
+       per event; the per-bench time table in the DIGSOS design notes,
+       section 13.2, and the CI time in the README.
+   * - K2
+     - The code searched on the 500 Hz setting and held left one sample of
+       30 at −2.07 % on the 8 kHz setting, and the record gave the error
+       after trim as mean ± 3 sigma, which overstates a bounded
+       quantization error.
+     - The search keeps, of the two codes that bracket 500 Hz, the one
+       whose larger error over the two settings is smaller. The record
+       gives the sample range, the tracking between the settings and the
+       bound that the rule gives at 3 sigma of the tracking.
+     - Trim rows in ``signoff run signoff/digsos.toml``; tests of the rule
+       in tests/test_trim.py; ``make trimcrossings VIEW=`` (bound 1.98 %
+       at tt, 30 samples), recorded in the DIGSOS design notes,
+       section 13.3. The pending row trim_mismatch_8k left the list.
+   * - K3
+     - Q at code 15 on the 8 kHz setting was held only nominally, and
+       reached 2.494 at ff_cold_high against the 2.5 of the trim rows.
+     - Q at codes 0 and 15 on both settings under 30 samples at the fast
+       corners, with step8k at code 15 on the same samples, is recorded.
+     - ``make codeends VIEW=``, recorded in the DIGSOS design notes,
+       section 13.4, and in the datasheet.
+   * - K4
+     - Start-up was shown only from a 100 us supply ramp with the bias
+       present, and how the operating points converged was not read.
+     - Start-up with IF and IQ arriving 1 ms after VDD and from a 10 ms
+       supply ramp at three corners, with the convergence of every
+       operating point read from the ngspice logs.
+     - ``make startups VIEW=``, recorded in the DIGSOS design notes,
+       section 13.5, and in the datasheet.
+   * - K5
+     - The 100-sample Q margin with the trimmed bias_ref, THD against
+       amplitude at slow_cold and fast_hot, and the common mode below
+       0.3 V were listed as not run.
+     - Each was run and published.
+     - ``make margin VIEW=``, ``make thdsweep`` and ``make commonmode
+       VIEW=``, recorded in the DIGSOS design notes, section 13.6.

@@ -84,8 +84,9 @@ The rows are listed in the order of the specification, then the project's own ro
 
 Every row is taken at the reset code 7 of the trim except the trim rows. The trim rows come from the
 trim bench: at each corner it searches the code on the 500 Hz setting at that corner's process and
-capacitor with 27 C and 1.2 V, holds it, and gives f0 after trim at 27 C on both settings and Q at codes
-0 and 15 at the corner's own temperature and supply. The model, with each OTA's terminal capacitances
+capacitor with 27 C and 1.2 V, keeps of the two codes that bracket 500 Hz the one whose larger error
+over the 500 Hz and 8 kHz settings is smaller, holds it, and gives f0 after trim at 27 C on both
+settings and Q at codes 0 and 15 at the corner's own temperature and supply. The model, with each OTA's terminal capacitances
 fitted, runs 0.9 to 1.3 % low in f0 and 0.2 to 1.4 % high in Q at every corner and at the two crossings
 that move f0 most (doc/design_notes.rst, section 11.1).
 
@@ -109,15 +110,22 @@ signoff/core.toml also holds trim_char on the extracted bias_ref alone: k at eve
 the nominal 1/50 at worst, so every code raises k) and the off-state error at fast_hot (0.093 of a step,
 limit 0.25).
 
-Records made outside CI are kept in doc/design_notes.rst, each on the extracted netlists: the Q margin
-on 100 samples (1/Q at mean less 3 sigma of 0.434 at worst, made before the trim), the split of the Q
-spread, the four crossings of the corner ranges, where f0 moves from −22.7 % to +20.2 % without trim,
-and the model against the transistors at two of them; the trim at the four crossings (f0 after trim
-within −1.60 % and −0.03 %) and at tt with 30 samples (−1.70 % to +1.48 % at mean ± 3 sigma on the
-500 Hz setting, −2.36 % to +2.09 % on the 8 kHz setting, where the code is held); Q against f0 at
-fixed IQ/IF; power at codes 0, 7 and 15 on every setting and corner (0.539 uW at most, pins drawn from
-VDD); the input common-mode range (0.3 to 0.7 V for −40 dBc); the IQ/IF at which a large step stops
-settling (above 1.491 at tt); and THD against amplitude on the transistors beside the model.
+Records made outside CI are kept in doc/design_notes.rst, each on the extracted netlists:
+
+| Record | Figure | Command |
+|---|---|---|
+| Q margin, 100 samples, three corners | 1/Q at mean less 3 sigma 0.431 at worst (tt) | `make margin VIEW=` |
+| Trim at the four crossings | f0 after trim −1.00 % to +1.31 % over both settings | `make trimcrossings VIEW=` |
+| Trim at tt, 30 samples | error after trim −1.11 to +1.31 % (500 Hz) and −1.39 to +1.19 % (8 kHz); bound 1.98 % at 3 sigma of the tracking | `make trimcrossings VIEW=` |
+| Q at codes 0 and 15, 30 samples, fast_hot and ff_cold_high | 2.634 at mean + 3 sigma at worst (8 kHz, code 15, ff_cold_high); step8k settles in every sample | `make codeends VIEW=` |
+| Start-up with the bias 1 ms late and from a 10 ms ramp | settles within 4.48 ms of the bias edge and 1.93 ms of the ramp's end | `make startups VIEW=` |
+| Crossings of the corner ranges | f0 moves −22.7 % to +20.2 % without trim | `make crossings VIEW=` |
+| Power at codes 0, 7 and 15 | 0.539 uW at most, pins drawn from VDD | `make powercodes VIEW=` |
+| IQ/IF at which a large step stops settling | above 1.491 at tt | `make qlimit VIEW=` |
+
+The split of the Q spread, the model against the transistors at two crossings, Q against f0 at fixed
+IQ/IF, the input common-mode range and THD against amplitude on the transistors beside the model are
+recorded there too.
 
 ## 3. Pins
 
@@ -172,8 +180,8 @@ make test
 `make BENCH CORNER=NAME` runs one testbench at one corner, for example `make ac500 CORNER=fast_hot`.
 `make layout` draws the core into build/layout/ and `make model` compiles model/ota.va into
 build/model/ota.osdi. The records outside CI are `make margin`, `make widthterm`, `make qsplit`,
-`make crossings`, `make trimcrossings`, `make powercodes`, `make commonmode` and `make qlimit`, on the
-schematic unless `VIEW=` is given, and `make modelcrossings`, `make qtrack` and `make thdsweep` on the
+`make crossings`, `make trimcrossings`, `make powercodes`, `make commonmode`, `make qlimit`,
+`make codeends` and `make startups`, on the schematic unless `VIEW=` is given, and `make modelcrossings`, `make qtrack` and `make thdsweep` on the
 drawn cells. `make pins` runs the section with either bias pin open. `make datasheet` runs the testbenches at tt and
 draws the datasheet's curves with doc/plots.py.
 
