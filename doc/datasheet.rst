@@ -210,7 +210,7 @@ dynamic_range  LP at 2 kHz, model (stretch)            57.8     59.1     59.2   
 function_tt    BP gain at 8 kHz, 8 kHz setting, tt     –        1.936    –         1.8 to 2.2            tone8k
 function       BP gain at 8 kHz, 8 kHz setting         1.847    1.936    1.936     1.0 to 2.7            tone8k
 q_mismatch     500 Hz setting, tt, 30 samples          1.717    2.002    2.288     1.5 to 2.7            ac500
-stability      BP residual after 20 and 100 mV steps   0.00014  0.00028  0.00028   at most 1      mV     step8k
+stability      BP residual after 20 and 100 mV steps   0.0068   0.0122   0.0409    at most 1      mV     step8k
 startup        supply ramp until LP follows IN         2.01     2.83     4.07      at most 20     ms     startup
 =============  ======================================  =======  =======  ========  =============  =====  =========
 
@@ -234,8 +234,8 @@ after the search, Q at the corner's own conditions.
 Row                     Condition                                      Least    Typical  Greatest  Limit         Unit  Bench
 ======================  =============================================  =======  =======  ========  ============  ====  =======
 q_margin_mismatch       1/Q, 500 Hz setting, mean less 3 sigma         0.431    0.500    0.587     at least 0.4        ac500
-stability_mismatch      BP residual, 8 kHz setting, every sample       0.00007  0.00018  0.00044   at most 1     mV    step8k
-stability_mismatch_500  BP residual, 500 Hz setting, every sample      0.00081  0.0032   0.0115    at most 1     mV    step500
+stability_mismatch      BP residual, 8 kHz setting, every sample       0.0045   0.0110   0.0572    at most 1     mV    step8k
+stability_mismatch_500  BP residual, 500 Hz setting, every sample      0.0035   0.0127   0.0629    at most 1     mV    step500
 q_mismatch_8k           Q, 8 kHz setting, mean and 3 sigma             1.806    2.020    2.212     1.5 to 2.7          ac8k
 model_q_500             model Q, 500 Hz setting                        1.987    2.030    2.043     1.5 to 2.7          model
 model_q_8k              model Q, 8 kHz setting                         1.933    2.042    2.133     1.5 to 2.7          model
@@ -617,8 +617,25 @@ This is a hand analysis, given in the DIGSOS plan design review, section 2
 (finding R4). The 500 Hz setting carries the highest IQ/IF (1.382 at the
 pins), so it sets the margin. There the step500 bench, which starts BP and
 LP 0.4 V apart, settles in every one of 30 samples at every corner with
-at most 0.0115 mV of residual (stability_mismatch_500, run S), and 1/Q
+at most 0.063 mV of residual (stability_mismatch_500, run S), and 1/Q
 stays at 0.431 or more at mean less 3 sigma on 100 samples (run M).
+
+The overload recovery is the time from the start, with BP and LP 0.4 V
+apart, until BP − LP stays within 1 mV of its settled value. The table
+gives its mean, sigma and range over the 30 samples of run S at each
+corner (step8k and step500, extracted). No row takes it.
+
+=================  =====================  =====================  =====================
+Setting            tt                     slow_cold              fast_hot
+=================  =====================  =====================  =====================
+8 kHz (step8k)     0.561 ms, σ 0.009      0.564 ms, σ 0.021      0.590 ms, σ 0.019
+                   0.542 to 0.581 ms      0.503 to 0.595 ms      0.569 to 0.657 ms
+500 Hz (step500)   13.01 ms, σ 1.19       13.12 ms, σ 0.95       12.09 ms, σ 0.83
+                   10.53 to 16.76 ms      10.92 to 15.75 ms      10.18 to 14.49 ms
+=================  =====================  =====================  =====================
+
+The recovery is a large-signal ring-down, slower than the small-signal
+decay time 2Q/ω0 (0.1 ms at 8 kHz, 1.6 ms at 500 Hz).
 
 Run L raises IQ at fixed IF in steps of 4 % on the same bench, with
 every event given 32 ms (benches/step500_iq.sp). Against the

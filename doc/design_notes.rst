@@ -1844,10 +1844,68 @@ Two speed-ups were tried on the same runs and not kept:
   fast_hot rose from 0.0171 to 0.0210 mV (+23 %), its second event at
   fast_hot from 2.6 to 7.5 uV, and the first event of step8k at tt from
   0.12 to 0.29 uV. The decks keep 125 points a period.
+* 83 and 100 points a period (1.5 us and 1.25 us at 8 kHz, 24 us and
+  20 us at 500 Hz) failed the same check. step500 at 83 points moved its
+  worst residual at tt by +18 %. The first event of step8k, at 0.1 to
+  0.5 uV, moved by −17 % and +13 % at 83 points and by +85 % at 100 points,
+  with no trend against the step, so at that level the figure is the
+  simulator's noise and no time step passes a 10 % check on it.
 * KLU as the linear solver (``option klu``, step8k and step500 at tt)
   ran 13 % and 7 % faster, but moved step500's worst residual from 0.0151
   to 0.0134 mV (−11 %) and its first event from 1.0 to 5.1 uV. At these
   levels the residual is at the solver's noise, so KLU is not set.
+
+13.2 Sign-off time
+------------------
+
+``.ci/run`` on a clean clone with an empty HOME exited 0 in 35 minutes
+50 seconds on eight cores, with SIGNOFF PASS on signoff/core.toml and
+signoff/digsos.toml. sweeps/citime.py sums the time of every job in the
+run folders of that run (build/signoff/core and build/signoff/digsos),
+each job on one core, from its command line file to its log. The table
+gives each bench's share.
+
+==============  =====  ===========  ======
+Bench           Runs   Core-min     Share
+==============  =====  ===========  ======
+step500         90     96.1         38.9 %
+step8k          93     80.7         32.7 %
+ac8k            93     11.9         4.8 %
+faults          24     11.7         4.7 %
+ac500           93     9.3          3.8 %
+thd2k           3      8.6          3.5 %
+offset500       30     7.6          3.1 %
+model           3      5.7          2.3 %
+tone8k          3      4.3          1.7 %
+ota_char        3      3.8          1.5 %
+trim            3      2.4          1.0 %
+trim_char       3      2.2          0.9 %
+startup         3      1.1          0.4 %
+the rest        34     1.7          0.7 %
+total           478    247.2        100 %
+==============  =====  ===========  ======
+
+The jobs span 35.4 minutes of the run, over the 30-minute aim for eight
+cores. On two cores the same jobs take at least 124 minutes, over
+the 90-minute aim and over CI's 120-minute limit. Two jobs at a time run
+no faster: step8k and step500 at tt with three samples and ``-j 2`` took
+52 to 66 s a run, against 43 to 77 s in the eight-core run. A CI machine
+with two cores would therefore time out, and CI needs at least three.
+
+The step benches take 72 % of the time. In the review's reading of the
+run before this change their sampled runs took about 83 s each; they now
+take 43 to 77 s. Each run is 4000 forced time points with about 2.2
+Newton iterations each, and ngspice's rusage on a 1 ms step8k run at tt
+gave 86 % of the analysis time to loading the device models. bias_ref
+holds 514 of the section's 1050 devices, most of them in the long series
+strings of its trim DAC, and they sit at their operating point through
+the transient. Two changes would shorten the benches without loosening them.
+A bias_ref with fewer series devices at the same matching would cut every
+section run roughly in proportion to its device count. A coarser time
+step would also do it if the 10 % check of section 13.1 were taken on the
+residuals above the simulator's noise, about 1 uV, rather than on every
+residual; at 62 points a period step8k then passes and step500 does not.
+Every other bench takes under 5 % of the time.
 
 13.3 A trim code for both settings
 ----------------------------------
@@ -1862,7 +1920,7 @@ bounded quantization error by about 1.7 times.
 The search now runs the 8 kHz setting at both codes that bracket 500 Hz
 and keeps the one whose larger error over the two settings is smaller
 (section 12.6). For a tracking t = e8k − e500 the worst larger error is
-then half the sum of a step and |t|. The bound for 3 sigma of the
+then half the sum of a step and the magnitude of t. The bound for 3 sigma of the
 tracking is
 
 .. math::
@@ -1943,19 +2001,19 @@ lines ramped with it (benches/startup_ramp10m.sp). Settling is read as in
 the startup bench (LP and BP − LP within 5 mV of their final values). The
 convergence of each operating point is read from the ngspice log.
 
-=================  ==========  =======  ====================  ===============================
-Bench              Corner      Settle   After bias or ramp    Operating point
-=================  ==========  =======  ====================  ===============================
-startup            tt          2.83 ms  −                     dynamic gmin stepping
-startup            slow_cold   2.01 ms  −                     dynamic gmin stepping
-startup            fast_hot    4.07 ms  −                     direct
-startup_bias_late  tt          4.80 ms  3.80 ms               direct
-startup_bias_late  slow_cold   4.62 ms  3.62 ms               transient fallback
-startup_bias_late  fast_hot    5.48 ms  4.48 ms               direct
-startup_ramp10m    tt          11.87 ms 1.87 ms               dynamic gmin stepping
-startup_ramp10m    slow_cold   11.15 ms 1.15 ms               dynamic gmin stepping
-startup_ramp10m    fast_hot    11.93 ms 1.93 ms               direct
-=================  ==========  =======  ====================  ===============================
+=================  ==========  ========  ====================  ===============================
+Bench              Corner      Settle    After bias or ramp    Operating point
+=================  ==========  ========  ====================  ===============================
+startup            tt          2.83 ms   −                     dynamic gmin stepping
+startup            slow_cold   2.01 ms   −                     dynamic gmin stepping
+startup            fast_hot    4.07 ms   −                     direct
+startup_bias_late  tt          4.80 ms   3.80 ms               direct
+startup_bias_late  slow_cold   4.62 ms   3.62 ms               transient fallback
+startup_bias_late  fast_hot    5.48 ms   4.48 ms               direct
+startup_ramp10m    tt          11.87 ms  1.87 ms               dynamic gmin stepping
+startup_ramp10m    slow_cold   11.15 ms  1.15 ms               dynamic gmin stepping
+startup_ramp10m    fast_hot    11.93 ms  1.93 ms               direct
+=================  ==========  ========  ====================  ===============================
 
 Every run settles, well inside the 20 ms of the startup row. With the
 bias held off at slow_cold, dynamic gmin, true gmin and source stepping
