@@ -10,7 +10,8 @@ import sys
 
 import numpy as np
 
-FIGURE   = re.compile(r"^(\w+) = (\S+)$")
+import samples
+
 SAMPLE   = re.compile(r"^(?P<corner>\w+?)_trim_code_(?P<code>[0-9.]+)_sample_(?P<number>\d+)$")
 SETTLED  = 1.0
 FIGURES  = {"ac500": "q", "ac8k": "q", "step8k": "bp_residual_mv"}
@@ -18,11 +19,7 @@ FIGURES  = {"ac500": "q", "ac8k": "q", "step8k": "bp_residual_mv"}
 
 def figures(folder):
     path = os.path.join(folder, "post.log")
-    if not os.path.isfile(path):
-        return {}
-    with open(path) as handle:
-        return {match.group(1): float(match.group(2))
-                for match in map(FIGURE.match, handle.read().splitlines()) if match}
+    return samples.figures(path) if os.path.isfile(path) else {}
 
 
 def collect(record):

@@ -10,8 +10,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from measure import data, settle  # noqa: E402
-
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+from samples import figures as figure_lines  # noqa: E402
 
 # ngspice notes on the way to an operating point, the last rung first
 RUNGS = [("Transient op finished successfully", "transient op (optran)"),
@@ -62,10 +61,11 @@ def operating_point(log):
 def figures(log):
     if not os.path.isfile(log):
         return {}, "no post.log"
+    found = figure_lines(log)
+    if found:
+        return found, ""
     with open(log) as handle:
-        lines = handle.read().splitlines()
-    found = {match.group(1): match.group(2) for match in map(FIGURE.match, lines) if match}
-    return found, "" if found else " ".join(lines)[:120]
+        return found, " ".join(handle.read().splitlines())[:120]
 
 
 def summary(folder):
@@ -78,7 +78,7 @@ def summary(folder):
         bench, corner = run.split(os.sep)[-2:]
         rung, notes = operating_point(log)
         found, problem = figures(os.path.join(run, "post.log"))
-        settled = "  ".join(f"{name} {value}" for name, value in found.items()) or problem
+        settled = "  ".join(f"{name} {value:g}" for name, value in found.items()) or problem
         if not found:
             status = 1
         print(f"{bench:18s} {corner:10s} {settled:48s} op: {rung} [{'; '.join(notes)}]")
