@@ -6,6 +6,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 CORNER  ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_HOME  ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac500 ac2k ac8k thd2k tone8k noise8k psrr offset500 power8k step8k step500 \
            startup ota_char bias_char
@@ -18,7 +19,7 @@ CORNERS     := tt,slow_cold,fast_hot
 CROSSINGS   := ss_hot_low,ff_hot_low,ss_cold_low,ff_cold_high
 SPLITS      := ota bias
 
-.PHONY: setup sim netlists layout model test pytest signoff margin widthterm qsplit crossings \
+.PHONY: setup sim netlists layout model logic cosim test pytest signoff margin widthterm qsplit crossings \
         modelcrossings \
         $(BENCHES)
 
@@ -46,12 +47,30 @@ model:
 $(BENCHES): layout model
 	signoff sim signoff/digsos.toml $@ --corner $(CORNER)
 
+# trim_ctrl testbench under Icarus, with the kit's model of its clock gate
+CELL_MODELS := $(FLOW_HOME)/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v
+
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -s trim_ctrl_tb -o build/logic/trim_ctrl_tb.vvp rtl/trim_ctrl.sv \
+	    benches/trim_ctrl_tb.sv -l $(CELL_MODELS) 2>build/logic/iverilog.log \
+	    || { cat build/logic/iverilog.log; exit 1; }
+	vvp -n build/logic/trim_ctrl_tb.vvp
+
+# trim register for d_cosim in benches/interface.sp
+cosim: build/logic/trim_ctrl_cosim.vvp
+
+build/logic/trim_ctrl_cosim.vvp: benches/trim_ctrl_cosim.sv rtl/trim_ctrl.sv $(CELL_MODELS)
+	mkdir -p build/logic
+	iverilog -g2012 -s trim_ctrl_cosim -o $@ benches/trim_ctrl_cosim.sv rtl/trim_ctrl.sv \
+	    -l $(CELL_MODELS)
+
 # measurement tests
 pytest:
 	python3 -m pytest -q tests
 
 # every configuration, whole, then the open list
-signoff: layout model
+signoff: layout model cosim
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
@@ -147,7 +166,8 @@ pins: layout model
 	    --out build/pins/run > build/pins/pins.log 2>&1; \
 	status=$$?; grep -E "^pins_open " build/pins/pins.log; exit $$status
 
-# trim bench at the four crossings, then 30 samples of mismatch at tt
+# trim bench at the four crossings, then 30 samples of mismatch at tt; the
+# record for the trim plot goes to doc/trim_record.toml
 .PHONY: trimcrossings
 trimcrossings: layout model
 	mkdir -p build/trimcrossings
@@ -158,6 +178,7 @@ trimcrossings: layout model
 	    --out build/trimcrossings/mismatch > build/trimcrossings/mismatch.log 2>&1 || status=1; \
 	grep -E "^trim |mismatch:|^row" build/trimcrossings/crossings.log build/trimcrossings/mismatch.log; \
 	python3 sweeps/samples.py build/trimcrossings/mismatch/spec/trim tt 30 || status=1; \
+	python3 sweeps/trimrecord.py build/trimcrossings doc/trim_record.toml || status=1; \
 	exit $$status
 
 # operating range: power by setting and code, input common mode, and the
@@ -213,3 +234,22 @@ codeends: layout model
 	grep -E "^row" build/records/codeends/ac.log build/records/codeends/step.log; \
 	python3 sweeps/codeends.py 30 build/records/codeends/ac build/records/codeends/step || status=1; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# trim_ctrl through the OpenROAD flow
+# ----------------------------------------------------------------------------
+
+FLOW_CORES ?= 1
+FLOW_MAKE  := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=$(FLOW_CORES)
+FLOW_LOG   := build/flow/flow.log
+
+# RTL to GDS from a clean folder, the typical corner on its own, then the
+# figures and the equivalence run
+.PHONY: flow
+flow:
+	@rm -rf build/flow
+	@mkdir -p build/flow
+	@$(FLOW_MAKE) > $(FLOW_LOG) 2>&1 || { tail -n 30 $(FLOW_LOG); exit 1; }
+	@$(FLOW_MAKE) run RUN_SCRIPT=$(CURDIR)/flow/corners.tcl RUN_LOG_NAME_STEM=6_corners_typ \
+	    >> $(FLOW_LOG) 2>&1 || { tail -n 30 $(FLOW_LOG); exit 1; }
+	@python3 flow/report.py

@@ -36,17 +36,17 @@ def collect(record):
     return groups
 
 
-def report(bench, code, corner, samples, count):
-    values = np.array([value for value in samples.values() if value is not None])
-    failed = len(samples) - len(values)
+def report(bench, code, corner, by_sample, count):
+    values = np.array([value for value in by_sample.values() if value is not None])
+    failed = len(by_sample) - len(values)
     label = f"{bench:7s} code {code:2d}  {corner:13s}"
-    if len(samples) != count or failed:
-        print(f"{label} {len(samples)} samples of {count}, {failed} without {FIGURES[bench]}")
+    if len(by_sample) != count or failed:
+        print(f"{label} {len(by_sample)} samples of {count}, {failed} without {FIGURES[bench]}")
     if not len(values):
         return False
 
     if bench.startswith("step"):
-        worst, number = max((value, number) for number, value in samples.items() if value is not None)
+        worst, number = max((value, number) for number, value in by_sample.items() if value is not None)
         under = int(np.sum(values < SETTLED))
         print(f"{label} bp_residual_mv worst {worst:.4g} (sample {number})   "
               f"{under} of {count} under {SETTLED:g} mV")
@@ -55,7 +55,7 @@ def report(bench, code, corner, samples, count):
     mean, sigma = values.mean(), values.std(ddof=1)
     print(f"{label} q mean {mean:.4g}   sigma {sigma:.3g}   mean-3sigma {mean - 3 * sigma:.4g}   "
           f"mean+3sigma {mean + 3 * sigma:.4g}   range {values.min():.4g} to {values.max():.4g}")
-    return len(samples) == count and not failed
+    return len(by_sample) == count and not failed
 
 
 def main(count, records):
