@@ -16,8 +16,10 @@ bias pin currents set its response: IF tunes f0 from 500 Hz to 8 kHz and IQ
 sets Q, which is held near 2. A 4-bit code scales both pin currents
 inside the section by k(c) = (43 + c)/50, so that f0 can be trimmed at
 test (section 8.2). The section draws 0.407 uW at tt on the 8 kHz setting
-at the reset code (power8k, run S of section 6.1, extracted) and contains
-no clock.
+at the reset code (power8k, run S of section 6.1, extracted), and its
+filter path is not clocked. The code is held by trim_ctrl, a 4-bit
+register on the kit's standard cells whose flip-flops are clocked only
+while a code is loaded (section 8.3).
 
 It is built on IHP SG13G2 with sg13_lv MOS devices and cap_cmim capacitors
 at a 1.2 V supply. The three OTAs, their bias mirrors and the node
@@ -37,10 +39,16 @@ differentially as BP − LP.
 
 ::
 
+     clk ──►┌───────────┐
+   rst_n ──►│ trim_ctrl │
+    load ──►│ ICG, 8 FF │
+    code ──►└─────┬─────┘
+                  │ trim3..0, trimb3..0
+                  ▼
    IF ──►┌──────────┐ f_sink ┌───────────┐ tail1, tail2 ──► OTA1, OTA2
    IQ ──►│ bias_ref │───────►│ tail_bank │ tailq ─────────► OTAQ
- trim ──►└──────────┘ q_sink └───────────┘
- (8 lines)  k(c) = (43 + c)/50 on both sinks
+         └──────────┘ q_sink └───────────┘
+            k(c) = (43 + c)/50 on both sinks
 
    IN ──►(+)OTA1──┬─────────────►(+)OTA2──┬──────────► LP
        ┌─►(−)     │ BP               ┌─►(−)│
@@ -68,8 +76,7 @@ The pins are listed below in the order of the ``digsos`` subcircuit. The
 bias pin voltages are those of the extracted section at tt on each setting,
 taken from the pin currents that ac500, ac2k and ac8k print and the 5 V/I
 source resistance of the testbench source (section 4). The eight trim
-lines come from the trim register, which is not part of this section
-(section 8.2).
+lines come from the trim register trim_ctrl (section 8.3).
 
 ======  =========  ==========================================  ==================================
 Pin     Direction  Function                                    Level
@@ -344,14 +351,25 @@ fast_hot   not run                 not run                 0.4555/0.4944/0.5392
 The greatest figure is 0.539 uW, on the 8 kHz setting at fast_hot at
 code 15 with the pins drawn from VDD, against the 1 uW of the power row.
 
+The trim register adds its cells' leakage, which the power8k bench does not
+see. The flow bench of run S gives 7.9 nW at the typical Liberty corner
+(1.2 V, 25 C), 27.8 nW at the fast one (1.32 V, −40 C) and 36.9 nW at the
+slow one (1.08 V, 125 C). Adding the largest, the section and its register
+draw 0.444 uW at tt on the 8 kHz setting at the reset code, and 0.576 uW at
+worst with the pins drawn from VDD, against the 1 uW of the power row. With
+load low the clock gate passes no edge to the flip-flops. A clock left
+running after trim still switches the clock gate's own input and latch,
+whose power was not computed; with the clock stopped the register draws
+its leakage alone.
+
 7. Curves
 =========
 
 The curves are drawn by doc/plots.py from the data files of
 ``make datasheet`` (run A), which runs ac500, ac2k, ac8k, noise8k, step8k,
 psrr and the model bench at tt with no mismatch, and from the records of
-runs Q and H, which their targets write to doc/qtrack.toml and
-doc/thd_amplitude.toml.
+runs Q, H and T, which their targets write to doc/qtrack.toml,
+doc/thd_amplitude.toml and doc/trim_record.toml.
 
 .. figure:: datasheet_response.png
    :alt: Bandpass and lowpass response at the three settings
@@ -473,8 +491,7 @@ The trim scales both bias pin currents inside bias_ref by
 
 one code for both, so IQ/IF and Q stay put while f0 moves with k. The
 reset code 7 gives k = 1. The code is applied on the eight trim lines of
-section 3; the register that holds it is not part of this section and is
-not built yet.
+section 3 and held by trim_ctrl (section 8.3).
 
 **Law.** bias_ref copies each pin current into a fixed 43/50 output and a
 16/50 copy, and the copy is split into sixteen equal segments in groups of
@@ -555,10 +572,104 @@ of the largest step and the tracking, 1.98 %. The error after trim is a
 bounded quantization error, so it is given as a range and a bound rather
 than as mean ± 3 sigma. No row takes the trim under mismatch.
 
+The figure shows f0 before and after trim from the records of run T. At
+the crossings the untrimmed f0 at 27 C spans −11.3 % to +10.1 % and the
+trimmed one −0.53 % to +1.31 %. At tt the untrimmed f0 of the 30 samples
+spans −1.96 % to +3.40 %, and after trim every sample lies within the
+range given above.
+
+.. figure:: datasheet_trim.png
+   :alt: f0 before and after trim at the crossings and under mismatch
+
+   f0 against nominal before and after trim, extracted, run T. Left, the
+   four crossings with no mismatch, at 27 C and at the crossing's own
+   temperature and supply. Right, tt with 30 samples of mismatch at 27 C.
+
 **Drift after trim.** The trim takes out process, capacitor and mismatch at
 27 C, not temperature. Over 0 to 70 C and 1.08 to 1.32 V f0 still drifts
 from −13.8 % to +10.7 % of its trimmed value (table above), because the
 pin currents are held while U_T changes (section 8.1).
+
+8.3 Trim register
+-----------------
+
+trim_ctrl (rtl/trim_ctrl.sv) holds the code in eight flip-flops, one for
+each trim line, so that every line leaves a flip-flop output with no gate
+after it and no decoding glitch reaches the mirrors. Its clock passes the
+kit's integrated clock gate (sg13g2_lgcp_1), which load opens. The table
+lists its ports.
+
+==========  =========  ==============================================
+Port        Direction  Function
+==========  =========  ==============================================
+clk         input      load clock, up to 50 MHz
+rst_n       input      asynchronous reset, active low; sets c = 7
+load        input      high around a rising clk edge to take the code
+code[3:0]   input      trim code c, code[3] the most significant bit
+trim[3:0]   output     trim3 … trim0 of section 3
+trimb[3:0]  output     trimb3 … trimb0 of section 3
+==========  =========  ==============================================
+
+**Timing.** The code takes effect on the rising clk edge at which load is
+high, and the lines have settled 1.1 ns after that edge at the slow
+Liberty corner. Load and code may change up to 4 ns after a rising clk
+edge and must then hold until the next one. With load low the clock gate
+passes no edge to the flip-flops, and with the clock stopped after trim the
+register draws only the cells' leakage. A chip that leaves the port open must tie its inputs low,
+which holds the reset code.
+
+**Layout.** The OpenROAD flow places and routes the register on the kit's
+standard cells in a 40.3 × 37.8 um block (1524 um²), with supply straps
+on Metal4 and the trim lines on the edge that faces bias_ref. The table
+gives the flow bench's figures from run S. The slow Liberty corner is
+1.08 V and 125 C, the fast 1.32 V and −40 C, the typical 1.2 V and 25 C.
+
+====================================  ============  =========  ===========
+Figure                                Slow          Fast       Limit
+====================================  ============  =========  ===========
+Setup slack, 20 ns clock              14.78 ns      15.38 ns   at least 0
+Hold slack                            0.249 ns      0.071 ns   at least 0
+Route DRC violations                  0                        0
+Antenna violations                    0                        0
+Cells, without fill                   25                       
+Cell area                             600.6 um²                
+Leakage                               36.9 nW       27.8 nW    
+====================================  ============  =========  ===========
+
+At the typical Liberty corner the leakage is 7.9 nW. The flow's own LVS
+does not run on this platform, so an equivalence run (eqy) of the flow's
+final netlist against the RTL stands in, and found them equivalent
+(flow_equivalent, run S). The flow bench also traces the final netlist:
+every trim line is driven straight by a flip-flop and every flip-flop is
+clocked through the clock gate.
+
+**Testbench and interface.** The self-checking testbench (logic, run S)
+makes 43 checks with none failing: the reset value, every code loaded and
+read back on both line sets, a held code while code moves with load low,
+a gate that passes no edge with load low and exactly one edge a load, and
+a reset during a load. The interface bench (run S, tt) runs the RTL under
+ngspice's d_cosim on the extracted bias_ref at the 8 kHz setting and loads
+codes 0, 1, 2, 4, 8, 7 and 15, which a reversed or shifted bus would
+swap. Each k is read against the reading at the reset code. The table
+gives k on the F sink; the Q sink agrees within 0.0001.
+
+=====  =======  =======
+Code   k        Law
+=====  =======  =======
+0      0.8607   0.86
+1      0.8805   0.88
+2      0.9004   0.90
+4      0.9400   0.94
+8      1.0192   1.02
+7      1.0000   1.00
+15     1.1599   1.16
+=====  =======  =======
+
+The worst k error is 0.040 of a step (interface_k_error, limit 0.5), and
+no code reads nearer another code's law value (interface_order). With the
+code bus reversed inside trim_ctrl (the planted fault trim_bus, which run S
+catches in both rows), a patched copy fails 29 of the testbench's checks
+and reads k = 1.14 at code 7 on the interface bench, 6.98 steps off.
 
 9. Recommended operating conditions
 ===================================

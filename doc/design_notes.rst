@@ -2086,3 +2086,119 @@ gives at ff_hot_low (DIGSOS subthreshold second-order section datasheet,
 section 10), which the datasheet keeps as the
 bound. LP follows IN, with its DC shift under 4 mV, up to the amplitude
 in the last column, which at slow_cold is the end of the sweep.
+
+14. Trim register
+=================
+
+14.1 Design
+-----------
+
+trim_ctrl holds the trim code for bias_ref. It has eight flip-flops, one
+for each control line, so that trimK and trimbK each leave a flip-flop
+output and no decoding glitch reaches the mirrors. Four of the lines reset
+high. The kit has no plain flip-flop with an asynchronous set, so those
+four bits are reset flip-flops (sg13g2_dfrbp_1) that take their line from
+Q_N. The flip-flops are clocked through the kit's integrated clock gate
+sg13g2_lgcp_1, which the RTL instances, because the flow's synthesis does
+not infer a gate for a four-bit register. Load opens the gate, and no
+flip-flop sees a clock edge with load low.
+
+The OpenROAD flow places and routes it in a 40.3 × 37.8 um block with a
+20 ns clock at the slow and fast Liberty corners. The port budgets are
+4 ns in and out with a 0 ns minimum, and rst_n is timed to clk like the
+data because a tester releases it on its clock edge. The flow bench prints
+the slacks, route DRC and antenna counts, cell count, area and leakage of
+its own run, traces the final netlist, and checks it against the RTL with
+eqy.
+
+14.2 Design failures
+--------------------
+
+*An inverter after the reset-high flip-flops.* Yosys mapped the four bits
+that reset high to sg13g2_dfrbpq_1, which has no Q_N, with an inverter
+after each. With sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 in DONT_USE_CELLS
+those bits map to sg13g2_dfrbp_1 and the line comes from Q_N. The flow
+also buffers only the inputs, and the eight line nets are marked
+dont_touch before the floorplan, so repair puts no cell on them. Row
+flow_lines_direct holds all eight lines straight from a flip-flop.
+
+*The platform's supply grid.* The platform's grid stops on a core this
+small with PDN-0185, because its TopMetal straps need about 54 um of
+width. flow/pdn.tcl draws Metal1 rails and Metal4 straps instead, and the
+straps are the block's supply pins.
+
+*An equivalence run that cannot fail.* eqy's sat strategy, with this Yosys,
+proved a netlist with two code bits swapped only as 'unknown', because its
+base case is vacuous. The flow bench uses the sby strategy with Yices, which
+reported the swapped netlist as not equivalent. eqy steps every flip-flop
+on one clock, so it cannot see which net clocks them; row flow_gated_flops
+traces each flip-flop's clock pin to the gate's output instead.
+
+*The interface bench's first reading.* Through the operating point the
+d_cosim bridges hold all eight lines low, which leaves every group of the
+trim DAC with no path. bias_ref then needs about 300 us to come within
+0.001 of a step after reset, so the reset slot of the interface bench is
+400 us against 200 us for each load. The two readings of each slot,
+99 us apart, agree within 0.0026 of a step.
+
+14.3 Flow's LVS
+---------------
+
+The flow's ``make lvs`` writes only 'LVS not supported on this platform'
+to its report and exits 0, because the platform's config.mk leaves
+KLAYOUT_LVS_FILE unset. The row trim_flow_lvs stays in signoff/pending with
+the reason 'tool:', and flow_equivalent stands in for it. The flow's
+``make drc`` with the platform's KLayout deck reported 14 violations, all
+of them density rules over the whole block (active, Metal1 to Metal5 and
+TopMetal fill). The block is not filled, because fill is done at chip
+level, and the route DRC of the flow bench found no geometric violation.
+
+14.4 Locked reason
+------------------
+
+The locked configuration's reason for having no Liberty (models.no_liberty)
+still says that the section has no logic and no timing arcs. It lies in the
+locked limits, which the project cannot change. The section's transistors
+still have no timing arcs. The only logic is the trim register, which is
+judged by its own testbench, flow and interface rows.
+
+14.5 Sign-off time
+------------------
+
+``.ci/run`` on a clean clone of the commit that added the trim register,
+with an empty HOME, exited 0 in 48 minutes 47 seconds on eight cores,
+with SIGNOFF PASS on signoff/core.toml and signoff/digsos.toml.
+sweeps/citime.py on its run folders gives the table below, each job on
+one core.
+
+==============  =====  ===========  ======
+Bench           Runs   Core-min     Share
+==============  =====  ===========  ======
+step8k          93     126.9        37.0 %
+step500         90     111.8        32.6 %
+ac8k            93     22.7         6.6 %
+faults          29     15.5         4.5 %
+ac500           93     14.2         4.1 %
+thd2k           3      11.8         3.4 %
+offset500       30     10.9         3.2 %
+model           3      7.4          2.1 %
+tone8k          3      5.6          1.6 %
+trim            3      4.7          1.4 %
+ota_char        3      4.1          1.2 %
+trim_char       3      2.2          0.6 %
+startup         3      1.6          0.5 %
+flow            1      1.2          0.4 %
+interface       1      0.8          0.2 %
+the rest        52     1.6          0.5 %
+total           486    343.2        100 %
+==============  =====  ===========  ======
+
+The register adds the flow (1.2 core-minutes), the interface bench
+(0.8) and the testbench (under a second), and its two fault runs raise the
+faults from 11.7 to 15.5 core-minutes. The rest of the rise from 247
+core-minutes comes from the unchanged benches, whose runs took longer in
+this run: a step8k run took 82 s on average against 52 s in
+the run of section 13.2, and step8k at tt with 30 samples, run alone on
+eight cores after CI, took 67 s a run. On two cores the jobs of this run
+take at least 172 minutes, so CI needs four cores or more. Section 13.2
+gives what would shorten the step benches.

@@ -321,9 +321,12 @@ it is named.
        reversed code bus, and equal segments hide the order of the lines.
      - Load 0, 1, 2, 4, 8, 7 and 15 and check each k against the law
        within half a step; the planted fault reverses code[3:0].
-     - Not built: trim_interface and fault_trim_bus in ``signoff/pending``.
-       The analog half's k at every code is held by trim_char in
-       ``signoff run signoff/core.toml``.
+     - Project rows interface_k_error and interface_order in ``signoff run
+       signoff/digsos.toml`` (trim_ctrl's RTL under d_cosim on the
+       extracted bias_ref at tt, codes 0, 1, 2, 4, 8, 7 and 15), and the
+       planted fault trim_bus, caught by logic_failures and by
+       interface_order. The analog half's k at every code is held by
+       trim_char in ``signoff run signoff/core.toml``.
    * - T3
      - A whole-section macro cannot share one bias: two digsos macros in a
        band filter fail LVS against one bias_ref or take half the pin
@@ -345,6 +348,14 @@ it is named.
        each landing.
      - The CI time stated in the README, from a clean clone with an empty
        HOME.
+
+The plan's minor note on the trim logic's clock is covered by the flow
+bench. Row flow_gated_flops holds every flip-flop of the final netlist
+behind the clock gate, and the register's leakage from the flow is added
+to the section's power in the DIGSOS datasheet, section 6.5. The flow's
+own LVS does not run on the kit's platform, so the row trim_flow_lvs of
+``signoff/pending`` stays open with the reason 'tool:', and row
+flow_equivalent (eqy of the final netlist against the RTL) stands in.
 
 6. Review of the trim's analog half
 ===================================

@@ -32,6 +32,9 @@ SETTINGS = [("ac500", "500 Hz", "tab:blue"),
 RECORDS       = os.path.dirname(os.path.abspath(__file__))
 QTRACK_RECORD = "qtrack.toml"
 THD_RECORD    = "thd_amplitude.toml"
+TRIM_RECORD   = "trim_record.toml"
+CROSSINGS     = ["ss_hot_low", "ff_hot_low", "ss_cold_low", "ff_cold_high"]
+TRIM_LIMIT    = 2.0
 TRACKS        = [("500", "500 Hz ratio", "tab:blue"),
                  ("2k",   "2 kHz ratio",  "tab:orange"),
                  ("8k",   "8 kHz ratio",  "tab:green")]
@@ -246,6 +249,59 @@ def thd_amplitude(root, folder):
     save(handle, folder, "datasheet_thd_amplitude.png")
 
 
+def crossing_value(path, table, corner, name):
+    if corner not in table:
+        raise PlotError(f"{path}: no table {corner}")
+    value = table[corner].get(name)
+    if not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise PlotError(f"{path}: {corner}.{name} is missing or not a number")
+    return value
+
+
+def trim_plot(root, folder):
+    path, runs = record(TRIM_RECORD)
+    handle, (left, right) = plt.subplots(1, 2, figsize=(WIDTH_IN * 1.5, HEIGHT_IN), dpi=DPI,
+                                         gridspec_kw={"width_ratios": [1, 1.4]})
+
+    # crossings, 27 C and own temperature
+    points = [("untrimmed_500_pct", "untrimmed, 500 Hz, 27 C", "tab:gray", "o"),
+              ("trimmed_500_pct", "trimmed, 500 Hz, 27 C", "tab:blue", "s"),
+              ("trimmed_8k_pct", "trimmed, 8 kHz, 27 C", "tab:green", "s"),
+              ("own_500_pct", "trimmed, 500 Hz, own temperature", "tab:blue", "x"),
+              ("own_8k_pct", "trimmed, 8 kHz, own temperature", "tab:green", "x")]
+    position = np.arange(len(CROSSINGS))
+    for offset, (name, label, color, marker) in zip(np.linspace(-0.24, 0.24, len(points)), points):
+        values = [crossing_value(path, runs, corner, name) for corner in CROSSINGS]
+        left.plot(position + offset, values, linestyle="none", marker=marker, color=color, label=label)
+    left.set_xticks(position, CROSSINGS, fontsize=8)
+    left.set_ylabel("f0 against nominal (%)")
+    left.set_title("Crossings, no mismatch", fontsize=10)
+    left.set_ylim(-30, 14)
+    left.legend(fontsize=7, loc="lower right")
+
+    # tt under mismatch, samples ordered by their untrimmed error
+    untrimmed, trimmed_500, trimmed_8k = series(path, runs, ["tt_samples"],
+                                                ["untrimmed_500_pct", "trimmed_500_pct", "trimmed_8k_pct"])
+    order = np.argsort(untrimmed)
+    sample = np.arange(1, len(order) + 1)
+    right.plot(sample, untrimmed[order], color="tab:gray", marker="o", linestyle="none",
+               label="untrimmed, 500 Hz")
+    right.plot(sample, trimmed_500[order], color="tab:blue", marker="s", linestyle="none",
+               label="trimmed, 500 Hz")
+    right.plot(sample, trimmed_8k[order], color="tab:green", marker="s", linestyle="none",
+               label="trimmed, 8 kHz")
+    for axes in (left, right):
+        axes.grid(True, color="0.85")
+        axes.axhline(TRIM_LIMIT, color="0.3", linestyle="-.")
+        axes.axhline(-TRIM_LIMIT, color="0.3", linestyle="-.")
+    right.set_xlabel("Sample, by untrimmed error")
+    right.set_ylabel("f0 against nominal at 27 C (%)")
+    right.set_title(f"{CORNER}, 30 samples of mismatch", fontsize=10)
+    right.legend(fontsize=7, loc="upper left")
+    handle.suptitle("f0 before and after trim, extracted, rows at \u00b12 %", fontsize=10)
+    save(handle, folder, "datasheet_trim.png")
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -261,7 +317,7 @@ def main():
             raise PlotError(f"run folder {arguments.root} not found")
         if not os.path.isdir(arguments.folder):
             raise PlotError(f"output folder {arguments.folder} not found")
-        for plot in (response, noise, step, thd, psrr, qtrack, thd_amplitude):
+        for plot in (response, noise, step, thd, psrr, qtrack, thd_amplitude, trim_plot):
             plot(arguments.root, arguments.folder)
     except PlotError as error:
         print(f"plots.py: error: {error}", file=sys.stderr)

@@ -4,8 +4,9 @@ DIGSOS is a Lyon–Mead second-order section in subthreshold gm-C form, with low
 for the always-on acoustic and vibration channel of a sensor chip. It is built on IHP SG13G2 with
 sg13_lv MOS and cap_cmim at 1.2 V. The pin current IF tunes f0 from 500 Hz to 8 kHz and IQ sets Q,
 and the whole section draws under 1 uW. A 4-bit trim code scales both pin currents inside the section
-by k(c) = (43 + c)/50, so that f0 can be trimmed at test; the register that holds the code is not built
-yet. Nothing in the section is clocked.
+by k(c) = (43 + c)/50, so that f0 can be trimmed at test. The code is held by trim_ctrl, a 4-bit
+register behind a clock gate, written in SystemVerilog and placed and routed on the kit's standard cells
+by the OpenROAD flow. The gate passes the clock only while a code is loaded, and the filter path is not clocked.
 
 The core (the three OTAs, their bias mirrors and the split node capacitors) is drawn from the kit's
 PCells and every row is signed off on its extracted netlists. A Verilog-A model, whose OTAs are fitted
@@ -18,10 +19,16 @@ difference of the two integrator outputs back into the first node, which sets Q.
 read differentially as BP − LP.
 
 ```
+  clk ──►┌───────────┐
+rst_n ──►│ trim_ctrl │
+ load ──►│ ICG, 8 FF │
+ code ──►└─────┬─────┘
+               │ trim3..0, trimb3..0
+               ▼
    IF ──►┌──────────┐ f_sink ┌───────────┐ tail1, tail2 ──► OTA1, OTA2
    IQ ──►│ bias_ref │───────►│ tail_bank │ tailq ─────────► OTAQ
- trim ──►└──────────┘ q_sink └───────────┘
- (8 lines)  k(c) = (43 + c)/50 on both sinks
+         └──────────┘ q_sink └───────────┘
+            k(c) = (43 + c)/50 on both sinks
 
    IN ──►(+)OTA1──┬─────────────►(+)OTA2──┬──────────► LP
        ┌─►(−)     │ BP               ┌─►(−)│
@@ -81,12 +88,28 @@ The rows are listed in the order of the specification, then the project's own ro
 | trim_q_500_c15 (project) | 1.5 to 2.5 | 2.012 to 2.064 | slow_cold, fast_hot | trim | extracted |
 | trim_q_8k_c0 (project) | 1.5 to 2.5 | 1.815 to 1.981 | slow_cold, fast_hot | trim | extracted |
 | trim_q_8k_c15 (project) | 1.5 to 2.5 | 2.048 to 2.293 | slow_cold, fast_hot | trim | extracted |
+| logic_failures (project) | 0 | 0 of 43 checks | no corner | logic | trim_ctrl's RTL under Icarus |
+| interface_k_error (project) | at most 0.5 step | 0.040 step | tt | interface | RTL under d_cosim, extracted bias_ref |
+| interface_order (project) | 0 | 0 | tt | interface | RTL under d_cosim, extracted bias_ref |
+| flow_setup_slow, flow_setup_fast (project) | at least 0 | 14.78 ns | slow Liberty | flow | routed trim_ctrl, 20 ns clock |
+| flow_hold_slow, flow_hold_fast (project) | at least 0 | 0.071 ns | fast Liberty | flow | routed trim_ctrl |
+| flow_drc, flow_antenna (project) | 0 | 0 and 0 | no corner | flow | routed trim_ctrl |
+| flow_lines_direct, flow_gated_flops (project) | 8 of 8 | 8 and 8 | no corner | flow | trim_ctrl's final netlist |
+| flow_equivalent (project) | 1 | 1 | no corner | flow | eqy, final netlist against the RTL |
 
 Every row is taken at the reset code 7 of the trim except the trim rows. The trim rows come from the
 trim bench: at each corner it searches the code on the 500 Hz setting at that corner's process and
 capacitor with 27 C and 1.2 V, keeps of the two codes that bracket 500 Hz the one whose larger error
 over the 500 Hz and 8 kHz settings is smaller, holds it, and gives f0 after trim at 27 C on both
-settings and Q at codes 0 and 15 at the corner's own temperature and supply. The model, with each OTA's terminal capacitances
+settings and Q at codes 0 and 15 at the corner's own temperature and supply.
+
+The trim register's rows come from the same run. Its testbench runs under Icarus, the interface bench
+runs its RTL under ngspice's d_cosim on the extracted bias_ref, and the flow bench takes it through the
+OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty corners. The register's
+leakage from the flow bench, 27.8 nW at the fast Liberty corner and 36.9 nW at the slow one, is not in
+the power row. Added to it at its largest, the section with its register draws 0.444 uW at tt.
+
+The model, with each OTA's terminal capacitances
 fitted, runs 0.9 to 1.3 % low in f0 and 0.2 to 1.4 % high in Q at every corner and at the two crossings
 that move f0 most (doc/design_notes.rst, section 11.1).
 
@@ -146,6 +169,24 @@ The section's pins are listed below in the order of the `digsos` subcircuit.
 Exactly one line of each trim pair is high, driven full swing from VDD. The reset code is 7 (trim2,
 trim1 and trim0 high, trim3 low), where k = 1. The trim lines drive MOS gates only.
 
+The trim lines are driven by trim_ctrl (rtl/trim_ctrl.sv), whose ports are listed below. Every line
+leaves a flip-flop output with no cell after it, and each line of a pair has its own flip-flop.
+
+| Port | Direction | Function |
+|------|-----------|----------|
+| clk | input | load clock, up to 50 MHz; reaches the flip-flops only through the clock gate |
+| rst_n | input | asynchronous reset, active low; sets c = 7 |
+| load | input | high around a rising clk edge to take the code; opens the clock gate (sg13g2_lgcp_1) |
+| code[3:0] | input | trim code c, code[3] the most significant bit |
+| trim[3:0] | output | trim3 … trim0 of bias_ref |
+| trimb[3:0] | output | trimb3 … trimb0 of bias_ref |
+
+The code takes effect on the rising clk edge at which load is high, and the lines have settled 1.1 ns
+after it at the slow Liberty corner (the flow's setup slack against its 4 ns output budget). Load and
+code may change up to 4 ns after a rising clk edge and must then hold until the next one (the flow's
+constraints, 20 ns period). With load low the gate passes no clock edge to the flip-flops, and with the clock
+stopped after trim the register draws only the cells' leakage. A chip that leaves the port open must tie its inputs low, which holds the reset code.
+
 ## 4. Settings
 
 The pin currents were chosen at tt, 1.2 V and 27 C at the reset code of the trim, so that f0 is within 2 %
@@ -165,10 +206,12 @@ lines from DC sources at the parameter trim_code, 7 unless a bench sets another 
 
 ## 5. Set-up
 
-The project needs ngspice, OpenVAF, KLayout with its Python module, Magic, Netgen, the IHP SG13G2 PDK under
-`$PDK_ROOT` (default /opt/pdk), the kit's Python at `$PYTHON_EXE` (default /opt/eda/bin/python3) and the
-sign-off command `signoff`. `.ci/setup` installs the rest (make, Python with NumPy, pytest, matplotlib and
-KLayout's module) and checks that the others are present. The first command runs the main job, the whole section
+The project needs ngspice with its Icarus shim for d_cosim, OpenVAF, KLayout with its Python module, Magic,
+Netgen, Icarus Verilog, Yosys with eqy and Yices, OpenROAD with the OpenROAD flow at `$FLOW_HOME` (default
+/opt/orfs/flow), the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), the kit's Python at `$PYTHON_EXE`
+(default /opt/eda/bin/python3) and the sign-off command `signoff`. `.ci/setup` installs the rest (make,
+Python with NumPy, pytest, matplotlib, PyYAML and KLayout's module) and checks that the others are
+present. The first command runs the main job, the whole section
 at tt. The second draws the core, runs the tests and the sign-off of every configuration in signoff/,
 then prints the open list.
 
@@ -179,11 +222,14 @@ make test
 
 `make BENCH CORNER=NAME` runs one testbench at one corner, for example `make ac500 CORNER=fast_hot`.
 `make layout` draws the core into build/layout/ and `make model` compiles model/ota.va into
-build/model/ota.osdi. The records outside CI are `make margin`, `make widthterm`, `make qsplit`,
+build/model/ota.osdi. `make logic` runs trim_ctrl's testbench, `make cosim` compiles the register for
+d_cosim, and `make flow` takes it through the OpenROAD flow into build/flow/ and checks the final netlist
+against the RTL. The records outside CI are `make margin`, `make widthterm`, `make qsplit`,
 `make crossings`, `make trimcrossings`, `make powercodes`, `make commonmode`, `make qlimit`,
 `make codeends` and `make startups`, on the schematic unless `VIEW=` is given, and `make modelcrossings`, `make qtrack` and `make thdsweep` on the
 drawn cells. `make pins` runs the section with either bias pin open. `make datasheet` runs the testbenches at tt and
-draws the datasheet's curves with doc/plots.py.
+draws the datasheet's curves with doc/plots.py. `make trimcrossings` also writes doc/trim_record.toml, from
+which doc/plots.py draws f0 before and after trim.
 
 ## 6. Sign-off
 
@@ -192,15 +238,25 @@ signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pen
 row not met with its best figure and each part not built yet. CI runs `make test` and fails on SIGNOFF
 FAIL, so a row that was met and is missed fails CI. Both configurations end in SIGNOFF PASS:
 signoff/core.toml with its planted layout fault caught by LVS, and signoff/digsos.toml with every row met
-at every corner and its two planted circuit faults caught (otaq_swapped by q_8k, tail_ratio by
-model_q_500). signoff/pending holds the later work only.
+at every corner and its planted faults caught (otaq_swapped by q_8k, tail_ratio by model_q_500, and
+trim_bus, a code bus reversed inside trim_ctrl, by logic_failures and, with the register compiled again
+for d_cosim, by interface_order). signoff/pending holds the fourth-order band filter, which is later
+work, and trim_flow_lvs, whose reason starts with 'tool:': the OpenROAD flow's `make lvs` only writes
+'LVS not supported on this platform' on ihp-sg13g2, so the row flow_equivalent (eqy of the flow's final
+netlist against the RTL) stands in for it.
 
-`.ci/run` was run on a clean clone with an empty HOME and exited 0 in 35 minutes 50 seconds on eight
-cores, against 48 minutes 21 seconds before the step benches were shortened. Both configurations ended
-in SIGNOFF PASS in that run. Its jobs add up to 247 core-minutes (sweeps/citime.py on the run folders),
-of which step500 and step8k take 72 %. On two cores the same jobs would take at least 124 minutes,
-past CI's 120-minute limit, so CI needs three cores or more. The DIGSOS design notes, section 13.2, give
-the table by bench and what would shorten the step benches without loosening them.
+The locked limits still give as the reason for having no Liberty that DIGSOS has no logic. Only the owner
+of the locked files can change that text. The section's transistors have no timing arcs, and its only
+logic is trim_ctrl, which is judged by the logic, flow and interface rows of section 2.
+
+`.ci/run` was run on a clean clone with an empty HOME and exited 0 in 48 minutes 47 seconds on eight
+cores, with SIGNOFF PASS on both configurations and 454 pytest tests passed. Its jobs add up to 343
+core-minutes (sweeps/citime.py on the run folders), of which step8k and step500 take 70 %, so on two
+cores the same jobs would take at least 172 minutes, past CI's 120-minute limit. CI therefore needs four
+cores or more. The trim register's benches take 2.0 core-minutes of it and its two fault runs about 4.
+The step benches did not change since the run before, 247 core-minutes and 35 minutes 50 seconds, but
+each of their runs took 82 s on average against 52 s. The DIGSOS design notes, section 14.5, give the
+table by bench, and section 13.2 gives what would shorten the step benches without loosening them.
 
 ## 7. Files
 
@@ -210,7 +266,9 @@ The repository is laid out as follows.
 |------|----------|
 | spice/ | one block a file: bias_ref, tail_bank, wide_ota (both sizes), node_cap, follower_integrator, digsos; cells.py types out the three repeated-unit netlists |
 | layout/ | draw_core.py draws the five leaf cells, bias_ref with its trim DAC, rules.py measures LU.b and wide-line spacing, picture.py draws the PNG |
-| benches/ | ngspice testbenches, the shared section fixture and the pin settings |
+| rtl/ | trim_ctrl.sv, the trim register |
+| flow/ | the OpenROAD flow's configuration, constraints and scripts for trim_ctrl, and report.py, which prints its figures and runs the equivalence check |
+| benches/ | ngspice testbenches, the shared section fixture and the pin settings, trim_ctrl's testbench and its d_cosim wrapper |
 | model/ | ota.va, the tanh OTA model, and the decks of the model bench |
 | measure/ | Python measurement scripts that the testbenches run after ngspice, the model fits, the model bench and the trim search |
 | sweeps/ | configurations and scripts of the records outside CI |
