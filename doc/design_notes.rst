@@ -2166,7 +2166,7 @@ judged by its own testbench, flow and interface rows.
 ------------------
 
 ``.ci/run`` on a clean clone of the commit that added the trim register,
-with an empty HOME, exited 0 in 48 minutes 47 seconds on eight cores,
+with an empty HOME, exited 0 in 72 minutes 21 seconds on eight cores,
 with SIGNOFF PASS on signoff/core.toml and signoff/digsos.toml.
 sweeps/citime.py on its run folders gives the table below, each job on
 one core.
@@ -2174,31 +2174,33 @@ one core.
 ==============  =====  ===========  ======
 Bench           Runs   Core-min     Share
 ==============  =====  ===========  ======
-step8k          93     126.9        37.0 %
-step500         90     111.8        32.6 %
-ac8k            93     22.7         6.6 %
-faults          29     15.5         4.5 %
-ac500           93     14.2         4.1 %
-thd2k           3      11.8         3.4 %
-offset500       30     10.9         3.2 %
-model           3      7.4          2.1 %
-tone8k          3      5.6          1.6 %
-trim            3      4.7          1.4 %
-ota_char        3      4.1          1.2 %
-trim_char       3      2.2          0.6 %
-startup         3      1.6          0.5 %
-flow            1      1.2          0.4 %
-interface       1      0.8          0.2 %
-the rest        52     1.6          0.5 %
-total           486    343.2        100 %
+step8k          93     183.7        36.0 %
+step500         90     167.1        32.8 %
+ac500           93     25.1         4.9 %
+ac8k            93     24.9         4.9 %
+faults          29     21.2         4.2 %
+thd2k           3      20.4         4.0 %
+offset500       30     19.1         3.7 %
+model           3      13.1         2.6 %
+tone8k          3      10.5         2.1 %
+ota_char        3      6.1          1.2 %
+trim            3      5.7          1.1 %
+trim_char       3      3.9          0.8 %
+startup         3      3.2          0.6 %
+flow            1      1.3          0.3 %
+interface       1      0.7          0.1 %
+the rest        35     3.8          0.7 %
+total           486    509.9        100 %
 ==============  =====  ===========  ======
 
-The register adds the flow (1.2 core-minutes), the interface bench
-(0.8) and the testbench (under a second), and its two fault runs raise the
-faults from 11.7 to 15.5 core-minutes. The rest of the rise from 247
-core-minutes comes from the unchanged benches, whose runs took longer in
-this run: a step8k run took 82 s on average against 52 s in
-the run of section 13.2, and step8k at tt with 30 samples, run alone on
-eight cores after CI, took 67 s a run. On two cores the jobs of this run
-take at least 172 minutes, so CI needs four cores or more. Section 13.2
-gives what would shorten the step benches.
+The register adds the flow (1.3 core-minutes), the interface bench
+(0.7) and the testbench (under a second), and its two fault runs 1.5
+core-minutes to the faults. The rest of the rise from 247 core-minutes
+comes from the unchanged benches, whose runs took longer on this
+machine: a step8k run took 119 s on average against 52 s in the run of
+section 13.2 and 82 s in the first run with the register, and one step8k
+run (fast_hot, sample 1), run alone on the idle machine after CI, took
+91 s, so the machine and not the load is slower. On two cores the jobs of
+this run take at least 255 minutes and on four at least 128, so on a
+machine of this speed CI needs five cores or more. Section 13.2 gives
+what would shorten the step benches.
