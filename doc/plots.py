@@ -33,7 +33,6 @@ RECORDS       = os.path.dirname(os.path.abspath(__file__))
 QTRACK_RECORD = "qtrack.toml"
 THD_RECORD    = "thd_amplitude.toml"
 TRIM_RECORD   = "trim_record.toml"
-CROSSINGS     = ["ss_hot_low", "ff_hot_low", "ss_cold_low", "ff_cold_high"]
 TRIM_LIMIT    = 2.0
 TRACKS        = [("500", "500 Hz ratio", "tab:blue"),
                  ("2k",   "2 kHz ratio",  "tab:orange"),
@@ -250,8 +249,6 @@ def thd_amplitude(root, folder):
 
 
 def crossing_value(path, table, corner, name):
-    if corner not in table:
-        raise PlotError(f"{path}: no table {corner}")
     value = table[corner].get(name)
     if not isinstance(value, (int, float)) or not np.isfinite(value):
         raise PlotError(f"{path}: {corner}.{name} is missing or not a number")
@@ -269,11 +266,14 @@ def trim_plot(root, folder):
               ("trimmed_8k_pct", "trimmed, 8 kHz, 27 C", "tab:green", "s"),
               ("own_500_pct", "trimmed, 500 Hz, own temperature", "tab:blue", "x"),
               ("own_8k_pct", "trimmed, 8 kHz, own temperature", "tab:green", "x")]
-    position = np.arange(len(CROSSINGS))
+    crossings = [name for name in runs if name != "tt_samples"]
+    if not crossings:
+        raise PlotError(f"{path}: no crossing tables")
+    position = np.arange(len(crossings))
     for offset, (name, label, color, marker) in zip(np.linspace(-0.24, 0.24, len(points)), points):
-        values = [crossing_value(path, runs, corner, name) for corner in CROSSINGS]
+        values = [crossing_value(path, runs, corner, name) for corner in crossings]
         left.plot(position + offset, values, linestyle="none", marker=marker, color=color, label=label)
-    left.set_xticks(position, CROSSINGS, fontsize=8)
+    left.set_xticks(position, crossings, fontsize=8)
     left.set_ylabel("f0 against nominal (%)")
     left.set_title("Crossings, no mismatch", fontsize=10)
     left.set_ylim(-30, 14)

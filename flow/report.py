@@ -94,10 +94,10 @@ def metric(metrics, key, source):
 
 def corner_figures():
     figures = [
-        ("setup_slack_ns_slow", "slow", "setup_slack_ns", 1.0),
-        ("hold_slack_ns_slow", "slow", "hold_slack_ns", 1.0),
-        ("setup_slack_ns_fast", "fast", "setup_slack_ns", 1.0),
-        ("hold_slack_ns_fast", "fast", "hold_slack_ns", 1.0),
+        ("setup_slack_ns_slow", "slow", "setup_slack_ns"),
+        ("hold_slack_ns_slow", "slow", "hold_slack_ns"),
+        ("setup_slack_ns_fast", "fast", "setup_slack_ns"),
+        ("hold_slack_ns_fast", "fast", "hold_slack_ns"),
     ]
     rows = {}
     for report in ("6_corners.rpt", "6_corners_typ.rpt"):
@@ -106,9 +106,9 @@ def corner_figures():
         except (OSError, ValueError) as error:
             fail(report, error)
 
-    for name, corner, key, scale in figures:
+    for name, corner, key in figures:
         if (corner, key) in rows:
-            show(name, rows[(corner, key)] * scale)
+            show(name, rows[(corner, key)])
         else:
             fail(name, f"no '{corner} {key}' row")
     return rows

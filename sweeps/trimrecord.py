@@ -6,6 +6,7 @@ import argparse
 import glob
 import os
 import sys
+import tomllib
 
 sys.path.insert(0, os.getcwd())
 
@@ -13,7 +14,7 @@ from measure import data, trim  # noqa: E402
 from sweeps.samples import figures  # noqa: E402
 
 RESET_CODE = 7
-CROSSINGS  = ["ss_hot_low", "ff_hot_low", "ss_cold_low", "ff_cold_high"]
+CORNERS    = "sweeps/crossings.toml"
 
 
 class RecordError(Exception):
@@ -68,6 +69,14 @@ def trim_run(run, own):
 # Record
 # ----------------------------------------------------------------------------
 
+def crossing_names():
+    try:
+        with open(CORNERS, "rb") as handle:
+            return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{CORNERS}: {error}") from None
+
+
 def number(value):
     return f"{value:.3f}" if isinstance(value, float) else str(value)
 
@@ -92,7 +101,7 @@ def main():
 
     try:
         crossings = {}
-        for corner in CROSSINGS:
+        for corner in crossing_names():
             crossings[corner] = trim_run(os.path.join(arguments.root, "crossings/spec/trim", corner), own=True)
         runs = sorted(glob.glob(os.path.join(arguments.root, "mismatch/spec/trim/tt_sample_*")),
                       key=lambda path: int(path.rsplit("_", 1)[1]))
