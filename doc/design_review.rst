@@ -347,7 +347,10 @@ it is named.
        uses sixteen segments of a 16/50 copy, and CI is timed again before
        each landing.
      - The CI time stated in the README, from a clean clone with an empty
-       HOME.
+       HOME. Not yet held: the clean-clone run with the trim register took
+       72 minutes 21 seconds on eight cores and 510 core-minutes, past
+       50 minutes, and on two cores past CI's 120-minute limit (DIGSOS
+       design notes, section 14.5).
 
 The plan's minor note on the trim logic's clock is covered by the flow
 bench. Row flow_gated_flops holds every flip-flop of the final netlist
