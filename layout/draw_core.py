@@ -4,31 +4,33 @@
 # ============================================================================
 
 # Run with the kit's Python: $PYTHON_EXE layout/draw_core.py [CELL ...]
-# Writes build/layout/CELL.gds for each drawn cell. Each cell is drawn by a
-# file of its own (wide_ota.py, bias_ref.py, tail_bank.py, node_cap.py) from
-# the helpers in place.py, with its sizes from spice/cells.py.
+# Writes build/layout/CELL.gds for each drawn cell. Each cell or macro is
+# drawn by a file of its own from the helpers in place.py, the leaves with
+# their sizes from spice/cells.py. A macro draws its leaves into its own
+# layout and places them.
 
+import importlib
 import sys
 
 import klayout.db as db
 
 from place import OUTPUT, ROOT
-from bias_ref import bias_ref
-from node_cap import node_cap
-from tail_bank import tail_bank
-from wide_ota import wide_ota, wide_ota_q
 
 
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
 
+# cell: module that draws it, leaves first
 DRAWERS = {
-    "wide_ota":   wide_ota,
-    "wide_ota_q": wide_ota_q,
-    "bias_ref":   bias_ref,
-    "tail_bank":  tail_bank,
-    "node_cap":   node_cap,
+    "wide_ota":   "wide_ota",
+    "wide_ota_q": "wide_ota",
+    "bias_ref":   "bias_ref",
+    "tail_bank":  "tail_bank",
+    "node_cap":   "node_cap",
+    "sos_core":   "sos_core",
+    "bias":       "bias",
+    "digsos":     "digsos",
 }
 
 
@@ -41,7 +43,8 @@ def main(arguments):
         # Every cell gets a layout of its own, so PCell variants are not shared.
         layout = db.Layout()
         layout.dbu = 0.001
-        sheet = DRAWERS[name](layout)
+        draw = getattr(importlib.import_module(DRAWERS[name]), name)
+        sheet = draw(layout)
         path = sheet.write(OUTPUT)
         box = sheet.cell.dbbox()
         print(f"{name}: {path.relative_to(ROOT)}, {box.width():.2f} x {box.height():.2f} um")

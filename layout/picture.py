@@ -5,6 +5,7 @@
 
 # Run with the kit's Python after make layout:
 #   $PYTHON_EXE layout/picture.py doc/core_layout.png
+#   $PYTHON_EXE layout/picture.py doc/digsos_layout.png digsos
 
 import os
 import pathlib
@@ -14,21 +15,22 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELLS = ("wide_ota", "wide_ota_q", "bias_ref", "tail_bank", "node_cap")
+LEAVES = ("wide_ota", "wide_ota_q", "bias_ref", "tail_bank", "node_cap")
 GAP = 10.0
 PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        raise SystemExit("usage: picture.py OUTPUT.png")
+    if not arguments:
+        raise SystemExit("usage: picture.py OUTPUT.png [CELL ...]")
+    names = arguments[1:] or LEAVES
 
     # every cell copied into one sheet, left to right
     sheet = db.Layout()
     sheet.dbu = 0.001
     top = sheet.create_cell("core")
     x = 0.0
-    for name in CELLS:
+    for name in names:
         path = ROOT / "build" / "layout" / f"{name}.gds"
         if not path.is_file():
             raise SystemExit(f"picture: {path} not found, run make layout first")
@@ -51,7 +53,9 @@ def main(arguments):
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(arguments[0], 1200, 360)
+    box = top.dbbox()
+    height = max(240, min(900, round(1200 * box.height() / box.width())))
+    view.save_image(arguments[0], 1200, height)
 
 
 if __name__ == "__main__":

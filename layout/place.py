@@ -305,3 +305,15 @@ def inner_islands(sheet, unit, points, vertical=False):
 def subckt_ports(lines):
     return next(line for line in lines if line.startswith(".subckt")).split()[2:]
 
+
+# ----------------------------------------------------------------------------
+# Macros
+# ----------------------------------------------------------------------------
+
+def ports(cell):
+    """Label positions of a leaf's ports, in its own coordinates."""
+    found = {}
+    for layer in cell.layout().layer_indexes():
+        for shape in cell.shapes(layer).each(db.Shapes.STexts):
+            found[shape.text_string] = db.DPoint(shape.text_dpos.x, shape.text_dpos.y)
+    return found

@@ -5,11 +5,9 @@
 
 # Drawn by layout/draw_core.py; the netlist is spice/sos_core.spice.
 
-import klayout.db as db
-
 import node_cap
 import wide_ota
-from place import Sheet
+from place import Sheet, ports
 
 
 # ----------------------------------------------------------------------------
@@ -43,15 +41,6 @@ TRUNK    = 0.5           # Metal4 trunks
 BP_Y     = 40.0          # BP trunk, over the OTAs' PMOS mirror rows
 LP_Y     = 42.5          # LP trunk
 BP_PIN_X = 110.0         # BP trunk down to its pin, past the LP drop
-
-
-def ports(cell):
-    """Label positions of a leaf's ports, in its own coordinates."""
-    found = {}
-    for layer in cell.layout().layer_indexes():
-        for shape in cell.shapes(layer).each(db.Shapes.STexts):
-            found[shape.text_string] = db.DPoint(shape.text_dpos.x, shape.text_dpos.y)
-    return found
 
 
 # ----------------------------------------------------------------------------
