@@ -3,10 +3,7 @@
 * ============================================================================
 
 * The bench sets i_f, i_q and trim_code, drives node src and supplies
-* node vdd.
-
-.include $ROOT/spice/follower_integrator.spice
-.include $ROOT/spice/digsos.spice
+* node vdd. digsos and its macros come from the configuration's cells.
 
 * input through the driver resistance
 Rin      src      in       10k

@@ -54,8 +54,8 @@ def main(arguments):
     view.max_hier()
     view.zoom_fit()
     box = top.dbbox()
-    height = max(240, min(900, round(1200 * box.height() / box.width())))
-    view.save_image(arguments[0], 1200, height)
+    scale = min(1200 / box.width(), 900 / box.height())
+    view.save_image(arguments[0], round(scale * box.width()) + 40, round(scale * box.height()) + 40)
 
 
 if __name__ == "__main__":

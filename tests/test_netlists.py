@@ -20,7 +20,6 @@ KIT_DEVICES = {
     "sg13_lv_nmos": 4,
     "sg13_lv_pmos": 4,
     "cap_cmim":     2,
-    "cparasitic":   2,
 }
 
 # scale column of wrdata for each analysis
@@ -294,11 +293,16 @@ def owners(path):
             yield owner, positional[-1].lower()
 
 
-@pytest.mark.parametrize("model, home", [("cap_cmim", "node_cap"), ("cparasitic", "digsos")])
 @pytest.mark.parametrize("path", SPICE + BENCH_FILES, ids=lambda path: path.name)
-def test_part_lives_in_its_own_block(path, model, home):
-    # Node capacitors are drawn in node_cap and wire estimates sit only in
-    # the undrawn top level, so no other netlist may hold either.
+def test_node_capacitors_only_in_node_cap(path):
     for owner, used in owners(path):
-        if used == model:
-            assert owner == home, f"{path.name}: {model} in {owner or 'the top level'}, not in {home}"
+        if used == "cap_cmim":
+            assert owner == "node_cap", f"{path.name}: cap_cmim in {owner or 'the top level'}, not in node_cap"
+
+
+# Every run between blocks is drawn and extracted, so no netlist may carry
+# an estimated wire load.
+@pytest.mark.parametrize("path", SPICE + BENCH_FILES, ids=lambda path: path.name)
+def test_no_estimated_wire_load(path):
+    for owner, used in owners(path):
+        assert used != "cparasitic", f"{path.name}: cparasitic in {owner or 'the top level'}"
