@@ -182,8 +182,12 @@ def measure(path):
     figures = {}
     figures["lub_um"], figures["lub_violations"] = tie_distance(layout, cell)
     for name, layers, wide_um, run_um, space_um in SPACING:
-        metal = region(layout, cell, layers)
-        least, count = wide_spacing(metal, wide_um, run_um, space_um, layout.dbu)
+        # each layer alone, since the rule spaces shapes on one layer
+        least, count = SEARCH * space_um, 0
+        for layer in layers:
+            metal = region(layout, cell, [layer])
+            space, violations = wide_spacing(metal, wide_um, run_um, space_um, layout.dbu)
+            least, count = min(least, space), count + violations
         figures[f"{name}_space_um"], figures[f"{name}_violations"] = least, count
     return cell.name, figures
 

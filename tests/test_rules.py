@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import rules  # noqa: E402
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
-METAL1, METAL2, TOPMETAL2 = (8, 0), (10, 0), (134, 0)
+METAL1, METAL2, METAL3, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (134, 0)
 
 
 def draw(path, shapes, name="trial"):
@@ -102,6 +102,14 @@ def test_metal2_wide_line_space(tmp_path, space, count):
     result = figures(draw(tmp_path / "m2.gds", pair(METAL2, 0.4, 0.2, space, 2)))
     assert result["mx_wide_space_um"] == pytest.approx(space, abs=1e-6)
     assert result["mx_wide_violations"] == count
+
+
+def test_wide_line_space_is_taken_on_one_layer(tmp_path):
+    # a wide Metal2 line beside a Metal3 line: no space between layers
+    shapes = pair(METAL2, 0.4, 0.2, 0.1, 2)
+    shapes[1] = (METAL3, shapes[1][1])
+    result = figures(draw(tmp_path / "m2m3.gds", shapes))
+    assert result["mx_wide_violations"] == 0
 
 
 @pytest.mark.parametrize("run, count", [(9.0, 0), (11.0, 1)])
