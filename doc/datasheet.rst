@@ -23,11 +23,14 @@ while a code is loaded (section 8.3).
 
 It is built on IHP SG13G2 with sg13_lv MOS devices and cap_cmim capacitors
 at a 1.2 V supply. The three OTAs, their bias mirrors and the node
-capacitors are drawn from the kit's PCells. Every figure in this datasheet
-says whether it comes from the extracted netlists of the drawn cells, from
-the schematic or from the model, and names the run that printed it. The
-wiring between the blocks is not drawn, so it keeps its estimated loads in
-every extracted figure.
+capacitors are drawn from the kit's PCells, and the section is drawn whole
+as two macros, the signal core (sos_core) and its bias, joined by explicit
+paths. Every figure in this datasheet says whether it comes from the
+extracted netlists of the drawn cells, from the schematic or from the
+model, and names the run that printed it. The figures of runs S and C come
+from the drawn section with its wiring extracted. The records outside CI
+(section 6.1) were made before the macros were drawn, on the drawn leaves
+with estimated loads on the wiring between them, and were not run again.
 
 2. Block diagram
 ================
@@ -173,7 +176,7 @@ mean of its samples at tt.
 Run  Command                                   Netlists          Scope
 ===  ========================================  ================  ===========================================================
 S    ``signoff run signoff/digsos.toml``       extracted         every section row, own corners, samples
-C    ``signoff run signoff/core.toml``         extracted         the five drawn cells alone
+C    ``signoff run signoff/core.toml``         extracted         the five drawn cells and three macros alone
 A    ``make datasheet``                        extracted         ac500, ac2k, ac8k, noise8k, step8k, psrr, model at tt
 R    ``signoff sim signoff/digsos.toml psrr``  extracted         psrr at tt, slow_cold and fast_hot
 X    ``make crossings VIEW=``                  extracted         four crossings, no mismatch

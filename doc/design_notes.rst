@@ -817,8 +817,8 @@ four cores, and the whole command above took 32 minutes on four cores.
 8. Drawn core
 =============
 
-The five leaf blocks are drawn by ``layout/draw_core.py`` from the kit's
-PCells (nmos, pmos, cmim, ptap1, ntap1 and via_stack), with every placement
+The five leaf blocks are drawn by ``layout/draw_core.py``, now one file a
+cell (section 15.1), from the kit's PCells (nmos, pmos, cmim, ptap1, ntap1 and via_stack), with every placement
 and wire at explicit coordinates. The script reads its sizes from the
 tables of ``spice/cells.py``, which also types out the schematics, so a
 size change moves both views together. ``make layout`` writes
@@ -1034,10 +1034,11 @@ OTAs the links between folded devices cover them.
 
 Every library cell of signoff/digsos.toml has its layout key, so each row
 there simulates the netlists that Magic extracted from the drawn cells,
-with their wiring capacitance. follower_integrator and digsos are not
-drawn. The wiring between blocks keeps its estimated loads (cparasitic in
-spice/digsos.spice), and every extracted figure below carries that
-estimate.
+with their wiring capacitance. Until the macros of section 15 were drawn,
+follower_integrator and digsos were not, and the wiring between blocks
+kept its estimated loads (cparasitic in spice/digsos.spice). Every
+extracted figure of sections 9 to 14 carries that estimate. Since
+section 15 the section benches simulate the extracted digsos.
 
 9.1 Pin currents
 ----------------
@@ -2204,3 +2205,121 @@ run (fast_hot, sample 1), run alone on the idle machine after CI, took
 this run take at least 255 minutes and on four at least 128, so on a
 machine of this speed CI needs five cores or more. Section 13.2 gives
 what would shorten the step benches.
+
+15. The section drawn as macros
+===============================
+
+The section is drawn whole as two macros joined by explicit paths. sos_core
+holds the two follower-integrators and OTAQ, with its tails as pins, and
+bias holds bias_ref and its tail bank. digsos is one of each. Every macro
+has its pins on metal at its edge and passes DRC and LVS alone, so the
+runs between blocks are extracted and the estimated wire loads of digsos
+are gone. The netlists are spice/sos_core.spice, spice/bias.spice and
+spice/digsos.spice, and a netlist test now refuses cparasitic in any
+netlist or bench.
+
+15.1 Layout script
+------------------
+
+layout/draw_core.py had grown past 900 lines. It was split into
+layout/place.py (the sheet, the kit's PCells, folded stacks, rows and
+channels) and one file for each drawn cell or macro (wide_ota.py,
+bias_ref.py, tail_bank.py, node_cap.py, sos_core.py, bias.py and
+digsos.py). draw_core.py is left as the driver that ``make layout`` runs.
+A macro draws its leaves into its own layout and places them. After the
+split, each of the five leaves was compared with the single script's GDS
+by a KLayout XOR of every layer, flattened, and of every label. All five
+gave no polygon in the XOR and the same labels (wide_ota 3018 polygons,
+wide_ota_q 4436, bias_ref 80658, tail_bank 9708, node_cap 4123). That
+comparison was run once and is not part of CI.
+
+15.2 Floorplans
+---------------
+
+The three macros are summarised below, with their sizes and the wiring
+capacitance of each from run C of the DIGSOS datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 14 16
+
+   * - Macro
+     - Arrangement
+     - Size
+     - Area, wiring
+   * - sos_core
+     - Integrator 1 on the left with its node_cap above its OTA, integrator
+       2 mirrored on the right, and OTAQ on the axis between the two OTAs.
+       The caps' TopMetal2 straps face each other 6 um apart on the axis, so
+       BP and LP come down side by side and run out to their OTAs on Metal4
+       as mirror images. Each is 143.7 um from its cap to its own OTA. The
+       three tails drop 14 um straight to the bottom edge on Metal3. vss
+       runs along the bottom and up both sides on Metal4, vdd between the
+       OTAs and the caps, with two Metal5 straps to the bottom edge.
+     - 302.0 × 130.2 um
+     - 39314 um², 820 fF
+   * - bias
+     - tail_bank mirrored above bias_ref, so that its buses face the
+       reference and f_sink and q_sink climb 38.2 um and 32.9 um to them.
+       The tails, vdd and vss leave the top edge on Metal4. IF, IQ and the
+       eight trim lines leave the bottom edge on Metal2 in the order of the
+       subcircuit.
+     - 231.6 × 378.4 um
+     - 87625 um², 4390 fF
+   * - digsos
+     - bias centred under sos_core with a 12 um channel between them. Each
+       tail rises on Metal4 from the bias to a Metal3 track of its own and
+       runs to its pin on the core. The tracks are stacked so that no rise
+       crosses another net's track. vdd turns along the top of the channel
+       on Metal4 and rises on Metal5 into both vdd straps of the core.
+     - 302.0 × 520.6 um
+     - 157224 um², 5248 fF
+
+The macros add 28 fF to BP, 19 fF to LP and 4 fF to IN beyond the leaves'
+own port capacitance, from the extracted digsos of run C (each net's
+capacitance less that of the leaf ports on it). The estimate that they
+replace was 8 fF on BP and LP. The model section takes the extracted
+figures as its wire loads (model/circuit.spice). Each tail carries about
+56 fF in digsos, of which about 10 fF is the channel.
+
+The bias macro leaves no room beside its tail bank for a second one, so the
+band filter's bias with two tail banks will be a wider macro of its own.
+
+15.3 Block rows
+---------------
+
+signoff/core.toml lists the three macros with the leaves and gives each
+macro a row of its own. sos_cap holds the node capacitance at BP and LP
+within the node_cap bounds, 8.8 to 11.6 pF, and bias_tails holds IQ/IF
+from the pins to the tails at both settings within 0.97 to 1.03, as the
+leaf rows do. The rules script measures the macros too.
+
+15.4 Design failures
+--------------------
+
+The first sos_cap turned the OTAs off by tying the tails to vss and ran at
+1 kHz. BP then read 11.77 pF at slow_cold on the schematic, above the
+11.6 pF bound before any wiring. With the tail at 0 V the input gates sit
+0.5 V above their wells, in accumulation, and read near their full oxide
+capacitance. The signoff run also noted that the operating point converged
+only through the transient fallback, because the mirror nodes of the off
+OTAs float. The bench now feeds the tails their 500 Hz setting currents
+and measures at 100 kHz. The gates then sit as in use, and the OTAs' gm of
+about 30 nS is under 1 % of the node admittance there. On the extracted
+sos_core BP reads 10.42, 11.41 and 9.44 pF at tt, slow_cold and fast_hot.
+
+layout/rules.py merged Metal2 to Metal5 into one region before measuring
+the wide-line spacing, so it read spaces between layers. A vss strap of
+the bias macro on Metal4 over a Metal2 track was reported as three
+violations at 0.12 um. The rule spaces shapes on one layer, so the script
+now measures each layer alone and takes the least space and the sum of the
+counts. A test holds a wide Metal2 line beside a Metal3 line 0.1 um away
+without a violation.
+
+15.5 Planted layout fault
+-------------------------
+
+tests/faults/bp_open.patch leaves out the Metal3 drop that joins the BP
+trunk to the input of the second integrator OTA in sos_core, so that input
+floats. The fault entry of the core configuration rebuilds the layout with
+the patch applied to a copy, and LVS of sos_core must fail.

@@ -186,10 +186,11 @@ checked by hand against the run data. No limit was eased.
      - Serious
      - The capacitor is its own leaf block, node_cap, drawn and listed with
        the others. follower_integrator holds only a wide_ota and a node_cap.
-       The wiring between blocks is not drawn and keeps its estimated loads
-       in digsos, which the results state.
-     - Netlist tests (no cap_cmim outside node_cap, no cparasitic outside
-       digsos) and the node_cap_value row of the core configuration
+       The wiring between blocks was not drawn and kept its estimated loads
+       in digsos until the section was drawn as macros.
+     - Netlist tests (no cap_cmim outside node_cap, and no cparasitic in any
+       netlist since the wiring is drawn) and the node_cap_value row of the
+       core configuration
        (9.06 to 11.05 pF, extracted).
    * - F2
      - model_f0 alone cannot catch a model without the OTA lag. The locked
@@ -333,7 +334,13 @@ it is named.
        current each.
      - Draw the section core (integrators and OTAQ, tails as pins) and the
        bias as separate macros.
-     - Not built: fourth_order in ``signoff/pending``.
+     - sos_core and bias are drawn and each passes DRC and LVS alone in
+       ``signoff run signoff/core.toml``, with rows sos_core_cap_bp,
+       sos_core_cap_lp, bias_ratio and bias_ratio_8k and the planted fault
+       bp_open. digsos is one of each, and the section rows of
+       ``signoff run signoff/digsos.toml`` simulate its extraction. The
+       band filter on two cores is not built: fourth_order in
+       ``signoff/pending``.
    * - T4
      - A shared tail bank would put more gate area on each diode node and
        copy several percent low at fast_hot.

@@ -8,8 +8,9 @@ by k(c) = (43 + c)/50, so that f0 can be trimmed at test. The code is held by tr
 register behind a clock gate, written in SystemVerilog and placed and routed on the kit's standard cells
 by the OpenROAD flow. The gate passes the clock only while a code is loaded, and the filter path is not clocked.
 
-The core (the three OTAs, their bias mirrors and the split node capacitors) is drawn from the kit's
-PCells and every row is signed off on its extracted netlists. A Verilog-A model, whose OTAs are fitted
+The section (the three OTAs, their bias mirrors and the split node capacitors) is drawn from the kit's
+PCells as two macros, the signal core and its bias, and every row is signed off on the extracted
+netlist of the drawn section with the wiring between its blocks. A Verilog-A model, whose OTAs are fitted
 at each corner to the drawn blocks, carries the amplitude sweeps. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
@@ -44,16 +45,17 @@ lowpass response is 1/(τ²s² + (2 − G3/G)·τs + 1) with τ = C/G. In weak i
 Q = 1/(2 − IQ/IF). OTAQ is built of three units of every device against two in each integrator OTA, so
 the Q-to-integrator ratio is a drawn unit ratio, and the tail bank holds both tail groups in one
 common-centroid row. The mirror poles of each OTA add phase lag, which raises Q, so the IQ/IF in use is
-below the ideal 1.5.
+below the ideal 1.5. In the drawing, bias_ref and tail_bank make up the bias macro, and the three OTAs
+with their node capacitors make up sos_core, whose tail pins the bias macro feeds.
 
 ## 2. Results
 
 The table below gives the worst figure of each row over the three corners of the sign-off (tt;
 slow_cold at ss, 1.08 V, 0 C; fast_hot at ff, 1.32 V, 70 C). Every figure comes from one
-`signoff run signoff/digsos.toml`, the run that `make test` makes, on the netlists that Magic extracted
-from the drawn cells. The wiring between the blocks is not drawn, so it keeps its estimated loads
-(cparasitic in spice/digsos.spice) in every figure. The model rows compare the Verilog-A model section
-with the extracted transistor section in the same run, and the dynamic range comes from the model alone.
+`signoff run signoff/digsos.toml`, the run that `make test` makes, on the netlist that Magic extracted
+from the drawn section, digsos, with the wiring between its blocks. The model rows compare the Verilog-A
+model section with the extracted transistor section in the same run, and the dynamic range comes from the
+model alone.
 
 The rows are listed in the order of the specification, then the project's own rows.
 
@@ -113,13 +115,18 @@ The model, with each OTA's terminal capacitances
 fitted, runs 0.9 to 1.3 % low in f0 and 0.2 to 1.4 % high in Q at every corner and at the two crossings
 that move f0 most (doc/design_notes.rst, section 11.1).
 
-The drawn cells are signed off on their own by `signoff run signoff/core.toml`: no DRC violation in the
-kit's deck, an LVS match for each cell, one row on each block with its bias, the project's own
-measurement of LU.b and the wide-line spacing rules, and a planted layout fault that LVS catches. The
-cells are shown below, from left to right, with their sizes in the table that follows
-(doc/core_layout.png, made by layout/picture.py).
+The section is drawn as two macros joined by explicit paths: sos_core (the two follower-integrators
+and OTAQ, with the tails as pins) and bias (bias_ref under its tail bank). digsos is sos_core placed on
+the bias macro. The drawn cells and macros are signed off on their own by
+`signoff run signoff/core.toml`: no DRC violation in the kit's deck, an LVS match for each, one row on
+each block and macro with its bias, the project's own measurement of LU.b and the wide-line spacing
+rules, and two planted layout faults that LVS catches. digsos is shown first, with sos_core at the top
+and the bias macro below it, and then the five leaf cells from left to right (doc/digsos_layout.png and
+doc/core_layout.png, made by layout/picture.py). Their sizes are given in the table that follows.
 
-![Drawn core cells](doc/core_layout.png)
+![Drawn section, digsos](doc/digsos_layout.png)
+
+![Drawn leaf cells](doc/core_layout.png)
 
 | Cell | Size | Area | Extracted wiring |
 |------|------|------|------------------|
@@ -128,6 +135,13 @@ cells are shown below, from left to right, with their sizes in the table that fo
 | bias_ref, with the trim DAC | 231.6 × 330.3 um | 76488 um² | 3763 fF |
 | tail_bank | 161.8 × 46.1 um | 7450 um² | 428 fF |
 | node_cap (two in the section) | 142.0 × 82.0 um | 11644 um² | 132 fF |
+| sos_core, macro | 302.0 × 130.2 um | 39314 um² | 820 fF |
+| bias, macro | 231.6 × 378.4 um | 87625 um² | 4390 fF |
+| digsos, the section | 302.0 × 520.6 um | 157224 um² | 5248 fF |
+
+Sizes and wiring come from the extracted netlists of `signoff run signoff/core.toml`. A macro's wiring
+holds that of the leaves inside it, and the paths between the blocks of digsos add 28 fF to BP, 19 fF to
+LP and about 10 fF to each tail (doc/design_notes.rst, section 15.2).
 
 signoff/core.toml also holds trim_char on the extracted bias_ref alone: k at every code, the smallest step (0.91 of
 the nominal 1/50 at worst, so every code raises k) and the off-state error at fast_hot (0.093 of a step,
@@ -237,7 +251,8 @@ which doc/plots.py draws f0 before and after trim.
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists each
 row not met with its best figure and each part not built yet. CI runs `make test` and fails on SIGNOFF
 FAIL, so a row that was met and is missed fails CI. Both configurations end in SIGNOFF PASS:
-signoff/core.toml with its planted layout fault caught by LVS, and signoff/digsos.toml with every row met
+signoff/core.toml with its planted layout faults caught by LVS (cap_contact, one capacitor unit of
+node_cap left floating, and bp_open, one path of the BP run in sos_core left out), and signoff/digsos.toml with every row met
 at every corner and its planted faults caught (otaq_swapped by q_8k, tail_ratio by model_q_500, and
 trim_bus, a code bus reversed inside trim_ctrl, by logic_failures and, with the register compiled again
 for d_cosim, by interface_order). signoff/pending holds the fourth-order band filter, which is later
@@ -267,8 +282,8 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |------|----------|
-| spice/ | one block a file: bias_ref, tail_bank, wide_ota (both sizes), node_cap, follower_integrator, digsos; cells.py types out the three repeated-unit netlists |
-| layout/ | draw_core.py draws the five leaf cells, bias_ref with its trim DAC, rules.py measures LU.b and wide-line spacing, picture.py draws the PNG |
+| spice/ | one block a file: bias_ref, tail_bank, wide_ota (both sizes), node_cap, follower_integrator, and the macros sos_core, bias and digsos; cells.py types out the three repeated-unit netlists |
+| layout/ | draw_core.py drives one file a drawn cell or macro (the five leaves, sos_core, bias and digsos) with the helpers of place.py, rules.py measures LU.b and wide-line spacing, picture.py draws the PNGs |
 | rtl/ | trim_ctrl.sv, the trim register |
 | flow/ | the OpenROAD flow's configuration, constraints and scripts for trim_ctrl, and report.py, which prints its figures and runs the equivalence check |
 | benches/ | ngspice testbenches, the shared section fixture and the pin settings, trim_ctrl's testbench and its d_cosim wrapper |
@@ -277,4 +292,4 @@ The repository is laid out as follows.
 | sweeps/ | configurations and scripts of the records outside CI |
 | tests/ | pytest tests of the measurement and rule scripts and netlists, test inputs, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the open list |
-| doc/ | datasheet, design review, design notes, the plot script and its PNGs, and the layout picture |
+| doc/ | datasheet, design review, design notes, the plot script and its PNGs, and the layout pictures |
