@@ -59,10 +59,7 @@ def bias(layout):
     sheet.place(tail_bank(layout).cell, BANK_X, BANK_Y, mirror=True)
     half = TRACK / 2
 
-    # ------------------------------------------------------------------------
-    # Sink runs
-    # ------------------------------------------------------------------------
-
+    # sink runs
     for sink, diode in (("f_sink", "f_diode"), ("q_sink", "q_diode")):
         x, _, high = TRACKS[sink]
         y = BANK_Y - BUSES[diode]
@@ -70,10 +67,7 @@ def bias(layout):
         sheet.via("Metal2", "Metal3", x, y, columns=2)
         sheet.box("Metal3", BANK_X + BUS_END - 0.5, y - BUS_WIDTH / 2, x + 0.3, y + BUS_WIDTH / 2)
 
-    # ------------------------------------------------------------------------
-    # Tails to the top edge
-    # ------------------------------------------------------------------------
-
+    # tails to the top edge
     for k, net in enumerate(("tail1", "tail2", "tailq")):
         x = BANK_X + 76.0 + 3.0 * k
         y = BANK_Y - BUSES[net]
@@ -81,12 +75,8 @@ def bias(layout):
         sheet.box("Metal4", x - 0.3, y - 0.3, x + 0.3, TOP)
         sheet.label("Metal4", net, x, TOP - 0.3)
 
-    # ------------------------------------------------------------------------
-    # Supplies
-    # ------------------------------------------------------------------------
-
-    # vss strap over the left tracks. Its left edge lies midway between two
-    # tracks, because rules.py merges Metal2 to Metal5 before it measures.
+    # supplies
+    # vss strap over the left tracks
     x, low, high = TRACKS["vss"]
     sheet.box("Metal4", x - 3.5, low, x + 2.5, TOP)
     for y in (10.0, 60.0, 110.0, 160.0, 210.0, 260.0, high - 0.4):
@@ -104,10 +94,7 @@ def bias(layout):
         sheet.via("Metal1", "Metal4", BANK_X + RAIL_END - 10.0 + 4.0 * k, rail, columns=4)
     sheet.label("Metal4", "vdd", x, TOP - 0.3)
 
-    # ------------------------------------------------------------------------
-    # Bottom pins
-    # ------------------------------------------------------------------------
-
+    # bottom pins
     for net, pin in (("if_pin", "if"), ("iq_pin", "iq")):
         x, low, _ = TRACKS[net]
         sheet.box("Metal2", x - half, BOTTOM, x + half, low + TRACK)
