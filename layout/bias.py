@@ -75,7 +75,6 @@ def bias(layout):
         sheet.box("Metal4", x - 0.3, y - 0.3, x + 0.3, TOP)
         sheet.label("Metal4", net, x, TOP - 0.3)
 
-    # supplies
     # vss strap over the left tracks
     x, low, high = TRACKS["vss"]
     sheet.box("Metal4", x - 3.5, low, x + 2.5, TOP)
