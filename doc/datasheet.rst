@@ -126,9 +126,9 @@ and the 2 kHz figures from run A (section 6.1).
 =======  =========  =========  =========  =========  =============  ========  =====
 Setting  IF source  IQ source  IF at pin  IQ at pin  IQ/IF at pins  f0        Q
 =======  =========  =========  =========  =========  =============  ========  =====
-500 Hz   2.402 nA   3.312 nA   2.244 nA   3.102 nA   1.382          499.8 Hz  2.022
-2 kHz    9.787 nA   12.41 nA   8.929 nA   11.373 nA  1.274          1999 Hz   2.031
-8 kHz    41.43 nA   42.51 nA   36.574 nA  37.959 nA  1.038          7989 Hz   2.035
+500 Hz   2.402 nA   3.312 nA   2.244 nA   3.102 nA   1.382          499.3 Hz  2.019
+2 kHz    9.787 nA   12.41 nA   8.929 nA   11.373 nA  1.274          1997 Hz   2.029
+8 kHz    41.43 nA   42.51 nA   36.574 nA  37.959 nA  1.038          7978 Hz   2.032
 =======  =========  =========  =========  =========  =============  ========  =====
 
 IQ/IF at the pins is below the 1.5 that weak-inversion theory gives for
@@ -416,17 +416,25 @@ doc/thd_amplitude.toml and doc/trim_record.toml.
    dash-dot line is the large-signal limit of the Q loop, Q = 2.62
    (section 9.2).
 
-The drawn core cells are shown below, from left to right wide_ota,
-wide_ota_q, bias_ref, tail_bank and node_cap.
+The drawn section is shown below, with sos_core at the top and the bias
+macro under it, and then the five leaf cells, from left to right
+wide_ota, wide_ota_q, bias_ref, tail_bank and node_cap.
+
+.. figure:: digsos_layout.png
+   :alt: Drawn DIGSOS section
+
+   digsos, sos_core on the bias macro, from the GDS that ``make layout``
+   writes. Drawn layout, no corner applies.
 
 .. figure:: core_layout.png
-   :alt: Drawn core cells of DIGSOS
+   :alt: Drawn leaf cells of DIGSOS
 
-   Drawn core cells, from the GDS that ``make layout`` writes. Drawn
+   Drawn leaf cells, from the GDS that ``make layout`` writes. Drawn
    layout, no corner applies.
 
-The size of each cell and the wiring capacitance that Magic extracts beyond
-the devices are given below, from the extracted netlists of run S.
+The size of each cell and macro and the wiring capacitance that Magic
+extracts beyond the devices are given below, from the extracted netlists
+of run C. A macro's wiring holds that of the leaves inside it.
 
 ==========  ================  ==========  ========
 Cell        Size              Area        Wiring
@@ -436,10 +444,14 @@ wide_ota_q  105.7 × 44.2 um   4673 um²    218 fF
 bias_ref    231.6 × 330.3 um  76488 um²   3763 fF
 tail_bank   161.8 × 46.1 um   7450 um²    428 fF
 node_cap    142.0 × 82.0 um   11644 um²   132 fF
+sos_core    302.0 × 130.2 um  39314 um²   820 fF
+bias        231.6 × 378.4 um  87625 um²   4390 fF
+digsos      302.0 × 520.6 um  157224 um²  5248 fF
 ==========  ================  ==========  ========
 
 The section holds two wide_ota and two node_cap cells and one of each
-other cell.
+other leaf, in one sos_core and one bias macro. The paths between the
+blocks add 28 fF to BP, 19 fF to LP and about 10 fF to each tail.
 
 8. f0 over corners and crossings
 ================================
