@@ -207,7 +207,7 @@ The pin currents were chosen at tt, 1.2 V and 27 C at the reset code of the trim
 and Q within 5 % of nominal there, and are held fixed at every corner. They are the bench source
 currents, each with its 5 V/I source resistance, in benches/settings.spice. They were chosen again when
 the trim DAC entered bias_ref, because the reset code's k came out about 2 % below 1. With the section
-drawn as macros and its wiring extracted, f0 at tt moved by 0.1 % and Q by 0.2 % at most on the three
+drawn as macros and its wiring extracted, f0 at tt fell by 0.14 % and Q by 0.17 % at most on the three
 settings (`make datasheet`), inside those bounds, so the currents were kept.
 
 | Setting | f0     | IF       | IQ       | IQ/IF at the pins |
