@@ -207,21 +207,21 @@ on the extracted netlists. Sampled rows give the mean less and plus
 =============  ======================================  =======  =======  ========  =============  =====  =========
 Row            Condition                               Least    Typical  Greatest  Limit          Unit   Bench
 =============  ======================================  =======  =======  ========  =============  =====  =========
-f0_500         500 Hz setting, reset code              480.1    499.8    503.4     350 to 650     Hz     ac500
-f0_8k          8 kHz setting, reset code               7340     7989     8044      5600 to 10400  Hz     ac8k
-q_500          500 Hz setting                          1.984    2.022    2.022     1.5 to 2.7            ac500
-q_8k           8 kHz setting                           1.924    2.035    2.124     1.5 to 2.7            ac8k
+f0_500         500 Hz setting, reset code              479.4    499.3    502.9     350 to 650     Hz     ac500
+f0_8k          8 kHz setting, reset code               7328     7978     8034      5600 to 10400  Hz     ac8k
+q_500          500 Hz setting                          1.980    2.019    2.019     1.5 to 2.7            ac500
+q_8k           8 kHz setting                           1.922    2.032    2.121     1.5 to 2.7            ac8k
 thd_lp         LP, 50 mVpp at 400 Hz, 2 kHz setting    −74.2    −74.2    −72.8     at most −40    dBc    thd2k
-noise_lp       LP, 1 Hz to 80 kHz, 8 kHz setting       101.3    114.1    131.6     at most 150    uVrms  noise8k
-offset_lp      LP to IN at DC, tt, 30 samples          −2.98    1.29     5.56      −15 to 15      mV     offset500
+noise_lp       LP, 1 Hz to 80 kHz, 8 kHz setting       101.2    114.0    131.5     at most 150    uVrms  noise8k
+offset_lp      LP to IN at DC, tt, 30 samples          −3.97    0.81     5.59      −15 to 15      mV     offset500
 power          VDD and both pins, 8 kHz setting, tt    –        0.407    –         at most 1      uW     power8k
-model_f0       model against extracted, both settings  −1.27    −1.09    −0.90     −5 to 5        %      model
-dynamic_range  LP at 2 kHz, model (stretch)            57.8     59.1     59.2      at least 45    dB     model
-function_tt    BP gain at 8 kHz, 8 kHz setting, tt     –        1.936    –         1.8 to 2.2            tone8k
-function       BP gain at 8 kHz, 8 kHz setting         1.847    1.936    1.936     1.0 to 2.7            tone8k
-q_mismatch     500 Hz setting, tt, 30 samples          1.717    2.002    2.288     1.5 to 2.7            ac500
-stability      BP residual after 20 and 100 mV steps   0.0068   0.0122   0.0409    at most 1      mV     step8k
-startup        supply ramp until LP follows IN         2.01     2.83     4.07      at most 20     ms     startup
+model_f0       model against extracted, both settings  −1.24    −1.07    −0.89     −5 to 5        %      model
+dynamic_range  LP at 2 kHz, model (stretch)            57.8     59.0     59.2      at least 45    dB     model
+function_tt    BP gain at 8 kHz, 8 kHz setting, tt     –        1.932    –         1.8 to 2.2            tone8k
+function       BP gain at 8 kHz, 8 kHz setting         1.843    1.932    1.932     1.0 to 2.7            tone8k
+q_mismatch     500 Hz setting, tt, 30 samples          1.762    2.025    2.287     1.5 to 2.7            ac500
+stability      BP residual after 20 and 100 mV steps   0.0067   0.0121   0.0405    at most 1      mV     step8k
+startup        supply ramp until LP follows IN         2.00     2.84     4.07      at most 20     ms     startup
 =============  ======================================  =======  =======  ========  =============  =====  =========
 
 Power and function_tt are specified at tt only, so they have one figure.
@@ -243,20 +243,20 @@ after the search, Q at the corner's own conditions.
 ======================  =============================================  =======  =======  ========  ============  ====  =======
 Row                     Condition                                      Least    Typical  Greatest  Limit         Unit  Bench
 ======================  =============================================  =======  =======  ========  ============  ====  =======
-q_margin_mismatch       1/Q, 500 Hz setting, mean less 3 sigma         0.431    0.500    0.587     at least 0.4        ac500
-stability_mismatch      BP residual, 8 kHz setting, every sample       0.0045   0.0110   0.0572    at most 1     mV    step8k
-stability_mismatch_500  BP residual, 500 Hz setting, every sample      0.0035   0.0127   0.0629    at most 1     mV    step500
-q_mismatch_8k           Q, 8 kHz setting, mean and 3 sigma             1.806    2.020    2.212     1.5 to 2.7          ac8k
-model_q_500             model Q, 500 Hz setting                        1.987    2.030    2.043     1.5 to 2.7          model
-model_q_8k              model Q, 8 kHz setting                         1.933    2.042    2.133     1.5 to 2.7          model
-model_q_error           model Q against extracted, larger of the two   +0.36    +0.36    +1.39     −5 to 5       %     model
-model_f0_fit            model f0 against extracted, larger of the two  −1.27    −1.09    −0.90     −2 to 2       %     model
-trim_f0_500             f0 after trim, 500 Hz setting, 27 C, 1.2 V     −0.53    −0.04    −0.04     −2 to 2       %     trim
-trim_f0_8k              f0 after trim, 8 kHz setting, 27 C, 1.2 V      −1.00    −0.15    −0.05     −2 to 2       %     trim
-trim_q_500_c0           Q at code 0, 500 Hz setting                    1.967    1.989    1.993     1.5 to 2.5          trim
-trim_q_500_c15          Q at code 15, 500 Hz setting                   2.012    2.054    2.064     1.5 to 2.5          trim
-trim_q_8k_c0            Q at code 0, 8 kHz setting                     1.815    1.908    1.981     1.5 to 2.5          trim
-trim_q_8k_c15           Q at code 15, 8 kHz setting                    2.048    2.182    2.293     1.5 to 2.5          trim
+q_margin_mismatch       1/Q, 500 Hz setting, mean less 3 sigma         0.432    0.495    0.575     at least 0.4        ac500
+stability_mismatch      BP residual, 8 kHz setting, every sample       0.0049   0.0131   0.0550    at most 1     mV    step8k
+stability_mismatch_500  BP residual, 500 Hz setting, every sample      0.0046   0.0138   0.0446    at most 1     mV    step500
+q_mismatch_8k           Q, 8 kHz setting, mean and 3 sigma             1.827    2.038    2.226     1.5 to 2.7          ac8k
+model_q_500             model Q, 500 Hz setting                        1.985    2.027    2.040     1.5 to 2.7          model
+model_q_8k              model Q, 8 kHz setting                         1.930    2.038    2.128     1.5 to 2.7          model
+model_q_error           model Q against extracted, larger of the two   +0.38    +0.38    +1.42     −5 to 5       %     model
+model_f0_fit            model f0 against extracted, larger of the two  −1.24    −1.07    −0.89     −2 to 2       %     model
+trim_f0_500             f0 after trim, 500 Hz setting, 27 C, 1.2 V     −0.71    −0.14    −0.14     −2 to 2       %     trim
+trim_f0_8k              f0 after trim, 8 kHz setting, 27 C, 1.2 V      −1.12    −0.28    −0.20     −2 to 2       %     trim
+trim_q_500_c0           Q at code 0, 500 Hz setting                    1.967    1.992    1.992     1.5 to 2.5          trim
+trim_q_500_c15          Q at code 15, 500 Hz setting                   2.009    2.053    2.061     1.5 to 2.5          trim
+trim_q_8k_c0            Q at code 0, 8 kHz setting                     1.814    1.906    1.978     1.5 to 2.5          trim
+trim_q_8k_c15           Q at code 15, 8 kHz setting                    2.047    2.180    2.290     1.5 to 2.5          trim
 ======================  =============================================  =======  =======  ========  ============  ====  =======
 
 The limit of q_margin_mismatch applies to the least figure, mean less
@@ -269,8 +269,8 @@ pass model_f0 at the wrong Q.
 6.4 Drawn cells
 ---------------
 
-Each drawn cell carries rows of its own, on its extracted netlist with its
-bias chain, from run C at the three corners.
+Each drawn cell and macro carries rows of its own, on its extracted
+netlist with its bias chain, from run C at the three corners.
 
 ==================  =================================================  ======  =======  ========  ============  ====  =========
 Row                 Condition                                          Least   Typical  Greatest  Limit         Unit  Bench
@@ -285,6 +285,10 @@ trim_monotonic      smallest trim step, 500 Hz setting                 0.9353  0
 trim_monotonic_8k   smallest trim step, 8 kHz setting                  0.9102  0.9404   0.9404    above 0       1/50  trim_char
 trim_off_state      off switches at codes 0 and 15, fast_hot           –       –        0.0934    below 0.25    step  trim_char
 tail_bank_ratio     IQ/IF copy of the tail mirrors, 500 Hz setting     1.0011  1.0031   1.0068    0.97 to 1.03        bias_char
+sos_core_cap_bp     sos_core node at BP, OTAs biased, 100 kHz          9.44    10.42    11.41     8.8 to 11.6   pF    sos_cap
+sos_core_cap_lp     sos_core node at LP, OTAs biased, 100 kHz          9.32    10.30    11.29     8.8 to 11.6   pF    sos_cap
+bias_ratio          IQ/IF from the pins to the tails, 500 Hz setting   1.0023  1.0058   1.0181    0.97 to 1.03        bias_tails
+bias_ratio_8k       IQ/IF from the pins to the tails, 8 kHz setting    1.0022  1.0033   1.0088    0.97 to 1.03        bias_tails
 ==================  =================================================  ======  =======  ========  ============  ====  =========
 
 trim_char runs bias_ref alone at every code; section 8.2 gives k at the
@@ -293,14 +297,14 @@ fast_hot only, where the off switches leak most.
 
 The project also measures two layout rules of the kit on every drawn cell
 from the cells that run C extracted. No corner changes the geometry, so
-each has one figure, the worst over the five cells.
+each has one figure, the worst over the five cells and three macros.
 
 ==============  ====================================================  ==========================  ================
 Row             Rule                                                  Worst, all cells            Limit
 ==============  ====================================================  ==========================  ================
 rule_lub        N+ outside a well to a substrate tie (LU.b)           8.78 um                     at most 20 um
 rule_lub_count  N+ areas beyond 20 um of a substrate tie              0                           0
-rule_m1_wide    Metal1 beside a line wider than 0.3 um, run > 1 um    0.52 um                     at least 0.22 um
+rule_m1_wide    Metal1 beside a line wider than 0.3 um, run > 1 um    0.50 um                     at least 0.22 um
 rule_mx_wide    Metal2 to Metal5 beside a line wider than 0.39 um     0.90 um                     at least 0.24 um
 rule_m1_10um    Metal1, width and run above 10 um                     none within 2.4 um          at least 0.6 um
 rule_mx_10um    Metal2 to Metal5, width and run above 10 um           none within 2.4 um          at least 0.6 um
@@ -308,8 +312,9 @@ rule_tm2_wide   TopMetal2 beside a line wider than 5 um, run > 50 um  no such li
 ==============  ====================================================  ==========================  ================
 
 Run C also found no DRC violation in the kit's deck and an LVS match for
-every cell, and its planted fault (one capacitor unit of node_cap without
-its TopVia2 array) failed LVS as it must. In run S the planted fault with
+every cell and macro, and its two planted faults (one capacitor unit of
+node_cap without its TopVia2 array, and sos_core without the drop that
+joins BP to the second integrator's input) failed LVS as they must. In run S the planted fault with
 the inputs of OTAQ swapped was caught by q_8k, and the planted tail-ratio
 slip (the third Q tail unit's drain on a net of its own, in netlist and
 drawing alike) was caught by model_q_500, where the model's Q fell to 1.03
@@ -462,7 +467,7 @@ blocks add 28 fF to BP, 19 fF to LP and about 10 fF to each tail.
 At the reset code f0 is set by IF alone. The pin currents are held at every
 corner, and in weak inversion the OTA gm is proportional to IF/U_T, so f0
 falls as the temperature rises and moves inversely with the node
-capacitance. Over the three corners of run S f0 stays within −3.9 % and
+capacitance. Over the three corners of run S f0 stays within −4.0 % and
 +0.7 % of its tt figure on the 500 Hz setting and within −8.1 % and +0.7 %
 on the 8 kHz setting. The corners tie low supply to cold and slow process,
 where the temperature and capacitance terms partly cancel.
@@ -549,9 +554,9 @@ drift is from there to the corner's own temperature and supply.
 ============  ====  =============  ============  =============  ============  ===
 Corner        Code  Error, 500 Hz  Error, 8 kHz  Drift, 500 Hz  Drift, 8 kHz  Run
 ============  ====  =============  ============  =============  ============  ===
-tt            7     −0.04 %        −0.15 %       0              0             S
-slow_cold     11    −0.36 %        −1.00 %       +9.16 %        +9.16 %       S
-fast_hot      4     −0.53 %        −0.05 %       −9.37 %        −13.41 %      S
+tt            7     −0.14 %        −0.28 %       0              0             S
+slow_cold     11    −0.49 %        −1.12 %       +9.14 %        +9.16 %       S
+fast_hot      4     −0.71 %        −0.20 %       −9.32 %        −13.41 %      S
 ss_hot_low    11    −0.36 %        −1.00 %       −12.81 %       −12.53 %      T
 ff_hot_low    13    −0.48 %        −0.03 %       −12.05 %       −13.81 %      T
 ss_cold_low   3     +1.31 %        +0.44 %       +9.20 %        +9.16 %       T
@@ -726,7 +731,7 @@ extracted transistors at tt, slow_cold and fast_hot, and 161.9, 147.8 and
 Near f0 a ripple on VDD reaches LP at about unity gain (+0.9 to +1.4 dB on
 the 8 kHz setting and +0.4 to +0.5 dB on the 500 Hz setting over the
 corners, psrr, run R). The supply ripple bound
-keeps the LP ripple below the lowest integrated noise, 101.3 uVrms at
+keeps the LP ripple below the lowest integrated noise, 101.2 uVrms at
 slow_cold (noise8k, run S), over the largest supply gain at that corner
 (1.12, the LP peak at slow_cold). Below f0 the supply gain falls about
 20 dB a decade, to −45 dB at 100 Hz on the 8 kHz setting and −24 dB on
@@ -743,7 +748,7 @@ This is a hand analysis, given in the DIGSOS plan design review, section 2
 (finding R4). The 500 Hz setting carries the highest IQ/IF (1.382 at the
 pins), so it sets the margin. There the step500 bench, which starts BP and
 LP 0.4 V apart, settles in every one of 30 samples at every corner with
-at most 0.063 mV of residual (stability_mismatch_500, run S), and 1/Q
+at most 0.045 mV of residual (stability_mismatch_500, run S), and 1/Q
 stays at 0.431 or more at mean less 3 sigma on 100 samples (run M).
 
 The overload recovery is the time from the start, with BP and LP 0.4 V
@@ -754,10 +759,10 @@ corner (step8k and step500, extracted). No row takes it.
 =================  =====================  =====================  =====================
 Setting            tt                     slow_cold              fast_hot
 =================  =====================  =====================  =====================
-8 kHz (step8k)     0.561 ms, σ 0.009      0.564 ms, σ 0.021      0.590 ms, σ 0.019
-                   0.542 to 0.581 ms      0.503 to 0.595 ms      0.569 to 0.657 ms
-500 Hz (step500)   13.01 ms, σ 1.19       13.12 ms, σ 0.95       12.09 ms, σ 0.83
-                   10.53 to 16.76 ms      10.92 to 15.75 ms      10.18 to 14.49 ms
+8 kHz (step8k)     0.564 ms, σ 0.008      0.571 ms, σ 0.015      0.598 ms, σ 0.024
+                   0.548 to 0.580 ms      0.509 to 0.592 ms      0.575 to 0.653 ms
+500 Hz (step500)   13.18 ms, σ 1.02       13.22 ms, σ 0.92       12.15 ms, σ 0.71
+                   11.93 to 16.39 ms      11.51 to 15.40 ms      10.57 to 14.21 ms
 =================  =====================  =====================  =====================
 
 The recovery is a large-signal ring-down, slower than the small-signal
@@ -804,7 +809,7 @@ gives a lower f0 at fast_hot (480 Hz to 7353 Hz over the sweep).
 
 With both bias currents present and the supply ramped from 0 V to VDD in
 100 us on the 500 Hz setting, LP and BP − LP come within 5 mV of their
-final values in 2.01 to 4.07 ms over the three corners (startup, run S).
+final values in 2.00 to 4.07 ms over the three corners (startup, run S).
 Bias currents that arrive 1 ms after the supply, and a 10 ms supply ramp
 with the trim lines rising with VDD, were run at the three corners
 (run U). The table gives the settling time from the start and from the
@@ -844,7 +849,8 @@ from each input to ground, c_diff between the inputs and c_out at the
 output. At every corner the model bench fits these parameters to wide_ota
 and wide_ota_q on the extracted bias_ref and tail_bank, measures node_cap,
 runs the model section with the transistor section's source, loads and
-wire estimates, and runs the extracted transistor section beside it. The
+the extracted wiring of the drawn macros, and runs the extracted transistor
+section beside it. The
 table gives the comparison at the three corners (run S) and at the two
 crossings that move f0 most (``make modelcrossings``, extracted cells).
 
@@ -852,9 +858,9 @@ crossings that move f0 most (``make modelcrossings``, extracted cells).
 Corner          f0 error,    f0 error,    Q error,   Model Q,       DR,
                 500 Hz       8 kHz        larger     500 Hz/8 kHz   2 kHz
 ==============  ===========  ===========  =========  =============  ========
-tt              −0.15 %      −1.09 %      +0.36 %    2.03/2.04      59.1 dB
-slow_cold       −0.12 %      −0.90 %      +0.50 %    1.99/1.93      59.2 dB
-fast_hot        −0.64 %      −1.27 %      +1.39 %    2.04/2.13      57.8 dB
+tt              −0.18 %      −1.07 %      +0.38 %    2.03/2.04      59.0 dB
+slow_cold       −0.16 %      −0.89 %      +0.40 %    1.98/1.93      59.2 dB
+fast_hot        −0.63 %      −1.24 %      +1.42 %    2.04/2.13      57.8 dB
 ss_cold_low     −0.17 %      −1.32 %      +0.20 %    2.08/2.26      60.8 dB
 ff_hot_low      −0.52 %      −0.86 %      +1.44 %    1.97/1.84      55.6 dB
 ==============  ===========  ===========  =========  =============  ========
@@ -867,12 +873,12 @@ model_q_error within ±5 % in run S). The
 DIGSOS design notes, section 11.1, give the three tries. The dynamic range
 is the rms input amplitude at which lowpass THD at 400 Hz reaches
 −40 dBc, over the model's lowpass output noise from 1 Hz to 80 kHz, both
-at the 2 kHz setting. The −40 dBc point of the model is 161.9 mV peak at
-tt, 147.8 mV at slow_cold and 160.4 mV at fast_hot (run S), and
+at the 2 kHz setting. The −40 dBc point of the model is 161.6 mV peak at
+tt, 147.5 mV at slow_cold and 160.1 mV at fast_hot (run S), and
 202.0 mV at ss_cold_low and 111.1 mV at ff_hot_low (``make
 modelcrossings``). The model's
-lowpass noise at the 8 kHz setting is 109.8 uVrms at tt against
-114.1 uVrms for the extracted section (noise8k, run S).
+lowpass noise at the 8 kHz setting is 109.6 uVrms at tt against
+114.0 uVrms for the extracted section (noise8k, run S).
 
 The fitted parameters at tt are listed below, each from the model bench of
 run S. The model bench prints them at every corner.

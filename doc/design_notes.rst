@@ -2323,3 +2323,45 @@ tests/faults/bp_open.patch leaves out the Metal3 drop that joins the BP
 trunk to the input of the second integrator OTA in sos_core, so that input
 floats. The fault entry of the core configuration rebuilds the layout with
 the patch applied to a copy, and LVS of sos_core must fail.
+
+15.6 The section on the macros
+------------------------------
+
+signoff/digsos.toml lists digsos, sos_core and bias with the leaves. The
+section benches take digsos from the configuration's cells, so they
+simulate the flat extraction of the drawn digsos. ota_char, bias_char and
+the model's characterisation still include follower_integrator or the
+leaves alone and simulate the extracted leaves. The trim and model
+benches list every cell.
+
+At tt the drawn wiring moved the section as shown below (ac500, ac2k and
+ac8k of ``make datasheet`` against the same benches before the macros).
+
+========  ===============  ===============  ============  ============
+Setting   f0 before        f0 drawn         Q before      Q drawn
+========  ===============  ===============  ============  ============
+500 Hz    499.8 Hz         499.3 Hz         2.022         2.019
+2 kHz     1999 Hz          1997 Hz          2.031         2.029
+8 kHz     7989 Hz          7978 Hz          2.035         2.032
+========  ===============  ===============  ============  ============
+
+f0 stays within 2 % and Q within 5 % of nominal, so the pin currents were
+kept.
+
+Over the corners the rows of ``signoff run signoff/digsos.toml`` on the
+drawn section stay met, and the nominal figures moved by a few tenths of a
+percent at most (the DIGSOS datasheet, section 6). The sampled rows moved
+more. offset_lp was −2.98 to 5.56 mV before and is −3.97 to 5.59 mV now,
+and the mean Q of q_mismatch at tt went from 2.002 to 2.025 while the
+nominal Q fell from 2.022 to 2.019. The flat extraction of digsos numbers
+the devices anew, so each sample is likely a new draw of the same
+statistics rather than a shift from the wiring. That was not checked
+further.
+
+The planted fault otaq_swapped of signoff/digsos.toml swapped the inputs of
+OTAQ in spice/digsos.spice. With the section drawn, the benches simulate
+the extracted digsos, so that patch no longer applied and would not have
+reached the simulation. The fault now swaps the inputs in
+spice/sos_core.spice and in the drawing of sos_core alike, and rebuilds
+the layout. LVS still matches, and on a copy with the patch ac8k at tt
+gave Q = 0.633 and f0 = 17.2 kHz, so q_8k fails.

@@ -61,35 +61,35 @@ The rows are listed in the order of the specification, then the project's own ro
 
 | Row | Limit | Worst | Corner | Testbench | From |
 |-----|-------|-------|--------|-----------|------|
-| f0_500 | 350 to 650 Hz | 480.1 Hz | fast_hot | ac500 | extracted |
-| f0_8k | 5.6 to 10.4 kHz | 7340 Hz | fast_hot | ac8k | extracted |
-| q_500 | 1.5 to 2.7 | 1.984 to 2.022 | slow_cold, tt | ac500 | extracted |
-| q_8k | 1.5 to 2.7 | 1.924 to 2.124 | slow_cold, fast_hot | ac8k | extracted |
+| f0_500 | 350 to 650 Hz | 479.4 Hz | fast_hot | ac500 | extracted |
+| f0_8k | 5.6 to 10.4 kHz | 7328 Hz | fast_hot | ac8k | extracted |
+| q_500 | 1.5 to 2.7 | 1.980 to 2.019 | slow_cold, tt | ac500 | extracted |
+| q_8k | 1.5 to 2.7 | 1.922 to 2.121 | slow_cold, fast_hot | ac8k | extracted |
 | thd_lp | at most −40 dBc | −72.8 dBc | slow_cold | thd2k | extracted |
-| noise_lp | at most 150 uVrms | 131.6 uVrms | fast_hot | noise8k | extracted |
-| offset_lp | ±15 mV, 3 sigma | −3.0 to 5.6 mV | tt, 30 samples | offset500 | extracted |
+| noise_lp | at most 150 uVrms | 131.5 uVrms | fast_hot | noise8k | extracted |
+| offset_lp | ±15 mV, 3 sigma | −4.0 to 5.6 mV | tt, 30 samples | offset500 | extracted |
 | power | at most 1 uW | 0.407 uW | tt | power8k | extracted |
-| model_f0 | ±5 % | −1.27 % | fast_hot | model | model against extracted |
+| model_f0 | ±5 % | −1.24 % | fast_hot | model | model against extracted |
 | dynamic_range (stretch) | at least 45 dB | 57.8 dB | fast_hot | model | model |
-| function_tt | 1.8 to 2.2 | 1.936 | tt | tone8k | extracted |
-| function | 1.0 to 2.7 | 1.847 | slow_cold | tone8k | extracted |
-| q_mismatch | 1.5 to 2.7, 3 sigma | 1.72 to 2.29 | tt, 30 samples | ac500 | extracted |
-| stability | at most 1 mV | 0.041 mV | fast_hot | step8k | extracted |
+| function_tt | 1.8 to 2.2 | 1.932 | tt | tone8k | extracted |
+| function | 1.0 to 2.7 | 1.843 | fast_hot | tone8k | extracted |
+| q_mismatch | 1.5 to 2.7, 3 sigma | 1.76 to 2.29 | tt, 30 samples | ac500 | extracted |
+| stability | at most 1 mV | 0.040 mV | fast_hot | step8k | extracted |
 | startup | at most 20 ms | 4.07 ms | fast_hot | startup | extracted |
-| q_margin_mismatch (project) | 1/Q at least 0.4, 3 sigma | 0.431 | tt, 30 samples | ac500 | extracted |
-| stability_mismatch (project) | at most 1 mV, every sample | 0.057 mV | fast_hot, 30 samples | step8k | extracted |
-| stability_mismatch_500 (project) | at most 1 mV, every sample | 0.063 mV | fast_hot, 30 samples | step500 | extracted |
-| q_mismatch_8k (project) | 1.5 to 2.7, 3 sigma | 1.81 to 2.21 | slow_cold, fast_hot, 30 samples | ac8k | extracted |
-| model_q_500 (project) | 1.5 to 2.7 | 1.99 to 2.04 | slow_cold, fast_hot | model | model |
+| q_margin_mismatch (project) | 1/Q at least 0.4, 3 sigma | 0.432 | tt, 30 samples | ac500 | extracted |
+| stability_mismatch (project) | at most 1 mV, every sample | 0.055 mV | fast_hot, 30 samples | step8k | extracted |
+| stability_mismatch_500 (project) | at most 1 mV, every sample | 0.045 mV | fast_hot, 30 samples | step500 | extracted |
+| q_mismatch_8k (project) | 1.5 to 2.7, 3 sigma | 1.83 to 2.23 | slow_cold, fast_hot, 30 samples | ac8k | extracted |
+| model_q_500 (project) | 1.5 to 2.7 | 1.98 to 2.04 | slow_cold, fast_hot | model | model |
 | model_q_8k (project) | 1.5 to 2.7 | 1.93 to 2.13 | slow_cold, fast_hot | model | model |
-| model_q_error (project) | ±5 % | +1.39 % | fast_hot | model | model against extracted |
-| model_f0_fit (project) | ±2 % | −1.27 % | fast_hot | model | model against extracted |
-| trim_f0_500 (project) | ±2 % at 27 C after trim | −0.53 % | fast_hot | trim | extracted |
-| trim_f0_8k (project) | ±2 % at 27 C, code held | −1.00 % | slow_cold | trim | extracted |
-| trim_q_500_c0 (project) | 1.5 to 2.5 | 1.967 to 1.993 | fast_hot, slow_cold | trim | extracted |
-| trim_q_500_c15 (project) | 1.5 to 2.5 | 2.012 to 2.064 | slow_cold, fast_hot | trim | extracted |
-| trim_q_8k_c0 (project) | 1.5 to 2.5 | 1.815 to 1.981 | slow_cold, fast_hot | trim | extracted |
-| trim_q_8k_c15 (project) | 1.5 to 2.5 | 2.048 to 2.293 | slow_cold, fast_hot | trim | extracted |
+| model_q_error (project) | ±5 % | +1.42 % | fast_hot | model | model against extracted |
+| model_f0_fit (project) | ±2 % | −1.24 % | fast_hot | model | model against extracted |
+| trim_f0_500 (project) | ±2 % at 27 C after trim | −0.71 % | fast_hot | trim | extracted |
+| trim_f0_8k (project) | ±2 % at 27 C, code held | −1.12 % | slow_cold | trim | extracted |
+| trim_q_500_c0 (project) | 1.5 to 2.5 | 1.967 to 1.992 | fast_hot, tt | trim | extracted |
+| trim_q_500_c15 (project) | 1.5 to 2.5 | 2.009 to 2.061 | slow_cold, fast_hot | trim | extracted |
+| trim_q_8k_c0 (project) | 1.5 to 2.5 | 1.814 to 1.978 | slow_cold, fast_hot | trim | extracted |
+| trim_q_8k_c15 (project) | 1.5 to 2.5 | 2.047 to 2.290 | slow_cold, fast_hot | trim | extracted |
 | logic_failures (project) | 0 | 0 of 43 checks | no corner | logic | trim_ctrl's RTL under Icarus |
 | interface_k_error (project) | at most 0.5 step | 0.040 step | tt | interface | RTL under d_cosim, extracted bias_ref |
 | interface_order (project) | 0 | 0 | tt | interface | RTL under d_cosim, extracted bias_ref |
@@ -255,7 +255,8 @@ row not met with its best figure and each part not built yet. CI runs `make test
 FAIL, so a row that was met and is missed fails CI. Both configurations end in SIGNOFF PASS:
 signoff/core.toml with its planted layout faults caught by LVS (cap_contact, one capacitor unit of
 node_cap left floating, and bp_open, one path of the BP run in sos_core left out), and signoff/digsos.toml with every row met
-at every corner and its planted faults caught (otaq_swapped by q_8k, tail_ratio by model_q_500, and
+at every corner and its planted faults caught (otaq_swapped, the inputs of OTAQ swapped in sos_core's netlist
+and drawing alike, by q_8k, tail_ratio by model_q_500, and
 trim_bus, a code bus reversed inside trim_ctrl, by logic_failures and, with the register compiled again
 for d_cosim, by interface_order). signoff/pending holds the fourth-order band filter, which is later
 work, and trim_flow_lvs, whose reason starts with 'tool:': the OpenROAD flow's `make lvs` only writes
