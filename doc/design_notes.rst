@@ -2365,3 +2365,12 @@ reached the simulation. The fault now swaps the inputs in
 spice/sos_core.spice and in the drawing of sos_core alike, and rebuilds
 the layout. LVS still matches, and on a copy with the patch ac8k at tt
 gave Q = 0.633 and f0 = 17.2 kHz, so q_8k fails.
+
+The first clean-clone run with both layout faults of signoff/digsos.toml
+ended in SIGNOFF FAIL because the build of tail_ratio failed, not because
+a fault went uncaught. The two faults rebuild the layout in parallel, and
+the kit's PCell library writes each preprocessed module to one fixed name
+in the temp folder and deletes it after import, so one build removed the
+other's file (FileNotFoundError on via_stack_code_pre.py). layout/place.py
+now gives each drawing a temp folder of its own. Six drawings started at
+once failed twice in six before the change and not at all after it.

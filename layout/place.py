@@ -7,9 +7,12 @@
 # GUI, and the pieces that every cell is built from: folded series stacks,
 # rows of them, Metal2 channels and the small geometry helpers.
 
+import atexit
 import os
 import pathlib
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -17,6 +20,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "build" / "layout"
 
 # kit PCells outside the GUI
+# The kit writes each preprocessed PCell module to one fixed name in the temp
+# folder and deletes it after import, so two drawings at once (the planted
+# faults build in parallel) remove each other's file. Each run gets a temp
+# folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="digsos_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 sys.modules["pya"] = db
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python"), str(ROOT / "spice")]
