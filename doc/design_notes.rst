@@ -2374,3 +2374,45 @@ in the temp folder and deletes it after import, so one build removed the
 other's file (FileNotFoundError on via_stack_code_pre.py). layout/place.py
 now gives each drawing a temp folder of its own. Six drawings started at
 once failed twice in six before the change and not at all after it.
+
+15.7 Sign-off time
+------------------
+
+``.ci/run`` on a clean clone of the commit that drew the section as
+macros, with an empty HOME, exited 0 in 65 minutes 14 seconds on
+eight cores, with SIGNOFF PASS on signoff/core.toml and
+signoff/digsos.toml. sweeps/citime.py on its run folders gives the table
+below, each job on one core.
+
+================  =====  ===========  ======
+Bench             Runs   Core-min     Share
+================  =====  ===========  ======
+step8k            93     173.7        37.3 %
+step500           90     148.8        31.9 %
+ac500             93     21.1         4.5 %
+ac8k              93     20.6         4.4 %
+faults            40     19.5         4.2 %
+thd2k             3      17.7         3.8 %
+offset500         30     15.3         3.3 %
+model             3      11.8         2.5 %
+tone8k            3      9.7          2.1 %
+ota_char          3      7.0          1.5 %
+trim              3      5.0          1.1 %
+trim_char         3      4.6          1.0 %
+startup           3      2.5          0.5 %
+drc               1      1.9          0.4 %
+rules             3      1.9          0.4 %
+cells: extract    16     1.1          0.2 %
+flow              1      1.0          0.2 %
+bias_tails        3      0.7          0.2 %
+interface         1      0.5          0.1 %
+bias_char         3      0.5          0.1 %
+noise8k           3      0.5          0.1 %
+the rest          24     0.8          0.2 %
+total             515    466.2        100.0 %
+================  =====  ===========  ======
+
+On two cores the jobs of this run take at least 233 minutes and on four
+at least 117, so the two-core budget of 120 minutes is still not met.
+Section 13.2 gives what would shorten the step benches.
+

@@ -267,16 +267,13 @@ The locked limits still give as the reason for having no Liberty that DIGSOS has
 of the locked files can change that text. The section's transistors have no timing arcs, and its only
 logic is trim_ctrl, which is judged by the logic, flow and interface rows of section 2.
 
-`.ci/run` was run on a clean clone with an empty HOME and exited 0 in 72 minutes 21 seconds on eight
-cores, with SIGNOFF PASS on both configurations and 454 pytest tests passed. Its jobs add up to 510
-core-minutes (sweeps/citime.py on the run folders), of which step8k and step500 take 69 %, so on two
-cores the same jobs would take at least 255 minutes and on four at least 128, past CI's 120-minute
-limit: on a machine of this speed CI needs five cores or more. The trim register's benches take 2.0
-core-minutes of it and its two fault runs 1.5. The step benches did not change since the two runs
-before (247 core-minutes in 35 minutes 50 seconds, then 343 in 48 minutes 47 seconds), but each of their
-runs took 115 s on average against 52 s and 82 s; one step8k run (fast_hot, sample 1) took 91 s alone
-on the idle machine after this run, so the machine, not the load, is slower. The DIGSOS design notes,
-section 14.5, give the table by bench, and section 13.2 gives what would shorten the step benches
+`.ci/run` was run on a clean clone of the commit that drew the section as macros, with an empty HOME,
+and exited 0 in 65 minutes 14 seconds on eight cores, with SIGNOFF PASS on both configurations and
+474 pytest tests passed. Its jobs add up to 466 core-minutes (sweeps/citime.py on the run folders), of
+which step8k and step500 take 69.2 %. On two cores the same jobs would take at least 233 minutes, past
+CI's 120-minute limit, and on four at least 117. The macros' DRC, LVS, extraction, rules and the two
+block benches take about 6 of the core-minutes. The DIGSOS design
+notes, section 15.7, give the table by bench, and section 13.2 gives what would shorten the step benches
 without loosening them.
 
 ## 7. Files
