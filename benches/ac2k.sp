@@ -15,17 +15,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* bias in use
-op
-let iq_over_if = i(viq) / i(vif)
-let if_pin_na = i(vif) * 1e9
-let iq_pin_na = i(viq) * 1e9
-print iq_over_if if_pin_na iq_pin_na
-
 * response to beyond 5 f0
+* keepopinfo keeps the operating point that ac solves as a plot of its own,
+* the one before the ac plot, so the pin currents need no second op.
+option keepopinfo
 ac dec 100 80 80k
 let bp_mag = mag((v(bp) - v(lp)) / v(in))
 let lp_mag = mag(v(lp) / v(in))
 wrdata ac.dat bp_mag lp_mag
+
+* bias in use
+setplot previous
+let iq_over_if = i(viq) / i(vif)
+let if_pin_na = i(vif) * 1e9
+let iq_pin_na = i(viq) * 1e9
+print iq_over_if if_pin_na iq_pin_na
 .endc
 .end

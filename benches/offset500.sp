@@ -15,7 +15,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 10u 20m 0 20u
+* With the input at DC the section only holds its operating point, so step
+* control with a 100 us maximum gives the 5 ms mean as a 20 us maximum does.
+tran 10u 20m 0 100u
 wrdata tran.dat in lp
 .endc
 .end

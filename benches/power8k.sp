@@ -15,7 +15,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 2u 4m 0 5u
+* With the input at DC the section idles, so step control with a 50 us
+* maximum gives the same 2 ms mean as a 5 us maximum in a ninth of the points.
+tran 2u 4m 0 50u
 let p_vdd = -v(vdd) * i(vdd)
 let p_if  = v(if) * i(vif)
 let p_iq  = v(iq) * i(viq)

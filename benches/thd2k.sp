@@ -5,10 +5,11 @@
 
 .include $ROOT/benches/settings.spice
 .param i_f = {if_2k}  i_q = {iq_2k}
+.param amplitude = 25m
 .include $ROOT/benches/section.spice
 
 Vdd      vdd      0        {vdd}
-Vin      src      0        dc 0.5 sin(0.5 25m 400)
+Vin      src      0        dc 0.5 sin(0.5 {amplitude} 400)
 
 .control
 set num_threads=1
@@ -16,8 +17,9 @@ set wr_singlescale
 set wr_vecnames
 
 * 10 ms to settle, then 8 periods for the FFT
-* A 2 us step keeps the resampling error of harmonic 10 far below -80 dBc.
-tran 2u 30m 0 2u
+* Step control with a 20 us maximum, 1/125 of a period. At the amplitude
+* where THD reaches -40 dBc it reads at most 0.14 dB above a 2 us step.
+tran 10u 30m 0 20u
 wrdata tran.dat in lp
 .endc
 .end

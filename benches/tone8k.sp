@@ -16,7 +16,9 @@ set wr_singlescale
 set wr_vecnames
 
 * 1.5 ms to settle, then 20 periods
-tran 0.5u 4m 0 0.5u
+* Step control with a 1.2 us maximum, just inside the 1/100 of a period
+* that the resampling needs, moves the gain by 0.004 at most from a 0.5 us step.
+tran 0.5u 4m 0 1.2u
 wrdata tran.dat in bp lp
 .endc
 .end

@@ -43,6 +43,31 @@ def test_harmonic_eleven_is_left_out(uneven):
     assert spectrum.thd(time, vin, lp, TONE, 10)["thd_dbc"] == pytest.approx(-50, abs=0.1)
 
 
+def step_controlled(short, seed=2):
+    # ngspice under step control: most steps at the maximum, a few cut short
+    # at random, and the window entered at ten times the resolution
+    generator = np.random.default_rng(seed)
+    longest = 0.99 * PERIOD / 100
+    fine = np.arange(0, 10.5 * PERIOD, longest / 10)
+    steps = np.full(int(10 * PERIOD / longest), longest)
+    steps[generator.choice(len(steps), 30, replace=False)] *= short
+    coarse = fine[-1] + np.cumsum(steps)
+    return np.append(np.concatenate((fine, coarse[coarse < 20 * PERIOD])), 20 * PERIOD)
+
+
+@pytest.mark.parametrize("short", [0.1, 1e-6])
+def test_step_controlled_record(short):
+    time = step_controlled(short)
+    vin = 0.5 + AMPLITUDE * np.sin(OMEGA * time)
+    lp = 0.5 + AMPLITUDE * np.sin(OMEGA * time - 0.4) + 1e-3 * AMPLITUDE * np.sin(2 * OMEGA * time)
+    lp += 1e-4 * AMPLITUDE * np.sin(10 * OMEGA * time + 1)
+    bp = lp + 1.9 * AMPLITUDE * np.sin(OMEGA * time - 1.1)
+    figures = spectrum.thd(time, vin, lp, TONE, 10)
+    assert figures["thd_dbc"] == pytest.approx(10 * np.log10(1e-6 + 1e-8), abs=0.01)
+    assert figures["lp_amplitude_mv"] == pytest.approx(AMPLITUDE * 1e3, rel=1e-4)
+    assert spectrum.gain(time, vin, bp, lp, TONE, 10)["bp_gain"] == pytest.approx(1.9, rel=1e-4)
+
+
 def test_thd_command(command, uneven):
     time, vin, lp = record(uneven, {2: -60, 3: -50})
     figures = command("spectrum thd --freq 400 --periods 10",
