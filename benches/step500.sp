@@ -23,9 +23,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 125 points a period of f0. At 62 the residual at fast_hot rose by 23 %,
-* past the 10 % allowed, so the finer step stays.
-tran 16u 64m 0 16u
+* Step control with at most 1/24 of a period of f0. On step500_iq at the
+* three corners it fails every IQ/IF that a fixed step of 125 points a
+* period fails. Under 30 samples it leaves at most 0.068 mV, where 1/16
+* left 0.091 mV, too near a tenth of the row's limit.
+tran 16u 64m 0 83u
 wrdata tran.dat in bp lp
 .endc
 .end

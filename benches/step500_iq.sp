@@ -9,7 +9,9 @@
 .include $ROOT/benches/section.spice
 
 Vdd      vdd      0        {vdd}
-Vin      src      0        pwl(0 0.5  32m 0.5  32.16m 0.52  64m 0.52  64.16m 0.42)
+
+* step500's events, so that the sweep tests the decision of the signed-off bench
+Vin      src      0        pwl(0 0.5  32m 0.5  32.16m 0.52  48m 0.52  48.16m 0.42)
 
 .ic v(bp)=0.7 v(lp)=0.3
 
@@ -19,10 +21,12 @@ set wr_singlescale
 set wr_vecnames
 
 * IQ from the setting's value up by 4 % a run
-foreach iq_scale 1.00 1.04 1.08 1.12 1.16
+* The step must stay step500's. The control run at a fixed 16 us step
+* (125 points a period) must fail the same ratios.
+foreach iq_scale 1.00 1.04 1.08 1.12 1.16 1.20 1.24
   alterparam iq_scale = $iq_scale
   reset
-  tran 16u 96m 0 16u
+  tran 16u 64m 0 83u
   let iq_over_if = i(viq) / i(vif)
   wrdata step_{$iq_scale}.dat in bp lp iq_over_if
   destroy all

@@ -23,9 +23,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 125 points a period of f0. At 62 the first event's sub-uV residual
-* moved 2.5 times at tt, past the 10 % allowed, so the finer step stays.
-tran 1u 4m 0 1u
+* Step control with at most 1/16 of a period of f0. On step8k_iq at the
+* three corners it fails every IQ/IF that a fixed step of 125 points a
+* period fails, and under 30 samples it leaves at most 0.072 mV.
+tran 1u 4m 0 7.8u
 wrdata tran.dat in bp lp
 .endc
 .end

@@ -14,9 +14,6 @@ POWER_WINDOW  = 2e-3
 TONE          = 1600.0
 PERIODS       = 8
 TONE_PEAK     = 0.025
-EVENTS        = [0, 32e-3, 64e-3]
-AMPLITUDES    = [0.4, 0.02, -0.1]
-STEP_WINDOW   = 8e-3
 RESIDUAL_MV   = 1.0
 
 
@@ -42,8 +39,8 @@ def load(name, columns):
 # Records
 # ----------------------------------------------------------------------------
 
-def power_figures(deck):
-    lists = swept(deck)
+def power_figures(options):
+    lists = swept(options.deck)
     figures = {}
     for setting in lists["setting"]:
         for code in lists["code"]:
@@ -58,9 +55,9 @@ def power_figures(deck):
     return figures
 
 
-def commonmode_figures(deck):
+def commonmode_figures(options):
     figures = {}
-    for level in swept(deck)["vcm"]:
+    for level in swept(options.deck)["vcm"]:
         time, vin, lp = load(f"cm_{level}.dat", ["time", "in", "lp"])
         start, stop = time[-1] - PERIODS / TONE, time[-1]
         data.span(time, start, stop)
@@ -81,18 +78,23 @@ def commonmode_figures(deck):
     return figures
 
 
-def iq_figures(deck):
+def iq_figures(options):
+    # the events of the signed-off step bench that the deck repeats
+    if None in (options.events, options.amplitudes, options.windows):
+        raise data.MeasureError("the iq record needs --events, --amplitudes and --windows")
+
     figures = {}
     settled, unsettled = [], []
-    for scale in swept(deck)["iq_scale"]:
+    for scale in swept(options.deck)["iq_scale"]:
         time, vin, bp, lp, ratio = load(f"step_{scale}.dat", ["time", "in", "bp", "lp", "iq_over_if"])
-        start, stop = data.final(time, STEP_WINDOW)
+        start, stop = data.final(time, options.windows[-1])
         level = data.mean(time, ratio, start, stop)
         figures[f"iq_over_if_{tag(scale)}"] = level
 
         # a section stuck or ringing beyond the row's limit has not settled
         try:
-            residual = step.measure(time, vin, bp, lp, EVENTS, AMPLITUDES, [STEP_WINDOW] * len(EVENTS))["bp_residual_mv"]
+            residual = step.measure(time, vin, bp, lp, options.events, options.amplitudes,
+                                    options.windows)["bp_residual_mv"]
         except data.MeasureError as error:
             if not any(text in str(error) for text in ("stuck", "does not respond", "not within 1 mV")):
                 raise
@@ -118,8 +120,11 @@ def main(arguments):
     parser = data.parser()
     parser.add_argument("record", choices=sorted(RECORDS))
     parser.add_argument("deck")
+    parser.add_argument("--events", type=step.listed)
+    parser.add_argument("--amplitudes", type=step.listed)
+    parser.add_argument("--windows", type=step.listed)
     options = parser.parse_args(arguments)
-    return RECORDS[options.record](options.deck)
+    return RECORDS[options.record](options)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure import step
+from measure import data, step
 
 EVENTS = [0.0, 5e-3, 10e-3]
 AMPLITUDES = [0.4, 0.02, -0.1]
@@ -138,3 +138,66 @@ def test_stuck_prints_nothing(command, uneven, gap):
 def test_bad_events_print_nothing(command, uneven, arguments, reason):
     columns = record(uneven, SETTLED)
     assert reason in command(f"step {arguments}", files={"tran.dat": columns}).reason()
+
+
+# ----------------------------------------------------------------------------
+# Time points placed by the simulator's step control
+# ----------------------------------------------------------------------------
+
+COARSE = 1 / (8000 * 16)
+FINE = COARSE / 25
+RIPPLES = (0.8e-3, 0.2e-3, 0.35e-3)
+SPIKES = (0.9e-3, 3e-3, 3e-3)
+
+
+def controlled():
+    # Points every 1/16 of a period, dense after each edge and at the start of
+    # the first window, where a mean over samples would be pulled upward.
+    ends = EVENTS[1:] + [STOP]
+    dense = [np.arange(event, event + 0.1e-3, FINE) for event in EVENTS]
+    dense.append(np.arange(ends[0] - WINDOWS[0], ends[0] - WINDOWS[0] + 8 * COARSE, FINE))
+    time = np.unique(np.round(np.concatenate([np.arange(0, STOP + COARSE / 2, COARSE), *dense]), 12))
+
+    # piecewise linear, corners on the points, so the answer is exact
+    difference = np.full(time.shape, 0.005)
+    for number, (event, end, window, ripple, spike, pulse) in enumerate(
+            zip(EVENTS, ends, WINDOWS, RIPPLES, SPIKES, AMPLITUDES)):
+        if number == 0:
+            difference += np.interp(time, [0, 0.5e-3], [pulse, 0], right=0)
+        else:
+            difference += np.interp(time, event + np.array([0, 0.05e-3, 0.5e-3]), [0, pulse, 0], left=0, right=0)
+
+        # a triangle ripple filling the window, and a spike one point before it
+        # The first spike stays inside the 1 mV band, so the recovery ends at the pulse.
+        start = end - window
+        corners = start + COARSE * np.arange(0, round(window / COARSE) + 1, 4)
+        levels = ripple * np.resize([0, 1, 0, -1], len(corners))
+        difference += np.interp(time, corners, levels, left=0, right=0)
+        difference += np.interp(time, start - COARSE * np.array([2, 1, 0]), [0, spike, 0], left=0, right=0)
+
+    vin = 0.5 + 0.02 * np.clip((time - EVENTS[1]) / 1e-5, 0, 1) - 0.1 * np.clip((time - EVENTS[2]) / 1e-5, 0, 1)
+    lp = vin + 0.002
+    return {"time": time, "in": vin, "bp": lp + difference, "lp": lp}
+
+
+def test_step_control_points(command):
+    # Each residual is the ripple of its own window, the spike just before it
+    # lies outside, and the settled level is the time mean of 5 mV. A mean
+    # over samples sits 0.2 mV high and puts the ripple's troughs outside the
+    # 1 mV band, so the recovery would not end at the pulse.
+    columns = controlled()
+    assert np.ptp(np.diff(columns["time"])) > 20 * FINE
+    figures = command(ARGUMENTS, files={"tran.dat": columns}).figures()
+    for number, ripple in enumerate(RIPPLES, 1):
+        assert figures[f"residual_{number}_mv"] == pytest.approx(2 * ripple * 1e3, rel=1e-4)
+    assert figures["bp_residual_mv"] == pytest.approx(1.6, rel=1e-4)
+    assert figures["recovery_ms"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_step_control_sample_mean_differs():
+    # the guard of the test above: the dense points do bias a mean over samples
+    columns = controlled()
+    time, values = columns["time"], columns["bp"] - columns["lp"]
+    inside = (time >= EVENTS[1] - WINDOWS[0]) & (time <= EVENTS[1])
+    assert np.mean(values[inside]) - 0.005 > 0.15e-3
+    assert data.mean(time, values, EVENTS[1] - WINDOWS[0], EVENTS[1]) == pytest.approx(0.005, abs=1e-9)
