@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# report.py                 trim_ctrl flow figures and equivalence
+# report.py                 trim_ctrl flow figures, equivalence and LVS
 # ============================================================================
 
 import argparse
@@ -12,6 +12,8 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+import lvs
 
 PROJECT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -25,6 +27,7 @@ RESULTS = WORK / "results" / RUN
 REPORTS = WORK / "reports" / RUN
 LOGS = WORK / "logs" / RUN
 EQY_DIR = WORK / "eqy"
+LVS_DIR = WORK / "lvs"
 
 TOP = "trim_ctrl"
 LINES = [f"trim[{bit}]" for bit in range(4)] + [f"trimb[{bit}]" for bit in range(4)]
@@ -320,6 +323,22 @@ def equivalence(netlist, name):
 
 
 # ----------------------------------------------------------------------------
+# Layout against netlist
+# ----------------------------------------------------------------------------
+
+def lvs_figures():
+    try:
+        match, count = lvs.check(RESULTS / "6_final.gds", RESULTS / "6_final.cdl", LVS_DIR, TOP)
+    except (OSError, lvs.LvsError) as error:
+        fail("lvs_match", error)
+        return
+    if not match:
+        fail("lvs_match", f"the final GDS does not match 6_final.cdl, see {LVS_DIR}")
+    show("lvs_match", match)
+    show("lvs_mismatches", count)
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -341,6 +360,8 @@ def main():
 
     if verdict is not None:
         show("equivalent", verdict)
+    if not args.gate:
+        lvs_figures()
     for failure in failures:
         print(f"report.py: {failure}", file=sys.stderr)
     return 1 if failures else 0
