@@ -111,7 +111,12 @@ class Sheet:
         writer = db.SaveLayoutOptions()
         writer.add_cell(self.cell.cell_index())
         path = folder / f"{self.cell.name}.gds"
-        self.layout.write(str(path), writer)
+
+        # Write beside and rename, so that an extraction running from the
+        # same folder never reads a half-written file.
+        partial = folder / f".{self.cell.name}.gds.{os.getpid()}"
+        self.layout.write(str(partial), writer)
+        os.replace(partial, path)
         return path
 
 
