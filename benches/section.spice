@@ -22,7 +22,9 @@ Viq      iq_src   iq       0
 .include $ROOT/benches/trim_lines.spice
 
 * section and its loads
+* The output-load record adds lp_extra or bp_extra to the 1 pF on an output.
+.param   lp_extra = 0  bp_extra = 0
 xdut     in lp bp if iq trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 vdd 0
 +        digsos
-Clp      lp       0        1p
-Cbp      bp       0        1p
+Clp      lp       0        {1p + lp_extra}
+Cbp      bp       0        {1p + bp_extra}
