@@ -128,7 +128,7 @@ crossings: layout
 # extracted cells
 modelcrossings: layout model
 	mkdir -p build/modelcrossings
-	signoff sim -j 2 sweeps/crossings.toml model --corner ss_cold_low,ff_hot_low \
+	signoff sim -j $(JOBS) sweeps/crossings.toml model --corner ss_cold_low,ff_hot_low \
 	    --out build/modelcrossings/run > build/modelcrossings/model.log 2>&1; \
 	status=$$?; grep -E "^model |^row" build/modelcrossings/model.log; exit $$status
 
@@ -144,7 +144,7 @@ datasheet: layout model
 .PHONY: qtrack thdsweep
 qtrack: layout model
 	mkdir -p build/qtrack
-	signoff sim -j 2 sweeps/qtrack.toml qtrack --corner $(CORNERS) --samples 0 \
+	signoff sim -j $(JOBS) sweeps/qtrack.toml qtrack --corner $(CORNERS) --samples 0 \
 	    --out build/qtrack/run > build/qtrack/qtrack.log 2>&1; \
 	status=$$?; grep -E "^qtrack " build/qtrack/qtrack.log; \
 	test $$status -eq 0 && python3 sweeps/qtrack.py collect build/qtrack/run doc/qtrack.toml
@@ -172,9 +172,9 @@ pins: layout model
 trimcrossings: layout model
 	mkdir -p build/trimcrossings
 	@status=0; \
-	signoff sim -j 2 $(VIEW) sweeps/crossings.toml trim --corner $(CROSSINGS) --samples 0 \
+	signoff sim -j $(JOBS) $(VIEW) sweeps/crossings.toml trim --corner $(CROSSINGS) --samples 0 \
 	    --out build/trimcrossings/crossings > build/trimcrossings/crossings.log 2>&1 || status=1; \
-	signoff sim -j 2 $(VIEW) signoff/digsos.toml trim --corner tt --samples 30 \
+	signoff sim -j $(JOBS) $(VIEW) signoff/digsos.toml trim --corner tt --samples 30 \
 	    --out build/trimcrossings/mismatch > build/trimcrossings/mismatch.log 2>&1 || status=1; \
 	grep -E "^trim |mismatch:|^row" build/trimcrossings/crossings.log build/trimcrossings/mismatch.log; \
 	python3 sweeps/samples.py build/trimcrossings/mismatch/spec/trim tt 30 || status=1; \
@@ -182,25 +182,31 @@ trimcrossings: layout model
 	exit $$status
 
 # operating range: power by setting and code, input common mode, and the
-# IQ/IF at which step500 stops settling
-.PHONY: powercodes commonmode qlimit
+# IQ/IF at which step500 and step8k stop settling
+.PHONY: powercodes commonmode qlimit qlimit8k
 powercodes: layout model
 	mkdir -p build/operating
-	signoff sim -j 2 $(VIEW) sweeps/operating.toml power_codes --corner $(CORNERS) --samples 0 \
+	signoff sim -j $(JOBS) $(VIEW) sweeps/operating.toml power_codes --corner $(CORNERS) --samples 0 \
 	    --out build/operating/power > build/operating/power.log 2>&1; \
 	status=$$?; grep -E "^power_codes " build/operating/power.log; exit $$status
 
 commonmode: layout model
 	mkdir -p build/operating
-	signoff sim -j 2 $(VIEW) sweeps/operating.toml commonmode8k --corner slow_cold,fast_hot --samples 0 \
+	signoff sim -j $(JOBS) $(VIEW) sweeps/operating.toml commonmode8k --corner slow_cold,fast_hot --samples 0 \
 	    --out build/operating/commonmode > build/operating/commonmode.log 2>&1; \
 	status=$$?; grep -E "^commonmode8k " build/operating/commonmode.log; exit $$status
 
 qlimit: layout model
 	mkdir -p build/operating
-	signoff sim -j 2 $(VIEW) sweeps/operating.toml step500_iq --corner $(CORNERS) --samples 0 \
+	signoff sim -j $(JOBS) $(VIEW) sweeps/operating.toml step500_iq --corner $(CORNERS) --samples 0 \
 	    --out build/operating/qlimit > build/operating/qlimit.log 2>&1; \
 	status=$$?; grep -E "^step500_iq " build/operating/qlimit.log; exit $$status
+
+qlimit8k: layout model
+	mkdir -p build/operating
+	signoff sim -j $(JOBS) $(VIEW) sweeps/operating.toml step8k_iq --corner $(CORNERS) --samples 0 \
+	    --out build/operating/qlimit8k > build/operating/qlimit8k.log 2>&1; \
+	status=$$?; grep -E "^step8k_iq " build/operating/qlimit8k.log; exit $$status
 
 # start-up with the bias 1 ms late and from a 10 ms supply ramp, beside the
 # signed-off bench, three corners; a line per run with its operating point
@@ -208,9 +214,9 @@ qlimit: layout model
 startups: layout model
 	mkdir -p build/records/startups
 	@status=0; \
-	signoff sim -j 3 $(VIEW) signoff/digsos.toml startup --corner $(CORNERS) --samples 0 \
+	signoff sim -j $(JOBS) $(VIEW) signoff/digsos.toml startup --corner $(CORNERS) --samples 0 \
 	    --out build/records/startups/signed > build/records/startups/signed.log 2>&1 || status=1; \
-	signoff sim -j 3 $(VIEW) sweeps/startup.toml startup_bias_late startup_ramp10m \
+	signoff sim -j $(JOBS) $(VIEW) sweeps/startup.toml startup_bias_late startup_ramp10m \
 	    --corner $(CORNERS) --samples 0 \
 	    --out build/records/startups/added > build/records/startups/added.log 2>&1 || status=1; \
 	python3 sweeps/startups.py summary build/records/startups/signed || status=1; \
@@ -225,14 +231,58 @@ startups: layout model
 codeends: layout model
 	mkdir -p build/records/codeends
 	@status=0; \
-	signoff sim -j 3 $(VIEW) sweeps/crossings.toml ac500 ac8k --corner fast_hot,ff_cold_high \
+	signoff sim -j $(JOBS) $(VIEW) sweeps/crossings.toml ac500 ac8k --corner fast_hot,ff_cold_high \
 	    --samples 30 --at trim_code=0,15 \
 	    --out build/records/codeends/ac > build/records/codeends/ac.log 2>&1; \
-	signoff sim -j 3 $(VIEW) sweeps/crossings.toml step8k --corner ff_cold_high \
+	signoff sim -j $(JOBS) $(VIEW) sweeps/crossings.toml step8k --corner ff_cold_high \
 	    --samples 30 --at trim_code=15 \
 	    --out build/records/codeends/step > build/records/codeends/step.log 2>&1 || status=1; \
 	grep -E "^row" build/records/codeends/ac.log build/records/codeends/step.log; \
 	python3 sweeps/codeends.py 30 build/records/codeends/ac build/records/codeends/step || status=1; \
+	exit $$status
+
+# supply rejection at the three corners, which the sign-off does not run
+.PHONY: psrrcorners
+psrrcorners: layout model
+	mkdir -p build/records/psrr
+	signoff sim -j $(JOBS) $(VIEW) signoff/digsos.toml psrr --corner $(CORNERS) --samples 0 \
+	    --out build/records/psrr/run > build/records/psrr/psrr.log 2>&1; \
+	status=$$?; grep -E "^psrr " build/records/psrr/psrr.log; exit $$status
+
+# f0 and Q with 0 to 2 pF added on LP, then on BP, both settings, three
+# corners; the record goes to doc/output_load.toml
+OUTPUT_LOADS := 0,0.5p,1p,2p
+
+.PHONY: outputload
+outputload: layout model
+	mkdir -p build/records/outputload
+	@status=0; for output in lp bp; do \
+	    signoff sim -j $(JOBS) $(VIEW) signoff/digsos.toml ac500 ac8k --corner $(CORNERS) --samples 0 \
+	        --at $${output}_extra=$(OUTPUT_LOADS) --out build/records/outputload/$$output \
+	        > build/records/outputload/$$output.log 2>&1 || status=1; \
+	done; \
+	python3 sweeps/outputload.py doc/output_load.toml build/records/outputload/lp \
+	    build/records/outputload/bp || status=1; \
+	exit $$status
+
+# every record of the datasheet on the drawn section, one after another,
+# then the core-minutes of their runs
+RECORDS := psrrcorners crossings margin trimcrossings qtrack thdsweep powercodes commonmode \
+           qlimit qlimit8k codeends startups outputload
+RECORD_RUNS := build/records/psrr/run build/crossings/run build/margin/run \
+               build/trimcrossings/crossings build/trimcrossings/mismatch build/qtrack/run \
+               build/thdsweep/run build/operating/power build/operating/commonmode \
+               build/operating/qlimit build/operating/qlimit8k build/records/codeends/ac \
+               build/records/codeends/step build/records/startups/signed \
+               build/records/startups/added build/records/outputload/lp build/records/outputload/bp
+
+.PHONY: records
+records:
+	@status=0; for record in $(RECORDS); do \
+	    echo "==== $$record"; \
+	    $(MAKE) --no-print-directory $$record VIEW= || { echo "==== $$record failed"; status=1; }; \
+	done; \
+	python3 sweeps/citime.py $(RECORD_RUNS) || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
@@ -243,13 +293,15 @@ FLOW_CORES ?= 1
 FLOW_MAKE  := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=$(FLOW_CORES)
 FLOW_LOG   := build/flow/flow.log
 
-# RTL to GDS from a clean folder, the typical corner on its own, then the
-# figures and the equivalence run
+# RTL to GDS from a clean folder, the typical corner on its own and the
+# final CDL, then the figures, the equivalence run and the LVS
 .PHONY: flow
 flow:
 	@rm -rf build/flow
 	@mkdir -p build/flow
 	@$(FLOW_MAKE) > $(FLOW_LOG) 2>&1 || { tail -n 30 $(FLOW_LOG); exit 1; }
 	@$(FLOW_MAKE) run RUN_SCRIPT=$(CURDIR)/flow/corners.tcl RUN_LOG_NAME_STEM=6_corners_typ \
+	    >> $(FLOW_LOG) 2>&1 || { tail -n 30 $(FLOW_LOG); exit 1; }
+	@$(FLOW_MAKE) $(CURDIR)/build/flow/results/ihp-sg13g2/trim_ctrl/base/6_final.cdl \
 	    >> $(FLOW_LOG) 2>&1 || { tail -n 30 $(FLOW_LOG); exit 1; }
 	@python3 flow/report.py
