@@ -29,8 +29,8 @@ paths. Every figure in this datasheet says whether it comes from the
 extracted netlists of the drawn cells, from the schematic or from the
 model, and names the run that printed it. The figures of runs S and C come
 from the drawn section with its wiring extracted. The records outside CI
-(section 6.1) were made before the macros were drawn, on the drawn leaves
-with estimated loads on the wiring between them, and were not run again.
+(section 6.1) were run again on the same drawn section with its wiring
+extracted, by the targets that ``make records`` runs.
 
 2. Block diagram
 ================
@@ -81,12 +81,12 @@ taken from the pin currents that ac500, ac2k and ac8k print and the 5 V/I
 source resistance of the testbench source (section 4). The eight trim
 lines come from the trim register trim_ctrl (section 8.3).
 
-======  =========  ==========================================  ==================================
+======  =========  ==========================================  ==========================================
 Pin     Direction  Function                                    Level
-======  =========  ==========================================  ==================================
+======  =========  ==========================================  ==========================================
 in      input      signal input                                0.5 V common mode
-lp      output     lowpass output                              follows IN at DC
-bp      output     first integrator output, bandpass is BP−LP  follows IN at DC
+lp      output     lowpass output                              follows IN at DC, extra load at most 1 pF
+bp      output     first integrator output, bandpass is BP−LP  follows IN at DC, extra load at most 2 pF
 if      bias in    current into the chip, sets f0              2.2 to 37 nA, pin at 0.33 to 0.59 V
 iq      bias in    current into the chip, sets Q               3.1 to 38 nA, pin at 0.32 to 0.54 V
 trim3   input      trim code bit 3, most significant           0 V or VDD, full swing
@@ -99,7 +99,30 @@ trimb1  input      complement of trim1                         0 V or VDD, full 
 trimb0  input      complement of trim0                         0 V or VDD, full swing
 vdd     supply     positive supply                             1.08 to 1.32 V, 1.2 V nominal
 vss     supply     ground                                      0 V
-======  =========  ==========================================  ==================================
+======  =========  ==========================================  ==========================================
+
+LP and BP are the two integrator nodes, so a load on either adds to a node
+capacitance. Capacitance on LP lowers the section's damping and raises Q,
+capacitance on BP raises the damping and lowers Q, and f0 falls with
+either. The extra load given for each output in the pins table is the
+load beyond the specification's 1 pF that holds Q within 1.5 to 2.5 at
+every corner on both settings, with 1 pF on the other output (run OL,
+section 6.1). On LP 2 pF takes Q past 2.5, and on BP 2 pF is the largest
+load that was run. The table below gives Q at the corner of each setting
+that comes nearest those bounds.
+
+======  =======  =========  =========  =========  =========
+Output  Setting  Corner     Q, 0 pF    Q, 1 pF    Q, 2 pF
+======  =======  =========  =========  =========  =========
+LP      500 Hz   fast_hot   2.011      2.283      2.598
+LP      8 kHz    fast_hot   2.121      2.251      2.378
+BP      500 Hz   fast_hot   2.011      1.758      1.572
+BP      8 kHz    slow_cold  1.922      1.728      1.575
+======  =======  =========  =========  =========  =========
+
+At tt 2 pF of extra load lowers f0 by 8.2 % on the 500 Hz setting and
+8.4 % on the 8 kHz setting when it is on LP, and by 7.4 % and 6.2 % when
+it is on BP.
 
 Both bias pins sink current into the cascoded NMOS mirrors of bias_ref, so
 they must be driven from current sources referred to VDD.
@@ -127,7 +150,7 @@ and the 2 kHz figures from run A (section 6.1).
 Setting  IF source  IQ source  IF at pin  IQ at pin  IQ/IF at pins  f0        Q
 =======  =========  =========  =========  =========  =============  ========  =====
 500 Hz   2.402 nA   3.312 nA   2.244 nA   3.102 nA   1.382          499.3 Hz  2.019
-2 kHz    9.787 nA   12.41 nA   8.929 nA   11.373 nA  1.274          1997 Hz   2.029
+2 kHz    9.787 nA   12.41 nA   8.929 nA   11.373 nA  1.274          1996 Hz   2.029
 8 kHz    41.43 nA   42.51 nA   36.574 nA  37.959 nA  1.038          7978 Hz   2.032
 =======  =========  =========  =========  =========  =============  ========  =====
 
@@ -172,30 +195,37 @@ of its own run. The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss,
 capacitance). Typical is the tt figure, or for a row under mismatch the
 mean of its samples at tt.
 
-===  ========================================  ================  ===========================================================
-Run  Command                                   Netlists          Scope
-===  ========================================  ================  ===========================================================
-S    ``signoff run signoff/digsos.toml``       extracted         every section row, own corners, samples
-C    ``signoff run signoff/core.toml``         extracted         the five drawn cells and three macros alone
-A    ``make datasheet``                        extracted         ac500, ac2k, ac8k, noise8k, step8k, psrr, model at tt
-R    ``signoff sim signoff/digsos.toml psrr``  extracted         psrr at tt, slow_cold and fast_hot
-X    ``make crossings VIEW=``                  extracted         four crossings, no mismatch
-M    ``make margin VIEW=``                     extracted         ac500, 100 samples, three corners
-T    ``make trimcrossings VIEW=``              extracted         trim bench at the four crossings, and at tt with 30 samples
-Q    ``make qtrack``                           extracted         Q against f0 at nine IF values, three corners
-H    ``make thdsweep``                         extracted, model  LP THD against amplitude, 2 kHz setting, three corners
-P    ``make powercodes VIEW=``                 extracted         power at codes 0, 7 and 15, three settings, three corners
-CM   ``make commonmode VIEW=``                 extracted         input common mode 0.1 to 0.8 V, slow_cold and fast_hot
-L    ``make qlimit VIEW=``                     extracted         step500 with IQ raised, three corners
-E    ``make codeends VIEW=``                   extracted         ac500, ac8k at codes 0 and 15, step8k at 15, 30 samples
-U    ``make startups VIEW=``                   extracted         start-up, late bias and 10 ms ramp, three corners
-===  ========================================  ================  ===========================================================
+===  ===================================  ================  ===========================================================
+Run  Command                              Netlists          Scope
+===  ===================================  ================  ===========================================================
+S    ``signoff run signoff/digsos.toml``  extracted         every section row, own corners, samples
+C    ``signoff run signoff/core.toml``    extracted         the five drawn cells and three macros alone
+A    ``make datasheet``                   extracted         ac500, ac2k, ac8k, noise8k, step8k, psrr, model at tt
+R    ``make psrrcorners VIEW=``           extracted         psrr at tt, slow_cold and fast_hot
+X    ``make crossings VIEW=``             extracted         four crossings, no mismatch
+M    ``make margin VIEW=``                extracted         ac500, 100 samples, three corners
+T    ``make trimcrossings VIEW=``         extracted         trim bench at the four crossings, and at tt with 30 samples
+Q    ``make qtrack``                      extracted         Q against f0 at nine IF values, three corners
+H    ``make thdsweep``                    extracted, model  LP THD against amplitude, 2 kHz setting, three corners
+P    ``make powercodes VIEW=``            extracted         power at codes 0, 7 and 15, three settings, three corners
+CM   ``make commonmode VIEW=``            extracted         input common mode 0.1 to 0.8 V, slow_cold and fast_hot
+L    ``make qlimit VIEW=``                extracted         step500 with IQ raised, three corners
+L8   ``make qlimit8k VIEW=``              extracted         step8k with IQ raised, three corners
+E    ``make codeends VIEW=``              extracted         ac500, ac8k at codes 0 and 15, step8k at 15, 30 samples
+U    ``make startups VIEW=``              extracted         start-up, late bias and 10 ms ramp, three corners
+OL   ``make outputload VIEW=``            extracted         ac500, ac8k with 0 to 2 pF added on LP or BP, three corners
+===  ===================================  ================  ===========================================================
 
 Run S and run C both ended in SIGNOFF PASS, in the CI run of a clean
-clone. Run S does not run psrr, because no row reads it, so run R runs it
-at the three corners. Run E takes fast_hot and ff_cold_high (ff, 1.32 V,
-0 C, low capacitance). Every run takes the section at the pin currents of
-section 4 with the trimmed bias_ref.
+clone. Runs R to OL are the records outside CI, and ``make records`` runs
+them one after another on the extracted section. Their last runs add up to
+210.6 core-minutes (sweeps/citime.py on their run folders). Run S does not
+run psrr, because no row reads it, so run R runs it at the three corners.
+Run E takes fast_hot and ff_cold_high (ff, 1.32 V, 0 C, low capacitance).
+Every run takes the section at the pin currents of section 4 with the
+trimmed bias_ref. The step benches of runs A, E, L and L8 hold ngspice's
+time step to at most 1/16 of a period of f0 on the 8 kHz setting and 1/24
+on the 500 Hz setting.
 
 6.2 Specification rows
 ----------------------
@@ -211,16 +241,16 @@ f0_500         500 Hz setting, reset code              479.4    499.3    502.9  
 f0_8k          8 kHz setting, reset code               7328     7978     8034      5600 to 10400  Hz     ac8k
 q_500          500 Hz setting                          1.980    2.019    2.019     1.5 to 2.7            ac500
 q_8k           8 kHz setting                           1.922    2.032    2.121     1.5 to 2.7            ac8k
-thd_lp         LP, 50 mVpp at 400 Hz, 2 kHz setting    −74.2    −74.2    −72.8     at most −40    dBc    thd2k
+thd_lp         LP, 50 mVpp at 400 Hz, 2 kHz setting    −74.0    −74.0    −72.7     at most −40    dBc    thd2k
 noise_lp       LP, 1 Hz to 80 kHz, 8 kHz setting       101.2    114.0    131.5     at most 150    uVrms  noise8k
 offset_lp      LP to IN at DC, tt, 30 samples          −3.97    0.81     5.59      −15 to 15      mV     offset500
 power          VDD and both pins, 8 kHz setting, tt    –        0.407    –         at most 1      uW     power8k
 model_f0       model against extracted, both settings  −1.24    −1.07    −0.89     −5 to 5        %      model
 dynamic_range  LP at 2 kHz, model (stretch)            57.8     59.0     59.2      at least 45    dB     model
-function_tt    BP gain at 8 kHz, 8 kHz setting, tt     –        1.932    –         1.8 to 2.2            tone8k
-function       BP gain at 8 kHz, 8 kHz setting         1.843    1.932    1.932     1.0 to 2.7            tone8k
+function_tt    BP gain at 8 kHz, 8 kHz setting, tt     –        1.930    –         1.8 to 2.2            tone8k
+function       BP gain at 8 kHz, 8 kHz setting         1.840    1.930    1.930     1.0 to 2.7            tone8k
 q_mismatch     500 Hz setting, tt, 30 samples          1.762    2.025    2.287     1.5 to 2.7            ac500
-stability      BP residual after 20 and 100 mV steps   0.0067   0.0121   0.0405    at most 1      mV     step8k
+stability      BP residual after 20 and 100 mV steps   0.0178   0.0297   0.0521    at most 1      mV     step8k
 startup        supply ramp until LP follows IN         2.00     2.84     4.07      at most 20     ms     startup
 =============  ======================================  =======  =======  ========  =============  =====  =========
 
@@ -244,8 +274,8 @@ after the search, Q at the corner's own conditions.
 Row                     Condition                                      Least    Typical  Greatest  Limit         Unit  Bench
 ======================  =============================================  =======  =======  ========  ============  ====  =======
 q_margin_mismatch       1/Q, 500 Hz setting, mean less 3 sigma         0.432    0.495    0.575     at least 0.4        ac500
-stability_mismatch      BP residual, 8 kHz setting, every sample       0.0049   0.0131   0.0550    at most 1     mV    step8k
-stability_mismatch_500  BP residual, 500 Hz setting, every sample      0.0046   0.0138   0.0446    at most 1     mV    step500
+stability_mismatch      BP residual, 8 kHz setting, every sample       0.0113   0.0309   0.0719    at most 1     mV    step8k
+stability_mismatch_500  BP residual, 500 Hz setting, every sample      0.0071   0.0189   0.0684    at most 1     mV    step500
 q_mismatch_8k           Q, 8 kHz setting, mean and 3 sigma             1.827    2.038    2.226     1.5 to 2.7          ac8k
 model_q_500             model Q, 500 Hz setting                        1.985    2.027    2.040     1.5 to 2.7          model
 model_q_8k              model Q, 8 kHz setting                         1.930    2.038    2.128     1.5 to 2.7          model
@@ -261,8 +291,8 @@ trim_q_8k_c15           Q at code 15, 8 kHz setting                    2.047    
 
 The limit of q_margin_mismatch applies to the least figure, mean less
 3 sigma of 1/Q, and its greatest figure is the largest mean plus 3 sigma.
-On 100 samples (run M) mean less 3 sigma of 1/Q is 0.431, 0.433 and
-0.441 at tt, slow_cold and fast_hot. The model rows are held because the locked
+On 100 samples (run M) mean less 3 sigma of 1/Q is 0.435, 0.439 and
+0.446 at tt, slow_cold and fast_hot. The model rows are held because the locked
 corners nearly cancel the f0 shift, so a model without the OTAs' lag would
 pass model_f0 at the wrong Q.
 
@@ -340,20 +370,19 @@ in uW. The first table counts the pins at their own voltage.
 =========  ======================  ======================  ======================
 Corner     500 Hz, c0/c7/c15       2 kHz, c0/c7/c15        8 kHz, c0/c7/c15
 =========  ======================  ======================  ======================
-tt         0.0246/0.0271/0.0299    0.0962/0.1058/0.1168    0.3707/0.4070/0.4488
+tt         0.0246/0.0271/0.0299    0.0962/0.1058/0.1168    0.3706/0.4070/0.4488
 slow_cold  0.0223/0.0248/0.0273    0.0885/0.0970/0.1068    0.3410/0.3733/0.4106
 fast_hot   0.0284/0.0312/0.0344    0.1022/0.1126/0.1245    0.3881/0.4270/0.4717
 =========  ======================  ======================  ======================
 
-The second counts the pin currents as drawn from VDD. Run P prints it on
-the 8 kHz setting at every corner and on the other two at tt.
+The second counts the pin currents as drawn from VDD.
 
 =========  ======================  ======================  ======================
 Corner     500 Hz, c0/c7/c15       2 kHz, c0/c7/c15        8 kHz, c0/c7/c15
 =========  ======================  ======================  ======================
 tt         0.0293/0.0318/0.0346    0.1119/0.1215/0.1325    0.4183/0.4547/0.4965
-slow_cold  not run                 not run                 0.3715/0.4038/0.4411
-fast_hot   not run                 not run                 0.4555/0.4944/0.5392
+slow_cold  0.0256/0.0281/0.0307    0.0992/0.1078/0.1176    0.3715/0.4038/0.4411
+fast_hot   0.0347/0.0375/0.0407    0.1238/0.1342/0.1460    0.4555/0.4944/0.5391
 =========  ======================  ======================  ======================
 
 The greatest figure is 0.539 uW, on the 8 kHz setting at fast_hot at
@@ -382,17 +411,20 @@ doc/thd_amplitude.toml and doc/trim_record.toml.
 .. figure:: datasheet_response.png
    :alt: Bandpass and lowpass response at the three settings
 
-   Bandpass and lowpass magnitude at the three settings, extracted, tt.
+   Bandpass and lowpass magnitude at the three settings, extracted, tt
+   (run A).
 
 .. figure:: datasheet_noise.png
    :alt: Lowpass output noise density at 8 kHz
 
-   Lowpass output noise density at the 8 kHz setting, extracted, tt.
+   Lowpass output noise density at the 8 kHz setting, extracted, tt
+   (run A).
 
 .. figure:: datasheet_step.png
    :alt: Step response at 8 kHz
 
-   Bandpass and lowpass step response at the 8 kHz setting, extracted, tt.
+   Bandpass and lowpass step response at the 8 kHz setting, extracted, tt
+   (run A).
 
 .. figure:: datasheet_thd.png
    :alt: Lowpass THD against input amplitude, model
@@ -405,7 +437,7 @@ doc/thd_amplitude.toml and doc/trim_record.toml.
 
    Lowpass THD at 400 Hz against input amplitude at the 2 kHz setting,
    extracted transistors beside the model, tt (run H). THD reaches
-   −40 dBc at 161.5 mV peak on the transistors and 161.9 mV on the model.
+   −40 dBc at 161.3 mV peak on the transistors and 161.6 mV on the model.
 
 .. figure:: datasheet_psrr.png
    :alt: Supply rejection
@@ -481,15 +513,16 @@ f0 and Q there.
 ============  ===========  ===========  ===========  ============
 Figure        ss_hot_low   ff_hot_low   ss_cold_low  ff_cold_high
 ============  ===========  ===========  ===========  ============
-f0 at 500 Hz  402.0 Hz     390.1 Hz     601.0 Hz     584.1 Hz
-Q at 500 Hz   1.952        1.940        2.077        2.093
-f0 at 8 kHz   6441 Hz      6187 Hz      9478 Hz      9374 Hz
-Q at 8 kHz    1.837        1.829        2.264        2.292
+f0 at 500 Hz  401.5 Hz     389.8 Hz     600.2 Hz     583.1 Hz
+Q at 500 Hz   1.951        1.938        2.071        2.092
+f0 at 8 kHz   6433 Hz      6180 Hz      9464 Hz      9359 Hz
+Q at 8 kHz    1.836        1.827        2.261        2.288
 ============  ===========  ===========  ===========  ============
 
-f0 moves from −22.0 % to +20.2 % of nominal at 500 Hz and from −22.7 % to
-+18.5 % at 8 kHz, inside the specification's 30 %, with no trim. The
-process corner moves it by only 3 to 4 % between the two hot crossings.
+f0 moves from −22.0 % to +20.0 % of nominal at 500 Hz and from −22.8 % to
++18.3 % at 8 kHz, inside the specification's 30 %, with no trim. The
+process corner moves it by only 3.0 % and 4.1 % between the two hot
+crossings.
 The low figures are hot with the high capacitance corner and the high
 figures cold with the low one, so the spread is that of U_T and of the
 capacitor, as in any current-set gm-C filter. Section 8.2 gives the trim,
@@ -530,15 +563,17 @@ k at c = 15  1.1371  1.1510     1.1285
 **Step.** The smallest step is 0.935 of the nominal 1/50 on the 500 Hz
 setting and 0.910 on the 8 kHz setting, the largest 1.006 and 1.011, over
 the three corners (trim_monotonic and trim_monotonic_8k, run C), so every
-code raises f0. In f0 a step is 1.79 to 2.30 % at the crossings (run T).
+code raises f0. In f0 a step at the searched code is 1.79 to 2.20 % on the
+500 Hz setting and 1.70 to 2.04 % on the 8 kHz setting at the crossings,
+and at most 2.44 % over the 30 samples at tt (run T).
 The off switches pass at most 0.093 of a step at fast_hot
 (trim_off_state, run C, limit 0.25).
 
 **Range against the spread.** At tt code 0 and code 15 move f0 on the
-500 Hz setting by −14.0 % and +16.1 % from code 7, and on the 8 kHz
+500 Hz setting by −14.1 % and +16.1 % from code 7, and on the 8 kHz
 setting by −13.2 % and +15.0 % (run T). At 27 C and 1.2 V the untrimmed f0
-at code 7 lies between −11.3 % (ff_hot_low process and capacitor) and
-+10.1 % (ss_cold_low) of 500 Hz, and mismatch adds a sigma of 1.23 % at tt
+at code 7 lies between −11.4 % (ff_hot_low process and capacitor) and
++9.9 % (ss_cold_low) of 500 Hz, and mismatch adds a sigma of 0.91 % at tt
 (run T, 30 samples). The searched codes at the crossings are 3 to 13,
 two codes inside each end.
 
@@ -557,16 +592,16 @@ Corner        Code  Error, 500 Hz  Error, 8 kHz  Drift, 500 Hz  Drift, 8 kHz  Ru
 tt            7     −0.14 %        −0.28 %       0              0             S
 slow_cold     11    −0.49 %        −1.12 %       +9.14 %        +9.16 %       S
 fast_hot      4     −0.71 %        −0.20 %       −9.32 %        −13.41 %      S
-ss_hot_low    11    −0.36 %        −1.00 %       −12.81 %       −12.53 %      T
-ff_hot_low    13    −0.48 %        −0.03 %       −12.05 %       −13.81 %      T
-ss_cold_low   3     +1.31 %        +0.44 %       +9.20 %        +9.16 %       T
-ff_cold_high  4     −0.53 %        −0.05 %       +10.30 %       +10.66 %      T
+ss_hot_low    11    −0.49 %        −1.12 %       −12.81 %       −12.53 %      T
+ff_hot_low    13    −0.62 %        −0.15 %       −12.02 %       −13.81 %      T
+ss_cold_low   3     +1.17 %        +0.29 %       +9.17 %        +9.16 %       T
+ff_cold_high  4     −0.71 %        −0.20 %       +10.32 %       +10.66 %      T
 ============  ====  =============  ============  =============  ============  ===
 
 Rows trim_f0_500 and trim_f0_8k hold both errors within ±2 %, and the
 four trim Q rows hold Q within 1.5 to 2.5 at codes 0 and 15 on both
 settings, at every corner of run S. At the crossings the narrowest figure
-is Q = 2.494 at code 15 on the 8 kHz setting at ff_cold_high.
+is Q = 2.490 at code 15 on the 8 kHz setting at ff_cold_high.
 
 Under mismatch the code ends were run at the two fast corners, where Q is
 highest (run E, 30 samples). The table gives Q at mean ± 3 sigma.
@@ -574,28 +609,31 @@ highest (run E, 30 samples). The table gives Q at mean ± 3 sigma.
 =============  ==============  ==============  ==============  ==============
 Corner         500 Hz, c = 0   500 Hz, c = 15  8 kHz, c = 0    8 kHz, c = 15
 =============  ==============  ==============  ==============  ==============
-fast_hot       1.711 to 2.198  1.799 to 2.298  1.870 to 2.070  2.163 to 2.394
-ff_cold_high   1.699 to 2.385  1.778 to 2.456  1.971 to 2.244  2.313 to 2.634
+fast_hot       1.741 to 2.195  1.834 to 2.293  1.891 to 2.076  2.186 to 2.405
+ff_cold_high   1.744 to 2.376  1.829 to 2.449  1.998 to 2.254  2.343 to 2.653
 =============  ==============  ==============  ==============  ==============
 
-At code 15 on the 8 kHz setting at ff_cold_high, Q reaches 2.634 at
+At code 15 on the 8 kHz setting at ff_cold_high, Q reaches 2.653 at
 mean + 3 sigma, inside the 2.7 of the specification. step8k at that code
 and corner settles in every one of the same 30 samples, with at most
-0.0091 mV of residual.
+0.0168 mV of residual.
 
 With 30 samples of mismatch at tt the error after trim lies between
-−1.11 % and +1.31 % on the 500 Hz setting and between −1.39 % and
-+1.19 % on the 8 kHz setting (run T). The 8 kHz error less the 500 Hz
-error has a mean of −0.03 % and a sigma of 0.57 %. For 3 sigma of that
-tracking the search bounds the larger of the two errors at half the sum
-of the largest step and the tracking, 1.98 %. The error after trim is a
-bounded quantization error, so it is given as a range and a bound rather
-than as mean ± 3 sigma. No row takes the trim under mismatch.
+−0.75 % and +1.62 % on the 500 Hz setting and between −0.84 % and
++1.00 % on the 8 kHz setting (run T). The 8 kHz error less the 500 Hz
+error has a mean of −0.29 % and a sigma of 0.50 %. The search bounds the
+larger of the two errors at half the sum of the largest step (2.44 %), the
+size of that mean and 3 sigma of the tracking, which gives 2.11 %. The
+bound is above the ±2 % of the trim rows, so it stands in the open list
+(signoff/pending, row trim_mismatch_bound), although every sample lies
+within the ranges above. The error after trim is a bounded quantization
+error, so it is given as a range and a bound rather than as
+mean ± 3 sigma. No row takes the trim under mismatch.
 
 The figure shows f0 before and after trim from the records of run T. At
-the crossings the untrimmed f0 at 27 C spans −11.3 % to +10.1 % and the
-trimmed one −0.53 % to +1.31 %. At tt the untrimmed f0 of the 30 samples
-spans −1.96 % to +3.40 %, and after trim every sample lies within the
+the crossings the untrimmed f0 at 27 C spans −11.4 % to +9.9 % and the
+trimmed one −0.71 % to +1.17 %. At tt the untrimmed f0 of the 30 samples
+spans −2.34 % to +1.62 %, and after trim every sample lies within the
 range given above.
 
 .. figure:: datasheet_trim.png
@@ -657,9 +695,12 @@ Leakage                               36.9 nW       27.8 nW
 ====================================  ============  =========  ===========
 
 At the typical Liberty corner the leakage is 7.9 nW. The flow's own LVS
-does not run on this platform, so an equivalence run (eqy) of the flow's
-final netlist against the RTL stands in, and found them equivalent
-(flow_equivalent, run S). The flow bench also traces the final netlist:
+does not run on this platform, so the flow bench runs the platform's
+KLayout LVS deck on the final GDS against the final CDL, with every port
+also paired with the net of its own name, and found them to match
+(flow_lvs, run S). An equivalence run (eqy) of the flow's final netlist
+against the RTL found them equivalent (flow_equivalent, run S). The flow
+bench also traces the final netlist:
 every trim line is driven straight by a flip-flop and every flip-flop is
 clocked through the clock gate.
 
@@ -706,26 +747,27 @@ Supply                  1.08 to 1.32 V                              every row of
 Temperature             0 to 70 C                                   every row of run S at slow_cold and fast_hot
 Input common mode       0.3 to 0.6 V, THD within 2 dB of 0.5 V      run CM, 8 kHz setting, slow_cold and fast_hot
 Input common mode       0.2 to 0.7 V, THD at most −40 dBc           run CM: −40.9 dBc at 0.2 V at fast_hot
-Input amplitude         50 mVpp at 400 Hz, 2 kHz setting            thd2k, run S: −72.8 dBc at worst
+Input amplitude         50 mVpp at 400 Hz, 2 kHz setting            thd2k, run S: −72.7 dBc at worst
 Input amplitude         at most 111 mV peak for −40 dBc at 400 Hz   model, 2 kHz setting, run S and modelcrossings
 Input steps             +20 mV and −100 mV from 0.5 V               step8k and step500, run S: settle at every sample
 IF source               2.402 to 41.43 nA                           the three settings of section 4, runs S and A
 IQ/IF at the pins       1.038 to 1.382, one value a setting         ac500, ac2k, ac8k at tt, runs S and A
 Trim code               0 to 15, searched at 27 C                   trim, run S; runs T and P
 Supply ripple near f0   at most 90 uVrms                            psrr, run R; noise8k, run S
+Output load             1 pF, plus at most 1 pF (LP), 2 pF (BP)     run OL, both settings, three corners
 ======================  ==========================================  =====================================================
 
-The upper end of the input common-mode range is set by slow_cold, where THD at 50 mVpp
-rises from −73.9 dBc at 0.5 V to −62.1 dBc at 0.65 V and −41.4 dBc at
-0.7 V, and the section fails at 0.8 V (−5.3 dBc). At fast_hot THD stays
-at −75 dBc from 0.3 to 0.8 V. The lowpass gain at f0/5 is 1.020 to 1.039
-at every level from 0.2 to 0.7 V. Below 0.3 V fast_hot degrades first: THD is
-−40.9 dBc at 0.2 V (−56.6 dBc at slow_cold), and at 0.1 V the section no
-longer works at either corner (−14.0 and −19.4 dBc, lowpass gain 0.47 and
-0.76). The
-input amplitude at −40 dBc is 161.5, 147.5 and 160.5 mV peak on the
-extracted transistors at tt, slow_cold and fast_hot, and 161.9, 147.8 and
-160.4 mV on the model (run H). The model gives 111.1 mV at ff_hot_low
+The upper end of the input common-mode range is set by slow_cold, where
+THD at 50 mVpp rises from −73.9 dBc at 0.5 V to −62.0 dBc at 0.65 V and
+−41.3 dBc at 0.7 V, and the section fails at 0.8 V (−5.3 dBc). At
+fast_hot THD is −73.1 dBc at 0.3 V and −74.8 to −75.0 dBc from 0.5 to
+0.8 V. The lowpass gain at f0/5 is 1.020 to 1.039 at every level from 0.2
+to 0.7 V. Below 0.3 V fast_hot degrades first: THD is −40.9 dBc at 0.2 V
+(−56.6 dBc at slow_cold), and at 0.1 V the section no longer works at
+either corner (−14.0 and −19.4 dBc, lowpass gain 0.47 and 0.76). The
+input amplitude at −40 dBc is 161.3, 147.3 and 160.2 mV peak on the
+extracted transistors at tt, slow_cold and fast_hot, and 161.6, 147.5 and
+160.1 mV on the model (run H). The model gives 111.1 mV at ff_hot_low
 (section 10), and the lowest figure is the one given above.
 
 Near f0 a ripple on VDD reaches LP at about unity gain (+0.9 to +1.4 dB on
@@ -748,8 +790,8 @@ This is a hand analysis, given in the DIGSOS plan design review, section 2
 (finding R4). The 500 Hz setting carries the highest IQ/IF (1.382 at the
 pins), so it sets the margin. There the step500 bench, which starts BP and
 LP 0.4 V apart, settles in every one of 30 samples at every corner with
-at most 0.045 mV of residual (stability_mismatch_500, run S), and 1/Q
-stays at 0.431 or more at mean less 3 sigma on 100 samples (run M).
+at most 0.068 mV of residual (stability_mismatch_500, run S), and 1/Q
+stays at 0.435 or more at mean less 3 sigma on 100 samples (run M).
 
 The overload recovery is the time from the start, with BP and LP 0.4 V
 apart, until BP − LP stays within 1 mV of its settled value. The table
@@ -759,22 +801,37 @@ corner (step8k and step500, extracted). No row takes it.
 =================  =====================  =====================  =====================
 Setting            tt                     slow_cold              fast_hot
 =================  =====================  =====================  =====================
-8 kHz (step8k)     0.564 ms, σ 0.008      0.571 ms, σ 0.015      0.598 ms, σ 0.024
-                   0.548 to 0.580 ms      0.509 to 0.592 ms      0.575 to 0.653 ms
-500 Hz (step500)   13.18 ms, σ 1.02       13.22 ms, σ 0.92       12.15 ms, σ 0.71
-                   11.93 to 16.39 ms      11.51 to 15.40 ms      10.57 to 14.21 ms
+8 kHz (step8k)     0.584 ms, σ 0.007      0.594 ms, σ 0.010      0.645 ms, σ 0.031
+                   0.568 to 0.599 ms      0.572 to 0.615 ms      0.592 to 0.678 ms
+500 Hz (step500)   13.49 ms, σ 1.07       13.54 ms, σ 0.88       12.36 ms, σ 0.62
+                   12.12 to 16.60 ms      11.70 to 15.60 ms      11.45 to 14.36 ms
 =================  =====================  =====================  =====================
 
 The recovery is a large-signal ring-down, slower than the small-signal
-decay time 2Q/ω0 (0.1 ms at 8 kHz, 1.6 ms at 500 Hz).
+decay time 2Q/ω0 (0.1 ms at 8 kHz, 1.6 ms at 500 Hz). Both benches run
+under ngspice's step control (at most 1/16 and 1/24 of a period of f0),
+which reads the recovery 2 to 8 % later than the fixed step of 125
+points a period that was used before.
 
-Run L raises IQ at fixed IF in steps of 4 % on the same bench, with
-every event given 32 ms (benches/step500_iq.sp). Against the
-1 mV of the stability row the step still settles at IQ/IF = 1.491 at tt,
-1.547 at slow_cold and 1.544 at fast_hot, and no longer settles at 1.546,
-1.602 and 1.598. IQ/IF at the pins must therefore stay below 1.49 on the
-500 Hz setting, 7.9 % above the ratio in use. The trim holds IQ/IF within
-0.014 % over its codes, so it does not move this margin.
+Run L raises IQ at fixed IF in steps of 4 % on the same bench, with the
+events of step500: the start at 0 and the steps at 32 and 48 ms, each
+judged by the peak-to-peak BP − LP over the last 8, 4 and 4 ms before the
+next event. Against the 1 mV of the stability row the step still settles
+at IQ/IF = 1.491 at tt, 1.493 at slow_cold and 1.544 at fast_hot, and no
+longer settles at 1.546, 1.547 and 1.598. There the residual jumps, at
+tt from 0.15 mV to 5.9 mV in one step of IQ. IQ/IF at the pins must
+therefore stay below 1.49 on the 500 Hz setting, 7.9 % above the ratio in
+use. The trim holds IQ/IF within 0.014 % over its codes, so it does not
+move this margin.
+
+Run L8 does the same on the 8 kHz setting with the events of step8k (0, 2
+and 3 ms, judged over the last 0.5, 0.25 and 0.25 ms). The step settles
+at IQ/IF = 1.240 at tt, 1.241 at slow_cold and 1.199 at fast_hot, and no
+longer settles at 1.280, 1.281 and 1.239. Here the residual roughly
+doubles with each 4 % step, at fast_hot from 0.052 mV at the ratio in use
+to 0.76 mV at 1.199 and 1.47 mV at 1.239. IQ/IF at the pins must stay at
+1.199 or below on the 8 kHz setting, 15.5 % above the ratio in use, so the
+500 Hz setting keeps the smaller margin.
 
 Q rises with f0 at a fixed IQ/IF, because the OTAs' gm lag grows with their
 current (run Q, curve in section 7). If f0 is tuned by IF alone at the
@@ -785,24 +842,24 @@ IQ/IF at the pins must follow the second table (run Q).
 ================  =======  =========  ========
 Ratio held        tt       slow_cold  fast_hot
 ================  =======  =========  ========
-500 Hz setting    2012 Hz  2291 Hz    1717 Hz
-2 kHz setting     4207 Hz  4774 Hz    3565 Hz
+500 Hz setting    2018 Hz  2298 Hz    1726 Hz
+2 kHz setting     4215 Hz  4782 Hz    3575 Hz
 8 kHz setting     none     none       none
 ================  =======  =========  ========
 
 =========  ========  ======  =========  ========
 IF source  f0 at tt  tt      slow_cold  fast_hot
 =========  ========  ======  =========  ========
-2.402 nA   500 Hz    1.378   1.388      1.377
-4.849 nA   1002 Hz   1.334   1.347      1.327
-9.787 nA   2000 Hz   1.266   1.283      1.255
-20.14 nA   4033 Hz   1.166   1.187      1.150
-41.43 nA   7993 Hz   1.030   1.058      1.009
+2.402 nA   499 Hz    1.378   1.389      1.378
+4.849 nA   1001 Hz   1.334   1.347      1.327
+9.787 nA   1997 Hz   1.267   1.283      1.256
+20.14 nA   4027 Hz   1.166   1.188      1.151
+41.43 nA   7982 Hz   1.030   1.058      1.010
 =========  ========  ======  =========  ========
 
 The second table gives IQ/IF at the pins for Q = 2 at every second IF of
 the nine that run Q took; doc/qtrack.toml holds all nine. The same IF
-gives a lower f0 at fast_hot (480 Hz to 7353 Hz over the sweep).
+gives a lower f0 at fast_hot (479 Hz to 7342 Hz over the sweep).
 
 9.3 Supply ramp and open bias pins
 ----------------------------------
@@ -818,9 +875,9 @@ bias edge or the end of the ramp.
 =====================  ===========  ===========  ===========  ======================
 Start-up               tt           slow_cold    fast_hot     From
 =====================  ===========  ===========  ===========  ======================
-100 us ramp            2.83 ms      2.01 ms      4.07 ms      start
-Bias 1 ms after VDD    3.80 ms      3.62 ms      4.48 ms      bias edge
-10 ms ramp             1.87 ms      1.15 ms      1.93 ms      end of the ramp
+100 us ramp            2.84 ms      2.00 ms      4.07 ms      start
+Bias 1 ms after VDD    3.81 ms      3.64 ms      4.49 ms      bias edge
+10 ms ramp             1.87 ms      1.15 ms      1.94 ms      end of the ramp
 =====================  ===========  ===========  ===========  ======================
 
 The operating point at the start of each run converged by gmin stepping or
@@ -960,3 +1017,10 @@ listed below with the bench that covers each.
        pins is 1.382, 1.274 and 1.038 instead of 1.5 (section 4).
      - ac500 and ac8k (run S) and ac2k (run A) at tt, and q_8k and
        q_mismatch_8k over the corners (run S).
+   * - Output load
+     - LP and BP are the integrator nodes themselves, with no buffer. The
+       benches load each with the specification's 1 pF. Up to 1 pF more on
+       LP, or 2 pF more on BP, holds Q within 1.5 to 2.5 at every corner on
+       both settings (section 3).
+     - ac500 and ac8k with 0, 0.5, 1 and 2 pF added on LP or on BP, three
+       corners (run OL).

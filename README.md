@@ -65,20 +65,20 @@ The rows are listed in the order of the specification, then the project's own ro
 | f0_8k | 5.6 to 10.4 kHz | 7328 Hz | fast_hot | ac8k | extracted |
 | q_500 | 1.5 to 2.7 | 1.980 to 2.019 | slow_cold, tt | ac500 | extracted |
 | q_8k | 1.5 to 2.7 | 1.922 to 2.121 | slow_cold, fast_hot | ac8k | extracted |
-| thd_lp | at most −40 dBc | −72.8 dBc | slow_cold | thd2k | extracted |
+| thd_lp | at most −40 dBc | −72.7 dBc | slow_cold | thd2k | extracted |
 | noise_lp | at most 150 uVrms | 131.5 uVrms | fast_hot | noise8k | extracted |
 | offset_lp | ±15 mV, 3 sigma | −4.0 to 5.6 mV | tt, 30 samples | offset500 | extracted |
 | power | at most 1 uW | 0.407 uW | tt | power8k | extracted |
 | model_f0 | ±5 % | −1.24 % | fast_hot | model | model against extracted |
 | dynamic_range (stretch) | at least 45 dB | 57.8 dB | fast_hot | model | model |
-| function_tt | 1.8 to 2.2 | 1.932 | tt | tone8k | extracted |
-| function | 1.0 to 2.7 | 1.843 | fast_hot | tone8k | extracted |
+| function_tt | 1.8 to 2.2 | 1.930 | tt | tone8k | extracted |
+| function | 1.0 to 2.7 | 1.840 | fast_hot | tone8k | extracted |
 | q_mismatch | 1.5 to 2.7, 3 sigma | 1.76 to 2.29 | tt, 30 samples | ac500 | extracted |
-| stability | at most 1 mV | 0.040 mV | fast_hot | step8k | extracted |
+| stability | at most 1 mV | 0.052 mV | fast_hot | step8k | extracted |
 | startup | at most 20 ms | 4.07 ms | fast_hot | startup | extracted |
 | q_margin_mismatch (project) | 1/Q at least 0.4, 3 sigma | 0.432 | tt, 30 samples | ac500 | extracted |
-| stability_mismatch (project) | at most 1 mV, every sample | 0.055 mV | fast_hot, 30 samples | step8k | extracted |
-| stability_mismatch_500 (project) | at most 1 mV, every sample | 0.045 mV | fast_hot, 30 samples | step500 | extracted |
+| stability_mismatch (project) | at most 1 mV, every sample | 0.072 mV | fast_hot, 30 samples | step8k | extracted |
+| stability_mismatch_500 (project) | at most 1 mV, every sample | 0.068 mV | fast_hot, 30 samples | step500 | extracted |
 | q_mismatch_8k (project) | 1.5 to 2.7, 3 sigma | 1.83 to 2.23 | slow_cold, fast_hot, 30 samples | ac8k | extracted |
 | model_q_500 (project) | 1.5 to 2.7 | 1.98 to 2.04 | slow_cold, fast_hot | model | model |
 | model_q_8k (project) | 1.5 to 2.7 | 1.93 to 2.13 | slow_cold, fast_hot | model | model |
@@ -98,6 +98,7 @@ The rows are listed in the order of the specification, then the project's own ro
 | flow_drc, flow_antenna (project) | 0 | 0 and 0 | no corner | flow | routed trim_ctrl |
 | flow_lines_direct, flow_gated_flops (project) | 8 of 8 | 8 and 8 | no corner | flow | trim_ctrl's final netlist |
 | flow_equivalent (project) | 1 | 1 | no corner | flow | eqy, final netlist against the RTL |
+| flow_lvs (project) | 1 | 1 | no corner | flow | platform LVS deck, routed GDS against the final CDL |
 
 Every row is taken at the reset code 7 of the trim except the trim rows. The trim rows come from the
 trim bench: at each corner it searches the code on the 500 Hz setting at that corner's process and
@@ -147,22 +148,29 @@ signoff/core.toml also holds trim_char on the extracted bias_ref alone: k at eve
 the nominal 1/50 at worst, so every code raises k) and the off-state error at fast_hot (0.093 of a step,
 limit 0.25).
 
-Records made outside CI are kept in doc/design_notes.rst, each on the extracted netlists:
+Records made outside CI are kept in doc/design_notes.rst. Each was run again on the extracted drawn section
+with the targets that `make records` runs, and their last runs add up to 210.6 core-minutes
+(sweeps/citime.py on their run folders):
 
 | Record | Figure | Command |
 |---|---|---|
-| Q margin, 100 samples, three corners | 1/Q at mean less 3 sigma 0.431 at worst (tt) | `make margin VIEW=` |
-| Trim at the four crossings | f0 after trim −1.00 % to +1.31 % over both settings | `make trimcrossings VIEW=` |
-| Trim at tt, 30 samples | error after trim −1.11 to +1.31 % (500 Hz) and −1.39 to +1.19 % (8 kHz); bound 1.98 % at 3 sigma of the tracking | `make trimcrossings VIEW=` |
-| Q at codes 0 and 15, 30 samples, fast_hot and ff_cold_high | 2.634 at mean + 3 sigma at worst (8 kHz, code 15, ff_cold_high); step8k settles in every sample | `make codeends VIEW=` |
-| Start-up with the bias 1 ms late and from a 10 ms ramp | settles within 4.48 ms of the bias edge and 1.93 ms of the ramp's end | `make startups VIEW=` |
-| Crossings of the corner ranges | f0 moves −22.7 % to +20.2 % without trim | `make crossings VIEW=` |
+| Supply rejection, three corners | LP gain from VDD at f0 +0.9 to +1.4 dB (8 kHz) and +0.4 to +0.5 dB (500 Hz) | `make psrrcorners VIEW=` |
+| Crossings of the corner ranges | f0 moves −22.8 % to +20.0 % without trim | `make crossings VIEW=` |
+| Q margin, 100 samples, three corners | 1/Q at mean less 3 sigma 0.435 at worst (tt) | `make margin VIEW=` |
+| Trim at the four crossings | f0 after trim −1.12 % to +1.17 % over both settings | `make trimcrossings VIEW=` |
+| Trim at tt, 30 samples | error after trim −0.75 to +1.62 % (500 Hz) and −0.84 to +1.00 % (8 kHz); bound 2.11 % at 3 sigma of the tracking, above 2 %, listed in signoff/pending as trim_mismatch_bound | `make trimcrossings VIEW=` |
+| Q against f0 at each setting's IQ/IF, three corners | Q reaches 2.62 at 1726 Hz with the 500 Hz setting's ratio (fast_hot) | `make qtrack` |
+| LP THD against amplitude, transistors and model | −40 dBc at 147.3 mV peak at worst (slow_cold), 147.5 mV on the model | `make thdsweep` |
 | Power at codes 0, 7 and 15 | 0.539 uW at most, pins drawn from VDD | `make powercodes VIEW=` |
-| IQ/IF at which a large step stops settling | above 1.491 at tt | `make qlimit VIEW=` |
+| Input common mode, slow_cold and fast_hot | THD at most −40 dBc from 0.2 to 0.7 V (−40.9 dBc at 0.2 V, fast_hot) | `make commonmode VIEW=` |
+| IQ/IF at which a large step stops settling, 500 Hz | above 1.491 at tt | `make qlimit VIEW=` |
+| IQ/IF at which a large step stops settling, 8 kHz | above 1.199 at fast_hot | `make qlimit8k VIEW=` |
+| Q at codes 0 and 15, 30 samples, fast_hot and ff_cold_high | 2.653 at mean + 3 sigma at worst (8 kHz, code 15, ff_cold_high); step8k settles in every sample | `make codeends VIEW=` |
+| Start-up with the bias 1 ms late and from a 10 ms ramp | settles within 4.49 ms of the bias edge and 1.94 ms of the ramp's end | `make startups VIEW=` |
+| Extra load on LP or BP, three corners, both settings | Q within 1.5 to 2.5 up to 1 pF more on LP and 2 pF more on BP | `make outputload VIEW=` |
 
-The split of the Q spread, the model against the transistors at two crossings, Q against f0 at fixed
-IQ/IF, the input common-mode range and THD against amplitude on the transistors beside the model are
-recorded there too.
+The split of the Q spread and the model against the transistors at two crossings are recorded there too,
+from runs that `make records` does not repeat.
 
 ## 3. Pins
 
@@ -241,9 +249,11 @@ make test
 build/model/ota.osdi. `make logic` runs trim_ctrl's testbench, `make cosim` compiles the register for
 d_cosim, and `make flow` takes it through the OpenROAD flow into build/flow/ and checks the final netlist
 against the RTL. The records outside CI are `make margin`, `make widthterm`, `make qsplit`,
-`make crossings`, `make trimcrossings`, `make powercodes`, `make commonmode`, `make qlimit`,
-`make codeends` and `make startups`, on the schematic unless `VIEW=` is given, and `make modelcrossings`, `make qtrack` and `make thdsweep` on the
-drawn cells. `make pins` runs the section with either bias pin open. `make datasheet` runs the testbenches at tt and
+`make psrrcorners`, `make crossings`, `make trimcrossings`, `make powercodes`, `make commonmode`,
+`make qlimit`, `make qlimit8k`, `make codeends`, `make startups` and `make outputload`, on the schematic
+unless `VIEW=` is given, and `make modelcrossings`, `make qtrack` and `make thdsweep` on the drawn cells.
+`make records` runs the datasheet's records one after another on the drawn section and then sums the
+core-minutes of their runs with sweeps/citime.py. `make pins` runs the section with either bias pin open. `make datasheet` runs the testbenches at tt and
 draws the datasheet's curves with doc/plots.py. `make trimcrossings` also writes doc/trim_record.toml, from
 which doc/plots.py draws f0 before and after trim.
 
@@ -259,22 +269,21 @@ at every corner and its planted faults caught (otaq_swapped, the inputs of OTAQ 
 and drawing alike, by q_8k, tail_ratio by model_q_500, and
 trim_bus, a code bus reversed inside trim_ctrl, by logic_failures and, with the register compiled again
 for d_cosim, by interface_order). signoff/pending holds the fourth-order band filter, which is later
-work, and trim_flow_lvs, whose reason starts with 'tool:': the OpenROAD flow's `make lvs` only writes
-'LVS not supported on this platform' on ihp-sg13g2, so the row flow_equivalent (eqy of the flow's final
-netlist against the RTL) stands in for it.
+work, and trim_mismatch_bound, the bound that the trim search gives under mismatch on the drawn section
+(2.11 % against 2 %, a record outside CI that no row takes). The OpenROAD flow's own `make lvs` does not run on ihp-sg13g2, so the flow bench runs the
+platform's KLayout LVS deck on the routed trim_ctrl itself (flow/lvs.py, row flow_lvs), beside eqy of the
+final netlist against the RTL (row flow_equivalent).
 
-The locked limits still give as the reason for having no Liberty that DIGSOS has no logic. Only the owner
-of the locked files can change that text. The section's transistors have no timing arcs, and its only
-logic is trim_ctrl, which is judged by the logic, flow and interface rows of section 2.
-
-`.ci/run` was run on a clean clone of the commit that drew the section as macros, with an empty HOME,
-and exited 0 in 65 minutes 14 seconds on eight cores, with SIGNOFF PASS on both configurations and
-474 pytest tests passed. Its jobs add up to 466 core-minutes (sweeps/citime.py on the run folders), of
-which step8k and step500 take 69.2 %. On two cores the same jobs would take at least 233 minutes, past
-CI's 120-minute limit, and on four at least 117. The macros' DRC, LVS, extraction, rules and the two
-block benches take about 6 of the core-minutes. The DIGSOS design
-notes, section 15.7, give the table by bench, and section 13.2 gives what would shorten the step benches
-without loosening them.
+`.ci/run` was run on a clean clone with an empty HOME, with the benches on the time steps of the DIGSOS
+design notes, section 16, and exited 0 in 18 minutes 15 seconds on eight cores, with SIGNOFF PASS on both
+configurations and 519 pytest tests passed. Its jobs add up to 103.5 core-minutes (sweeps/citime.py on
+the run folders of build/signoff/core and build/signoff/digsos), of which step500 and step8k take 42 %.
+ota_char took 3.9 core-minutes in that run against 4.0 in the clean-clone run of the code before the
+time steps changed, which took 244.6 core-minutes, so the two machines ran at about the same speed. On
+two cores the jobs take at least 51.7 minutes, and the set-up, the drawing of the layout, the model and
+the tests, which run alone, took about half a minute more on this machine, so CI needs about 52 minutes
+there, inside its 120. The design notes,
+section 16.8, give the table by bench.
 
 ## 7. Files
 
@@ -285,7 +294,7 @@ The repository is laid out as follows.
 | spice/ | one block a file: bias_ref, tail_bank, wide_ota (both sizes), node_cap, follower_integrator, and the macros sos_core, bias and digsos; cells.py types out the three repeated-unit netlists |
 | layout/ | draw_core.py drives one file a drawn cell or macro (the five leaves, sos_core, bias and digsos) with the helpers of place.py, rules.py measures LU.b and wide-line spacing, picture.py draws the PNGs |
 | rtl/ | trim_ctrl.sv, the trim register |
-| flow/ | the OpenROAD flow's configuration, constraints and scripts for trim_ctrl, and report.py, which prints its figures and runs the equivalence check |
+| flow/ | the OpenROAD flow's configuration, constraints and scripts for trim_ctrl, report.py, which prints its figures and runs the equivalence check, and lvs.py, which runs the platform's LVS deck on the routed block |
 | benches/ | ngspice testbenches, the shared section fixture and the pin settings, trim_ctrl's testbench and its d_cosim wrapper |
 | model/ | ota.va, the tanh OTA model, and the decks of the model bench |
 | measure/ | Python measurement scripts that the testbenches run after ngspice, the model fits, the model bench and the trim search |
