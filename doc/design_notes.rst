@@ -1580,6 +1580,9 @@ started from, so the disturbance has not decayed; the hand analysis of the large
 (DIGSOS plan: design review, section 2, finding R4). The 500 Hz setting
 runs at 1.382, 7.9 % below the last settling ratio at tt. The trim holds
 IQ/IF within 0.014 % over its codes, so it does not move this margin.
+This run gave every event 32 ms. The record now uses step500's own events
+and time step and was taken again on the drawn section, with the same
+boundary at every corner (section 16.1).
 
 ``make thdsweep`` runs lowpass THD at 400 Hz on the 2 kHz setting at tt
 against input amplitude, on the extracted transistors and on the model
@@ -2147,8 +2150,9 @@ trim DAC with no path. bias_ref then needs about 300 us to come within
 
 The flow's ``make lvs`` writes only 'LVS not supported on this platform'
 to its report and exits 0, because the platform's config.mk leaves
-KLAYOUT_LVS_FILE unset. The row trim_flow_lvs stays in signoff/pending with
-the reason 'tool:', and flow_equivalent stands in for it. The flow's
+KLAYOUT_LVS_FILE unset. The row trim_flow_lvs stood in signoff/pending with
+the reason 'tool:', and flow_equivalent stood in for it, until the flow
+bench ran the platform's deck itself (section 16.5). The flow's
 ``make drc`` with the platform's KLayout deck reported 14 violations, all
 of them density rules over the whole block (active, Metal1 to Metal5 and
 TopMetal fill). The block is not filled, because fill is done at chip
@@ -2158,10 +2162,10 @@ level, and the route DRC of the flow bench found no geometric violation.
 ------------------
 
 The locked configuration's reason for having no Liberty (models.no_liberty)
-still says that the section has no logic and no timing arcs. It lies in the
-locked limits, which the project cannot change. The section's transistors
-still have no timing arcs. The only logic is the trim register, which is
-judged by its own testbench, flow and interface rows.
+said at first that the section has no logic and no timing arcs. The locked
+limits now say that the section's transistors have no timing arcs and that
+the trim register is judged by its own testbench and flow rows, and the
+project's copy equals them (the lock check of ``signoff run``).
 
 14.5 Sign-off time
 ------------------
@@ -2416,3 +2420,556 @@ On two cores the jobs of this run take at least 233 minutes and on four
 at least 117, so the two-core budget of 120 minutes is still not met.
 Section 13.2 gives what would shorten the step benches.
 
+16. Repairs after the review of the macros
+==========================================
+
+The sign-off no longer fitted a CI machine with two cores, because every
+transient forced a fixed step chosen so that a residual of a few
+microvolts repeated within 10 %. Each transient now runs on the step that
+its decision needs, shown against a case that must fail. The repairs of
+the review of the trim register and the macros (DIGSOS plan: design
+review, section 8) are described here with their runs. No event, window,
+sample count, corner or limit of any row was changed.
+
+16.1 Step benches
+-----------------
+
+step8k and step500 run under ngspice's own step control. The maximum step
+is 1/16 of a period of f0 in step8k (``tran 1u 4m 0 7.8u``) and 1/24 in
+step500 (``tran 16u 64m 0 83u``). The events, amplitudes, edges, initial
+condition, windows, sample counts, corners and rows are those of section
+13.1. KLU is not set. step8k_iq and step500_iq use the same steps.
+
+The fixed step of 125 points a period, used until now, was chosen so that
+a residual of a few microvolts repeated within 10 %. Against the 1 mV of
+the stability rows such a change decides nothing. A step is therefore
+judged on the decision that the residual feeds, against a case that must
+fail. It is accepted if it passes no IQ/IF that the fixed step fails, at
+any corner and on either setting, and if every residual of the signed-off
+rows stays under 0.1 mV.
+
+The case that must fail is the step at raised IQ. ``make qlimit VIEW=``
+and ``make qlimit8k VIEW=`` raise IQ by 4 % a run at fixed IF, with the
+events and windows of step500 and step8k (benches/step500_iq.sp and
+benches/step8k_iq.sp), and sweeps/operating.py reads each run with
+measure/step.py. step500_iq gave every event 32 ms and an 8 ms window
+before, and now uses step500's own events. Each sweep ran at the three
+corners on the extracted section at 1/16 and 1/24 of a period, and once
+more as the control with its tran line at the fixed step, on a copy of the
+deck that the project does not hold.
+
+Table 16.1 gives the BP residual of step500_iq in mV against the scale of IQ
+and IQ/IF at the pins at tt. The other corners lie within 0.2 % of that
+ratio. The columns give the step as 125 points, 1/16 or 1/24 of a period.
+"none" marks a run that printed no residual, because BP − LP was not
+within 1 mV of its settled value by the first step or LP no longer
+followed IN. Such a run does not settle.
+
+======  =======  ========  ========  ========  ========  ========  ========  ========  ========  ========
+\                tt                            slow_cold                     fast_hot
+---------------  ----------------------------  ----------------------------  ----------------------------
+Scale   IQ/IF    125       1/16      1/24      125       1/16      1/24      125       1/16      1/24
+======  =======  ========  ========  ========  ========  ========  ========  ========  ========  ========
+1.00    1.382    0.0147    0.0326    0.0172    0.0116    0.0317    0.0150    0.0160    0.0382    0.0306
+1.04    1.437    0.0415    0.0898    0.0544    0.0375    0.0803    0.0430    0.0403    0.0927    0.0747
+1.08    1.491    0.134     0.239     0.150     0.112     0.208     0.128     0.109     0.223     0.184
+1.12    1.546    4.71      6.13      5.93      0.897     1.34      1.34      0.307     0.534     0.479
+1.16    1.600    none      none      none      none      none      none      7.03      10.6      9.54
+1.20    1.654    none      none      none      none      none      none      none      none      none
+1.24    1.709    none      none      none      none      none      none      none      none      none
+======  =======  ========  ========  ========  ========  ========  ========  ========  ========  ========
+
+Table 16.2 gives step8k_iq in the same form.
+
+======  =======  ========  ========  ========  ========  ========  ========  ========  ========  ========
+\                tt                            slow_cold                     fast_hot
+---------------  ----------------------------  ----------------------------  ----------------------------
+Scale   IQ/IF    125       1/16      1/24      125       1/16      1/24      125       1/16      1/24
+======  =======  ========  ========  ========  ========  ========  ========  ========  ========  ========
+1.00    1.038    0.0121    0.0297    0.0150    0.00670   0.0178    0.00859   0.0405    0.0521    0.0477
+1.04    1.078    0.0275    0.0590    0.0331    0.0155    0.0357    0.0191    0.0848    0.103     0.0975
+1.08    1.119    0.0612    0.118     0.0713    0.0349    0.0717    0.0415    0.175     0.204     0.197
+1.12    1.159    0.134     0.235     0.151     0.0774    0.144     0.0889    0.358     0.395     0.391
+1.16    1.199    0.291     0.468     0.317     0.169     0.288     0.188     0.721     0.755     0.768
+1.20    1.240    0.622     0.935     0.667     0.365     0.581     0.394     1.44      1.47      1.50
+1.24    1.280    1.31      1.82      1.51      0.778     1.16      0.896     2.83      2.99      2.89
+1.28    1.320    2.75      3.52      3.40      1.64      2.25      2.06      5.53      6.07      5.53
+1.32    1.360    6.17      6.60      7.29      3.59      4.25      4.57      10.7      12.0      11.0
+1.36    1.400    14.6      12.4      none      9.06      8.11      9.11      none      none      23.4
+======  =======  ========  ========  ========  ========  ========  ========  ========  ========  ========
+
+Table 16.3 gives, for each step, the last IQ/IF at which the step settles
+within 1 mV and the first at which it does not.
+
+=======  =========  ===============  ===============  ===============
+Setting  Corner     125 points       1/16             1/24
+=======  =========  ===============  ===============  ===============
+500 Hz   tt         1.491, 1.546     1.491, 1.546     1.491, 1.546
+500 Hz   slow_cold  1.547, 1.602     1.493, 1.547     1.493, 1.547
+500 Hz   fast_hot   1.544, 1.598     1.544, 1.598     1.544, 1.598
+8 kHz    tt         1.240, 1.280     1.240, 1.280     1.240, 1.280
+8 kHz    slow_cold  1.281, 1.321     1.241, 1.281     1.281, 1.321
+8 kHz    fast_hot   1.199, 1.239     1.199, 1.239     1.199, 1.239
+=======  =========  ===============  ===============  ===============
+
+Neither step under step control passes a ratio that the fixed step
+fails. Where they differ, at slow_cold, step control fails a ratio that
+the fixed step passes (1.547 at 500 Hz, 0.897 mV at the fixed step and
+1.34 mV under step control, and 1.281 at 8 kHz at 1/16). Up to a few
+millivolts the residuals under step control are higher than at the fixed
+step, so the error leans toward failing. Far beyond the boundary, where
+every step fails, some are lower. On the 500 Hz setting the boundary is
+the one found before with 32 ms for every event.
+
+IQ/IF at the pins on the 8 kHz setting is 1.038. At the fixed step the
+last ratio that settles is 1.199 at fast_hot, 1.240 at tt and 1.281 at
+slow_cold, 15 to 23 % above the setting, against 7.9 % on the 500 Hz
+setting. At 8 kHz the residual grows smoothly, about twofold for every
+4 % of IQ, as a ring that decays more slowly would. No run was made to
+tell it from a limit cycle.
+
+Table 16.4 gives the nominal residual and the time of one run at each step,
+from ``signoff sim signoff/digsos.toml step8k step500 --samples 0`` at
+the three corners on the extracted section, with the decks changed to
+each step. Three runs shared the machine with other work, so the times
+compare only with each other.
+
+=======  =========  ==================  ==================  ==================
+Bench    Corner     125 points          1/16                1/24
+=======  =========  ==================  ==================  ==================
+step8k   tt         0.0121 mV, 55 s     0.0297 mV, 13 s     0.0150 mV, 20 s
+step8k   slow_cold  0.0067 mV, 55 s     0.0178 mV, 14 s     0.0086 mV, 14 s
+step8k   fast_hot   0.0405 mV, 59 s     0.0521 mV, 12 s     0.0477 mV, 13 s
+step500  tt         0.0147 mV, 60 s     0.0326 mV, 10 s     0.0172 mV, 16 s
+step500  slow_cold  0.0116 mV, 61 s     0.0317 mV, 14 s     0.0150 mV, 17 s
+step500  fast_hot   0.0160 mV, 60 s     0.0382 mV, 12 s     0.0306 mV, 16 s
+=======  =========  ==================  ==================  ==================
+
+A run holds 4020 points at the fixed step, 535 to 541 at 1/16 and 792 to
+795 at 1/24, so the maximum step sets nearly every point. With KLU at 1/16
+the six runs took 10 to 13 s against 10 to 14 s, and KLU is not set.
+
+Table 16.5 gives the worst residual of each row under 30 samples, from
+``signoff sim signoff/digsos.toml step8k step500 --corner
+tt,slow_cold,fast_hot --samples 30`` on the extracted section, with the
+sample in parentheses. stability is the nominal run of step8k.
+
+======================  =========  ===================  ===================
+Row                     Corner     1/16                 1/24
+======================  =========  ===================  ===================
+stability               tt         0.0297 mV            0.0150 mV
+stability               slow_cold  0.0178 mV            0.0086 mV
+stability               fast_hot   0.0521 mV            0.0477 mV
+stability_mismatch      tt         0.0418 mV (19)       0.0231 mV (18)
+stability_mismatch      slow_cold  0.0259 mV (19)       0.0145 mV (18)
+stability_mismatch      fast_hot   0.0719 mV (18)       0.0643 mV (19)
+stability_mismatch_500  tt         0.0869 mV (19)       0.0570 mV (18)
+stability_mismatch_500  slow_cold  0.0836 mV (19)       0.0551 mV (18)
+stability_mismatch_500  fast_hot   0.0909 mV (19)       0.0684 mV (19)
+======================  =========  ===================  ===================
+
+Both steps keep every residual under 0.1 mV. At 1/16, sample 19 of
+step500 left 0.084 to 0.091 mV at every corner, within 10 % of that
+bound, so step500 takes 1/24, which leaves at most 0.068 mV. step8k keeps
+1/16, whose worst residual of 0.072 mV falls only to 0.064 mV at 1/24.
+Under samples a run of step8k took 11 to 13 s on average at 1/16, and a
+run of step500 15 to 19 s at 1/24.
+
+The first 20 samples at fast_hot were also run at the fixed step
+(``--corner fast_hot --samples 20``, extracted). Their worst residuals were
+0.055 mV in step8k (sample 19) and 0.045 mV in step500 (sample 18).
+Sample 19 of step500 left 0.041 mV, so more than half of its 0.091 mV at
+1/16 comes from the step. Runs took 56 s in step8k and 58 s in step500 on
+average.
+
+Table 16.6 gives the core-minutes of each bench from sweeps/citime.py on the
+run folders of the same session. The fixed step ran only the 20 samples
+at fast_hot, so its figures are CI's count of runs at their mean time.
+
+=======  =====  ==========  ===========  ===========  ======
+Bench    Runs   125 points  1/16         1/24         Chosen
+=======  =====  ==========  ===========  ===========  ======
+step8k   93     86.6        18.9         23.5         18.9
+step500  90     86.7        17.0         25.1         25.1
+total    183    173.3       35.9         48.6         44.0
+=======  =====  ==========  ===========  ===========  ======
+
+measure/step.py and measure/data.py read the uneven points of step
+control as they are. Every mean is a trapezoidal integral over time
+divided by the window, and the peak-to-peak of a window is taken on the
+points inside it with the waveform interpolated at its two edges.
+tests/test_step.py holds a record with points every 1/16 of a period,
+dense after each edge and at the start of a window, whose answers are
+exact. A mean over samples or a window that reached one point early fails
+it.
+
+Not run: the rows under 30 samples at tt and slow_cold at the fixed step,
+KLU on the sweeps and under samples, and any of these runs on the
+schematic.
+
+16.2 Tone benches
+-----------------
+
+thd2k and tone8k forced a fixed step of 2 us over 30 ms and 0.5 us over
+4 ms, so most of their time went to points that no decision needs. Both
+now run under ngspice's own step control with a maximum step (thd2k
+``tran 10u 30m 0 20u``, tone8k ``tran 0.5u 4m 0 1.2u``). measure/spectrum.py
+resamples the record by a cubic through the four nearest points and
+refuses a record whose longest step in the window exceeds 1/100 of the
+tone's period (25 us at 400 Hz, 1.25 us at 8 kHz). That guard is kept, and
+both maxima stay inside it. In practice ngspice holds every step at the
+maximum, since the sine sets no breakpoint, so thd2k writes 1510 points
+in place of 15009 and tone8k 3344 in place of 8009.
+
+A step is accepted if each figure moves by less than a tenth of its margin
+to the limit, and if THD at the amplitude where it reaches −40 dBc moves
+by less than 0.5 dB from the 2 us step at every corner. That amplitude is
+the case that must fail. thd2k's peak input is now the deck parameter
+amplitude (25 mV by default), and the −40 dBc amplitude of each corner is
+taken from doc/thd_amplitude.toml (161.5 mV at tt, 147.5 mV at slow_cold,
+160.5 mV at fast_hot, about 167 mV and 153 mV at LP). Table 16.7 gives THD
+at both amplitudes. The 20 us column comes from
+``signoff sim signoff/digsos.toml thd2k --corner tt,slow_cold,fast_hot --samples 0``,
+with ``--at amplitude=161.5m`` (and the other two values) for the second
+half. The 2 us and 10 us columns come from copies of the deck that differ
+only in their tran line, run the same way. Every figure is from the
+extracted section, without mismatch.
+
+.. table:: Table 16.7 THD of thd2k against the time step, extracted
+
+   ==========  ==========  ==========  ==========  ==========
+   Corner      Input       2 us        10 us       20 us max
+   ==========  ==========  ==========  ==========  ==========
+   tt          25 mV       −74.14 dBc  −74.15 dBc  −73.96 dBc
+   slow_cold   25 mV       −72.79 dBc  −72.79 dBc  −72.72 dBc
+   fast_hot    25 mV       −74.04 dBc  −73.99 dBc  −73.86 dBc
+   tt          161.5 mV    −40.00 dBc  −39.97 dBc  −39.87 dBc
+   slow_cold   147.5 mV    −40.03 dBc  −39.99 dBc  −39.89 dBc
+   fast_hot    160.5 mV    −39.98 dBc  −39.95 dBc  −39.84 dBc
+   ==========  ==========  ==========  ==========  ==========
+
+At 25 mV the row's margin is 32.7 dB and the largest move is 0.18 dB. At
+the −40 dBc amplitude the 20 us maximum reads 0.13 to 0.14 dB above the
+2 us step at every corner, so it errs toward failing.
+
+Table 16.8 gives the bandpass gain of tone8k from
+``signoff sim signoff/digsos.toml tone8k --corner tt,slow_cold,fast_hot --samples 0``
+and from copies of the deck with a fixed step, extracted. The tenth of the
+margin is 0.013 at tt (function_tt, 1.8 to 2.2) and 0.084 at the other
+corners (function, 1.0 to 2.7). The largest move is 0.0033, at fast_hot.
+
+.. table:: Table 16.8 bp_gain of tone8k against the time step, extracted
+
+   ==========  ==========  ==========  ==========
+   Corner      0.5 us      1 us        1.2 us max
+   ==========  ==========  ==========  ==========
+   tt          1.9318      1.9309      1.9303
+   slow_cold   1.8435      1.8428      1.8423
+   fast_hot    1.8433      1.8412      1.8400
+   ==========  ==========  ==========  ==========
+
+In one ``signoff sim`` at tt with two jobs at a time, thd2k took 16 s
+against 174 s at the 2 us step, and tone8k 48 s against 108 s at 0.5 us.
+KLU (``option klu``) gave the same gain to five digits and THD within
+0.12 dB of the Sparse solver at both amplitudes, but ran in 18 s and 43 s
+in the same run, inside the spread between runs, so it is not set.
+
+spectrum.py was checked on records of the kind that step control writes:
+steps at 0.99 of the 1/100 limit with thirty steps cut to a tenth or to a
+millionth, and the window entered at ten times the resolution. THD of
+known harmonics, the LP amplitude and the bandpass gain come out within
+0.01 dB and 1e-4 (tests/test_spectrum.py). A record whose steps sit at
+exactly 1/100 of the period can exceed it by rounding and is refused,
+which is why the maxima stay a little inside it.
+
+16.3 Offset and power benches
+-----------------------------
+
+offset500 and power8k hold the input at DC, so the section only holds its
+operating point and the step decides nothing. offset500 now runs
+``tran 10u 20m 0 100u`` (212 points in place of 1010) and power8k
+``tran 2u 4m 0 50u`` (94 in place of 810). The check is of the same kind
+as for the tone benches, on the same samples. Table 16.9 gives both, from
+``signoff sim`` at the rows' own corners and samples on the extracted
+section, with the former step run from a copy of the deck.
+
+.. table:: Table 16.9 Offset and power against the maximum step, extracted
+
+   ==============================  ===========  ===========  ==========
+   Figure                          Former       New          Tenth of
+                                                             margin
+   ==============================  ===========  ===========  ==========
+   offset_lp, tt, mean − 3 sigma   −3.973 mV    −3.971 mV    0.94 mV
+   offset_lp, tt, mean + 3 sigma   5.588 mV     5.586 mV     0.94 mV
+   power, tt                       0.40699 uW   0.40698 uW   0.059 uW
+   power, slow_cold                0.37333 uW   0.37333 uW   0.059 uW
+   power, fast_hot                 0.42698 uW   0.42698 uW   0.059 uW
+   ==============================  ===========  ===========  ==========
+
+No sample's offset moved by more than 0.005 mV. A run of offset500 took
+9.2 s against 25.7 s on average over the 30 samples.
+
+16.4 AC benches
+---------------
+
+ac500, ac2k and ac8k ran ``op`` to print the pin figures (iq_over_if,
+if_pin_na, iq_pin_na) and then ``ac``, which solves the same operating
+point again. With ``option keepopinfo`` ngspice keeps the point that ``ac``
+solves as a plot of its own ("AC Operating Point"), placed before the ac
+plot, so each deck now runs ``ac`` alone, writes ac.dat and then reads the
+pin currents from that plot with ``setplot previous``. Should the plot be
+missing, the pin figures are not printed and the bench fails.
+
+The three benches were run at the three corners with three samples each
+(33 runs) before and after the change, by
+``signoff sim signoff/digsos.toml ac500 ac8k ac2k --corner tt,slow_cold,fast_hot --samples 3 -j 1``.
+Every ac.dat is the same to the byte and every printed pin figure the same
+to all its digits. Table 16.10 gives the mean time of a run, from the run
+folders, with one job at a time on a machine shared with other work.
+
+.. table:: Table 16.10 Time of an AC run, extracted, 33 runs each
+
+   ==========  ==========  ==========
+   Bench       op and ac   ac alone
+   ==========  ==========  ==========
+   ac500       10.4 s      6.7 s
+   ac8k        11.3 s      7.0 s
+   ac2k        10.1 s      6.6 s
+   ==========  ==========  ==========
+
+16.5 The flow's layout against its netlist
+------------------------------------------
+
+The flow bench now runs the platform's KLayout LVS deck
+(lvs/sg13g2.lvs) on the final GDS against the final netlist. The flow
+writes that netlist as CDL (its 6_final.cdl target, write_cdl with the
+cells' CDL as masters), and flow/lvs.py adds the cells' CDL
+(cdl/sg13g2_stdcell.cdl) and runs ``klayout -b -r sg13g2.lvs`` with the
+deck's own variables (input, schematic, report, target_netlist, topcell)
+in deep mode. The compare is hierarchical, with each standard cell's
+transistors checked inside the cell. flow/report.py prints lvs_match and
+lvs_mismatches, and the row flow_lvs holds lvs_match at 1. A missing GDS
+or CDL, a missing klayout, a time-out, no verdict in the log, or an lvsdb
+that does not read gives no figure, so the row fails.
+
+Two things of the deck had to be met:
+
+* Its CDL reader deletes ``[``, ``]``, ``$``, ``\`` and ``/`` from every
+  element line, so trim[0] on an instance becomes trim0, while the
+  .SUBCKT line keeps trim[0]. The twelve bus pins were then left without
+  nets, and the deck still reported a match. flow/lvs.py writes the top
+  netlist with the same characters deleted in its header.
+* At the top level KLayout pairs nets by their connections alone. With
+  trim[0] moved from Q_N to Q of its flip-flop in the CDL, the deck
+  reported a match, pairing the layout's trim[0] with the schematic's
+  unused Q_N net. flow/lvs.py therefore also requires every port of the
+  CDL to be a pin on both sides and to pair with the schematic net of its
+  own name, and counts every circuit, net, device, pin and subcircuit that
+  the compare did not pair. That run now gives lvs_match = 0 with one
+  mismatch.
+
+``signoff sim signoff/digsos.toml flow`` gave lvs_match = 1 and
+lvs_mismatches = 0, with every other flow row as before. The deck reported
+a run time of 13.0 s, and the flow bench took 64 s against 51 s for
+``make -s flow`` before the change. tests/test_flow_lvs.py reads the
+lvsdb of the matching run and of the swapped port (0 and 1 mismatches),
+and refuses a garbled report and a missing one. The swapped port was run
+by hand on a copy of the CDL and is no planted fault of the sign-off.
+
+16.6 Load on the outputs
+------------------------
+
+LP and BP are the integrator nodes, so whatever hangs on them adds to the
+node capacitors. The damping term of the section is τ1 + τ2(1 − IQ/IF), so
+capacitance on BP raises the damping and lowers Q, while capacitance on LP
+enters with the negative weight 1 − IQ/IF and raises Q. Either lowers f0.
+The specification loads each output with 1 pF, and every row is taken with
+that load.
+
+``make outputload`` runs ac500 and ac8k at the three corners with 0, 0.5,
+1 and 2 pF added to the 1 pF on LP, and then on BP, with 1 pF on the other
+output (parameters lp_extra and bp_extra of benches/section.spice,
+extracted, no mismatch). sweeps/outputload.py collects the runs into
+doc/output_load.toml and gives the largest extra load up to which every
+run keeps Q within 1.5 to 2.5. Table 16.11 gives Q.
+
+==========  =======  ==============================  ==============================
+Corner      Setting  Q, LP + 0 / 0.5 / 1 / 2 pF      Q, BP + 0 / 0.5 / 1 / 2 pF
+==========  =======  ==============================  ==============================
+tt          500 Hz   2.019 / 2.139 / 2.266 / 2.549   2.019 / 1.891 / 1.782 / 1.606
+tt          8 kHz    2.032 / 2.088 / 2.144 / 2.253   2.032 / 1.907 / 1.798 / 1.621
+slow_cold   500 Hz   1.980 / 2.086 / 2.199 / 2.445   1.980 / 1.867 / 1.769 / 1.608
+slow_cold   8 kHz    1.922 / 1.970 / 2.018 / 2.112   1.922 / 1.819 / 1.728 / 1.575
+fast_hot    500 Hz   2.011 / 2.143 / 2.283 / 2.598   2.011 / 1.874 / 1.758 / 1.572
+fast_hot    8 kHz    2.121 / 2.186 / 2.251 / 2.378   2.121 / 1.972 / 1.846 / 1.643
+==========  =======  ==============================  ==============================
+
+LP takes up to 1 pF beyond the specification's 1 pF, where Q reaches
+2.283 at fast_hot on the 500 Hz setting. With 2 pF more Q passes 2.5 at tt
+and fast_hot on the 500 Hz setting (2.549 and 2.598), toward the
+large-signal limit of 2.62. The 500 Hz setting moves most because its
+IQ/IF (1.382) gives the LP capacitance the largest weight. BP takes 2 pF
+more, where Q is 1.572 at its lowest (fast_hot, 500 Hz). f0 falls by 4.0
+to 4.9 % with 1 pF more on LP and by 5.9 to 8.0 % with 2 pF more on BP.
+The datasheet gives these loads in its pins table and port note.
+
+16.7 Records on the drawn section
+---------------------------------
+
+The records outside CI were made at first on the drawn leaves, with
+estimated loads on the wiring between them. They have now been run again
+on the extracted digsos, the two macros with their wiring, with the
+targets that ``make records`` runs and ``VIEW=`` for the drawn section.
+The step benches ran under ngspice's step control, at most 1/16 of a
+period of f0 on the 8 kHz setting and 1/24 on the 500 Hz setting, and
+step500_iq now repeats the events of step500 (0, 32 and 48 ms, judged
+over the last 8, 4 and 4 ms) where every event had 32 ms before. Two
+records are new: qlimit8k, the step8k events with IQ raised on the 8 kHz
+setting, and outputload, f0 and Q with 0 to 2 pF added to the 1 pF on LP
+or on BP.
+
+The table gives each record with the core-minutes of its last run
+(sweeps/citime.py on its run folders) and its main figure in the
+datasheet before and after. The last runs add up to 210.6 core-minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 30 30
+
+   * - Record
+     - Core-min
+     - Before
+     - After
+   * - R, ``make psrrcorners VIEW=``
+     - 1.0
+     - LP gain from VDD at f0 +0.9 to +1.4 dB (8 kHz), +0.4 to +0.5 dB
+       (500 Hz)
+     - unchanged
+   * - X, ``make crossings VIEW=``
+     - 6.3
+     - f0 −22.0 to +20.2 % (500 Hz) and −22.7 to +18.5 % (8 kHz)
+     - f0 −22.0 to +20.0 % and −22.8 to +18.3 %
+   * - M, ``make margin VIEW=``
+     - 25.2
+     - 1/Q at mean less 3 sigma 0.431, 0.433, 0.441 (tt, slow_cold,
+       fast_hot)
+     - 0.435, 0.439, 0.446
+   * - T, ``make trimcrossings VIEW=``
+     - 28.2
+     - at tt with 30 samples −1.11 to +1.31 % (500 Hz), −1.39 to +1.19 %
+       (8 kHz), bound 1.98 %
+     - −0.75 to +1.62 % and −0.84 to +1.00 %, bound 2.11 %
+   * - Q, ``make qtrack``
+     - 10.6
+     - Q = 2.62 at the 500 Hz ratio from 2012, 2291 and 1717 Hz (tt,
+       slow_cold, fast_hot)
+     - 2018, 2298 and 1726 Hz
+   * - H, ``make thdsweep``
+     - 59.8
+     - −40 dBc at 161.5, 147.5, 160.5 mV peak (transistors), 161.9, 147.8,
+       160.4 mV (model)
+     - 161.3, 147.3, 160.2 mV and 161.6, 147.5, 160.1 mV
+   * - P, ``make powercodes VIEW=``
+     - 7.3
+     - 0.539 uW at most with the pins drawn from VDD, which was printed
+       at slow_cold and fast_hot on the 8 kHz setting only
+     - 0.539 uW, printed on every setting at every corner
+   * - CM, ``make commonmode VIEW=``
+     - 23.3
+     - −40.9 dBc at 0.2 V (fast_hot), −41.4 dBc at 0.7 V (slow_cold)
+     - −40.9 dBc and −41.3 dBc
+   * - L, ``make qlimit VIEW=``
+     - 6.2
+     - settles at IQ/IF 1.491, 1.547, 1.544, not at 1.546, 1.602, 1.598
+     - settles at 1.491, 1.493, 1.544, not at 1.546, 1.547, 1.598
+   * - L8, ``make qlimit8k VIEW=``
+     - 6.2
+     - new
+     - settles at 1.240, 1.241, 1.199, not at 1.280, 1.281, 1.239
+   * - E, ``make codeends VIEW=``
+     - 26.7
+     - Q at mean + 3 sigma 2.634 at worst, step8k residual at most
+       0.0091 mV
+     - 2.653, residual at most 0.0168 mV
+   * - U, ``make startups VIEW=``
+     - 5.6
+     - 4.48 ms after a late bias, 1.93 ms after a 10 ms ramp (fast_hot)
+     - 4.49 ms and 1.94 ms
+   * - OL, ``make outputload VIEW=``
+     - 4.3
+     - new
+     - extra load for Q within 1.5 to 2.5, 1 pF on LP and 2 pF on BP
+
+Most figures moved by less than 1 %. The paths between the blocks add
+28 fF to BP and 19 fF to LP, about 0.3 % of the node capacitance. Three
+figures moved further.
+
+The trim under mismatch (T) now gives a bound above the ±2 % of the trim
+rows, and it stands in signoff/pending as trim_mismatch_bound. The
+tracking between the settings has a smaller sigma than before (0.50 %
+against 0.57 %), but its mean moved from −0.03 % to −0.29 %, and the
+largest step among the samples is 2.44 %. Every sample still lies within
+±2 % after trim. The untrimmed f0 of the samples changed as a whole
+(−1.96 to +3.40 % before, −2.34 to +1.62 % after), and the records do not
+show whether the samples draw the same mismatch as before.
+
+The limit of the Q loop at slow_cold (L) fell by one step of IQ. At
+IQ/IF 1.547 the residual at slow_cold is 1.34 mV under step control,
+where the fixed step with the same events left 0.897 mV (section 16.1),
+so the fall comes from the step control, which errs toward failing. The
+limit at the pins, 1.49 on the 500 Hz setting, is set by tt and did not
+move.
+
+The step8k residual at code 15 (E) rose from 0.0091 to 0.0168 mV at worst
+under step control, and stays far under the 1 mV of the stability row.
+
+On the drawn section the first qtrack run failed at slow_cold on the
+highest IF, where the deck's second operating point did not converge. The
+deck (sweeps/qtrack.sp) now reads the pin ratio from the operating point
+of its AC run, which keeps the point that AC solved, and the run that
+followed passed at all three corners. Its core-minutes are those of the
+run that passed. qlimit and the step8k part of codeends were each run
+twice as well, and only their last runs are counted.
+
+16.8 Sign-off time
+------------------
+
+``.ci/run`` on a clean clone with an empty HOME, with the benches on the
+steps of sections 16.1 to 16.4, exited 0 in 18 minutes 15 seconds on
+eight cores, with SIGNOFF PASS on signoff/core.toml and
+signoff/digsos.toml and 519 pytest tests passed. Table 16.12 gives the
+core-minutes of each bench from sweeps/citime.py on its run folders,
+each job on one core.
+
+================  =====  ===========  ======
+Bench             Runs   Core-min     Share
+================  =====  ===========  ======
+step500           90     25.0         24.2 %
+step8k            93     18.8         18.2 %
+faults            40     14.1         13.7 %
+ac8k              93     8.1          7.8 %
+ac500             93     7.7          7.4 %
+model             3      6.8          6.6 %
+ota_char          3      3.9          3.8 %
+offset500         30     3.3          3.2 %
+trim              3      3.2          3.1 %
+tone8k            3      2.6          2.5 %
+trim_char         3      2.1          2.0 %
+startup           3      1.6          1.5 %
+thd2k             3      1.2          1.2 %
+drc               1      1.0          1.0 %
+flow              1      1.0          1.0 %
+the rest          80     3.1          3.0 %
+total             515    103.5        100 %
+================  =====  ===========  ======
+
+The clean-clone run of the code before these changes took 244.6
+core-minutes with ota_char at 4.0 (DIGSOS plan: design review, section 8,
+finding L1), so the two runs compare directly. The step benches fell from
+65 % of that run, about 159 core-minutes, to 44, thd2k from 10.6 to 1.2,
+and each AC run by about a third (section 16.4). The jobs span 17.7 minutes. On two cores
+they take at least 51.7 minutes, and the set-up, layout, model and tests,
+which run alone, took about half a minute more, so a two-core CI machine
+needs about 52 minutes of its 120. The faults rerun their rows at every
+corner and are now the third largest share. Each fault's rows use the
+benches above, so they fell with them.

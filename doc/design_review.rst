@@ -433,3 +433,88 @@ limit was eased, and no sample count, corner or row was dropped.
      - Each was run and published.
      - ``make margin VIEW=``, ``make thdsweep`` and ``make commonmode
        VIEW=``, recorded in the DIGSOS design notes, section 13.6.
+
+7. Review of the trim register and the section drawn as macros
+==============================================================
+
+The trim register, the repairs K1 to K5 and the section drawn as macros
+were read and run on the extracted netlists, with the run folders of a
+clean-clone CI run (DIGSOS plan: design review, section 8). Findings L1 to
+L7 follow. No limit was eased, and no event, window, sample count, corner
+or row was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Ref
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - The sign-off took 244.6 core-minutes on a clean clone (466 on a
+       slower machine), so a two-core CI machine would need at least
+       122 minutes against its 120. Every transient forced a fixed step
+       chosen so that a sub-microvolt residual repeated within 10 %.
+     - Each transient runs on the step that its decision needs, judged
+       against a case that must fail. step8k and step500 run under
+       ngspice's step control with a maximum of 1/16 (step8k) and 1/24
+       (step500) of a period of f0, thd2k and tone8k with maxima of 20 us and 1.2 us, offset500 and
+       power8k with 100 us and 50 us. KLU gave no gain beyond the spread
+       between runs and is not set.
+     - ``make qlimit VIEW=`` and ``make qlimit8k VIEW=`` at the three
+       corners, where step control passes no IQ/IF that the fixed step
+       fails; THD at the −40 dBc amplitude within 0.14 dB of the fine
+       step; tests of measure/step.py and measure/spectrum.py on uneven
+       time points; the per-bench time table in the DIGSOS design notes,
+       section 16, and the CI time in the README (103.5 core-minutes,
+       about 52 minutes on two cores).
+   * - L2
+     - The locked reason for having no Liberty said that the section has
+       no logic, while the trim register is logic.
+     - The locked limits carry a new reason, and the project's copy
+       equals them.
+     - The lock check of ``signoff run signoff/digsos.toml``.
+   * - L3
+     - The routed trim register was checked against nothing, since the
+       flow's ``make lvs`` does not run on the platform.
+     - The flow bench runs the platform's KLayout LVS deck on the final
+       GDS against the final CDL with the cells' CDL. Every port must
+       also pair with the net of its own name, because the deck pairs the
+       top-level nets by their connections alone and reported a match
+       with a port moved to the other output of its flip-flop. The 'tool:'
+       row left signoff/pending, and eqy stays.
+     - Row flow_lvs in ``signoff run signoff/digsos.toml``;
+       tests/test_flow_lvs.py on a small layout with a matching and a
+       swapped schematic.
+   * - L4
+     - The records of the datasheet predated the drawn wiring.
+     - Every record runs again on the extracted section through one make
+       target that names each.
+     - ``make records``, with its core-minutes in the DIGSOS design notes,
+       section 16, and the runs named in the datasheet.
+   * - L5
+     - ac500 and ac8k solved the operating point twice in each of their
+       186 runs, once for the pin figures and once for the AC analysis.
+     - The AC benches keep the operating point that ``ac`` solves and read
+       the pin currents from it. The same change let qtrack run at
+       slow_cold on the highest IF, where a second solution failed.
+     - Every ac.dat and pin figure of 33 runs the same to the byte before
+       and after; the per-bench time table.
+   * - L6
+     - The outputs are the integrator nodes, so their load sets Q, and no
+       allowed load was stated. 1 pF more on LP took Q from 2.02 to 2.27
+       at 500 Hz at tt, and 2 pF more to 2.55.
+     - The datasheet gives the allowed extra load on each output, the
+       range that keeps Q within 1.5 to 2.5 at every corner on both
+       settings: 1 pF on LP and 2 pF on BP.
+     - ``make outputload`` (doc/output_load.toml), the datasheet's pins
+       table and port note.
+   * - L7
+     - In the band filter the first section's LP would carry only the
+       second section's input, not the 1 pF that the section was signed
+       off with, so it would run near Q = 1.85.
+     - The band filter draws 1 pF of cap_cmim on the first section's LP,
+       or sets its rows from the first section with its own load.
+     - The band filter's rows, with the band filter itself in
+       signoff/pending (fourth_order) as later work.
