@@ -357,11 +357,10 @@ def main():
         design_figures(netlist_checks(RESULTS / "6_final.v"))
         leakage_figures(rows)
         verdict = equivalence(RESULTS / "6_final.v", "trim_ctrl")
+        lvs_figures()
 
     if verdict is not None:
         show("equivalent", verdict)
-    if not args.gate:
-        lvs_figures()
     for failure in failures:
         print(f"report.py: {failure}", file=sys.stderr)
     return 1 if failures else 0

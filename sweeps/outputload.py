@@ -4,6 +4,7 @@
 
 import argparse
 import glob
+import itertools
 import os
 import re
 import sys
@@ -68,13 +69,9 @@ def collect(records):
 
 def grid(results):
     outputs, loads, corners, settings = (sorted({key[index] for key in results}) for index in range(4))
-    for output in outputs:
-        for load in loads:
-            for corner in corners:
-                for setting in settings:
-                    if (output, load, corner, setting) not in results:
-                        raise data.MeasureError(f"no run for {output} +{load:g} pF at {corner}, "
-                                                f"{setting} setting")
+    for output, load, corner, setting in itertools.product(outputs, loads, corners, settings):
+        if (output, load, corner, setting) not in results:
+            raise data.MeasureError(f"no run for {output} +{load:g} pF at {corner}, {setting} setting")
     if 0 not in loads:
         raise data.MeasureError("no run without extra load")
     return outputs, loads, corners, settings
@@ -120,9 +117,8 @@ def record(results, source):
                 lines += [f"[{output}.{corner}_{setting}]",
                           f"f0_hz = [{', '.join(f'{f0:.1f}' for f0, _ in runs)}]",
                           f"q     = [{', '.join(f'{q:.4f}' for _, q in runs)}]"]
-                qs = [q for _, q in runs]
                 summary.append(f"outputload {output} {corner:10s} {setting:>3s}  Q "
-                               + "  ".join(f"{q:.3f}" for q in qs))
+                               + "  ".join(f"{q:.3f}" for _, q in runs))
         lines.append("")
         summary.append(f"outputload {output} allowed extra load "
                        + ("none" if largest is None else f"{largest:g} pF")
