@@ -3,7 +3,8 @@
 # cells.py                  types out the repeated-unit leaf netlists
 # ============================================================================
 
-# Writes spice/bias_ref.spice, spice/tail_bank.spice and spice/wide_ota.spice.
+# Writes spice/bias_ref.spice, spice/bias_ref2.spice, spice/tail_bank.spice and
+# spice/wide_ota.spice.
 # Sizes and their reasons live here; the netlists are its output and are not
 # edited by hand. Run it from the project root: python3 spice/cells.py
 # With --mismatch it writes variants for the Q spread split into another
@@ -99,6 +100,17 @@ SWITCH_NOTE = [
     "* 3.4 pA per um of width from its drain into the grounded gate.",
 ]
 
+SECOND_PAIR_NOTE = [
+    "* bias_ref2 is bias_ref with a second output pair, f_sink2 and q_sink2, for",
+    "* band4 alone. Each pair feeds its own tail_bank, so every section keeps the",
+    "* tail bank, diode loading and copy accuracy that it was signed off with.",
+    "* The second pair repeats the first device for device on the same input",
+    "* diodes, cascode gates and trim lines, so both pairs copy the trimmed",
+    "* current 1:1. digsos keeps the one-pair leaf: a second pair steered to a",
+    "* dump at vdd would draw another IF + IQ from the supply, about 0.1 uW at",
+    "* the 8 kHz setting, in a section that has no use for it.",
+]
+
 CONTROL_NOTE = [
     "* Control lines for the trim logic. trim3 to trim0 carry the code c, trim3",
     "* the most significant bit. trimK high (vdd) steers group K, 2^K segments or",
@@ -143,7 +155,8 @@ def banner(name, text):
 
 
 def device(fields, widths, rest, group):
-    line = "".join(f"{field:<{width}}" for field, width in zip(fields, widths)) + rest
+    # a field as wide as its column still gets a space after it
+    line = "".join(f"{field} ".ljust(width) for field, width in zip(fields, widths)) + rest
     return line if group in matched else line + " mm_ok=0"
 
 
@@ -226,16 +239,17 @@ def strings(name, drain, gate, bottom, counts, node):
     return lines
 
 
-def trim_segments(side, sink, bottom):
-    """Copy, its split into equal segments and the steering switches."""
+def trim_segments(side, sink, bottom, tag=""):
+    """Copy, its split into equal segments and the steering switches of one output pair."""
     pin = "if_pin" if side == "f" else "iq_pin"
     bits = TRIM["bits"]
+    own = f"{side}{tag}"
 
     lines = ["", f"* {TRIM['copy']}/{TRIM['steps']} copy and its cascode"] + COPY_NOTE
-    lines += strings(f"x{side}copy", f"{side}_copy", f"{side}_gate", bottom, COPY_STRINGS, f"{side}copy")
+    lines += strings(f"x{own}copy", f"{own}_copy", f"{side}_gate", bottom, COPY_STRINGS, f"{own}copy")
     cascode = dict(w=BIAS[f"cascode_w_{side}"], l=BIAS["cascode_l"], count=COPY_CASCODE)
-    lines += stack(f"x{side}ccopy", f"{side}_split", pin, f"{side}_copy", "vss", "sg13_lv_nmos",
-                   cascode, f"{side}ccopy", BIAS_WIDTHS, "bias_ref")
+    lines += stack(f"x{own}ccopy", f"{own}_split", pin, f"{own}_copy", "vss", "sg13_lv_nmos",
+                   cascode, f"{own}ccopy", BIAS_WIDTHS, "bias_ref")
 
     unit = dict(w=SEGMENT[f"w_{side}"], l=SEGMENT["l"], count=SEGMENT["count"])
     lines += ["", "* segments, most significant group first, then the spare"]
@@ -243,22 +257,37 @@ def trim_segments(side, sink, bottom):
     for name, size in groups:
         for index in range(size):
             letter = chr(ord("a") + index)
-            lines += stack(f"x{side}seg{name}{letter}", f"{side}_group{name}", pin, f"{side}_split", "vss",
-                           "sg13_lv_nmos", unit, f"{side}seg{name}{letter}", BIAS_WIDTHS, "bias_ref")
+            lines += stack(f"x{own}seg{name}{letter}", f"{own}_group{name}", pin, f"{own}_split", "vss",
+                           "sg13_lv_nmos", unit, f"{own}seg{name}{letter}", BIAS_WIDTHS, "bias_ref")
 
     switch = f"sg13_lv_nmos w={SWITCH['w']:g}u l={SWITCH['l']:g}u"
     lines += ["", "* steering pairs, trimK to the sink and trimbK to the dump"]
     for bit in reversed(range(bits)):
-        node = f"{side}_group{bit}"
+        node = f"{own}_group{bit}"
         for name, rail, gate in (("steer", sink, f"trim{bit}"), ("dump", "vdd", f"trimb{bit}")):
-            lines.append(device((f"x{side}{name}{bit}", rail, gate, node, "vss"), BIAS_WIDTHS, switch, "bias_ref"))
-    lines.append(device((f"x{side}dumps", "vdd", "vdd", f"{side}_groups", "vss"), BIAS_WIDTHS, switch, "bias_ref"))
+            lines.append(device((f"x{own}{name}{bit}", rail, gate, node, "vss"), BIAS_WIDTHS, switch, "bias_ref"))
+    lines.append(device((f"x{own}dumps", "vdd", "vdd", f"{own}_groups", "vss"), BIAS_WIDTHS, switch, "bias_ref"))
     return lines
 
 
-def bias_ref():
-    lines = banner("bias_ref.spice", "trimmed cascoded NMOS pin mirrors")
-    lines += [f".subckt bias_ref {BIAS_PORTS}", ""] + BIAS_INTRO + [""] + TRIM_NOTE + [""]
+def output_pair(side, tag, pin, sink, cascode, bottom):
+    """Fixed output with its cascode, then the trimmed copy, of one output pair."""
+    own = f"{side}{tag}"
+    lines = ["", f"* fixed {TRIM['fixed']}/{TRIM['steps']} output and its cascode"]
+    lines += stack(f"x{own}cout", sink, pin, f"{own}_mid", "vss", "sg13_lv_nmos",
+                   cascode, f"{own}cout", BIAS_WIDTHS, "bias_ref")
+    lines += strings(f"x{own}out", f"{own}_mid", f"{side}_gate", bottom, FIXED_STRINGS, f"{own}out")
+    return lines + trim_segments(side, sink, bottom, tag)
+
+
+def bias_ref(name="bias_ref", pairs=1):
+    """The pin mirrors with one trimmed output pair, or two for band4."""
+    ports = BIAS_PORTS if pairs == 1 else BIAS_PORTS.replace("q_sink", "q_sink f_sink2 q_sink2")
+    text = "trimmed cascoded NMOS pin mirrors" + ("" if pairs == 1 else ", two pairs")
+    lines = banner(f"{name}.spice", text)
+    lines += [f".subckt {name} {ports}", ""] + BIAS_INTRO + [""] + TRIM_NOTE + [""]
+    if pairs == 2:
+        lines += SECOND_PAIR_NOTE + [""]
     lines += SEGMENT_NOTE + [""] + SWITCH_NOTE + [""] + CONTROL_NOTE + [""]
     for side, pin, sink, label in (("f", "if_pin", "f_sink", "IF"), ("q", "iq_pin", "q_sink", "IQ")):
         lines += [THIN, f"* {label} mirror", THIN, "", CASCODE_NOTE[side]]
@@ -270,13 +299,16 @@ def bias_ref():
         lines += ["", f"* input diode, {area:g} um^2"]
         lines += strings(f"x{side}in", f"{side}_gate", f"{side}_gate", bottom,
                          (BIAS["count"],) * BIAS["strings"], f"{side}in")
+        lines += output_pair(side, "", pin, sink, cascode, bottom)
+        if pairs == 2:
+            lines += ["", f"* second output pair into {sink}2, the first repeated device for device"]
+            lines += output_pair(side, "2", pin, f"{sink}2", cascode, bottom)
+        lines += [""]
+    return lines + [f".ends {name}"]
 
-        lines += ["", f"* fixed {TRIM['fixed']}/{TRIM['steps']} output and its cascode"]
-        lines += stack(f"x{side}cout", sink, pin, f"{side}_mid", "vss", "sg13_lv_nmos",
-                       cascode, f"{side}cout", BIAS_WIDTHS, "bias_ref")
-        lines += strings(f"x{side}out", f"{side}_mid", f"{side}_gate", bottom, FIXED_STRINGS, f"{side}out")
-        lines += trim_segments(side, sink, bottom) + [""]
-    return lines + [".ends bias_ref"]
+
+def bias_ref2():
+    return bias_ref("bias_ref2", pairs=2)
 
 
 # ----------------------------------------------------------------------------
@@ -311,7 +343,7 @@ def tail_bank():
 # Output
 # ----------------------------------------------------------------------------
 
-NETLISTS = {"bias_ref.spice": bias_ref, "tail_bank.spice": tail_bank, "wide_ota.spice": wide_ota}
+NETLISTS = {"bias_ref.spice": bias_ref, "bias_ref2.spice": bias_ref2, "tail_bank.spice": tail_bank, "wide_ota.spice": wide_ota}
 
 
 def texts():

@@ -14,7 +14,7 @@ import cells  # noqa: E402
 
 sys.path.pop(0)
 
-NETLISTS = ("bias_ref.spice", "tail_bank.spice", "wide_ota.spice")
+NETLISTS = ("bias_ref.spice", "bias_ref2.spice", "tail_bank.spice", "wide_ota.spice")
 
 
 def devices(text):
@@ -37,7 +37,7 @@ def test_every_group_matched_gives_the_committed_netlists(tmp_path, monkeypatch)
 def test_ota_split_switches_off_the_bias_chain_only(tmp_path, monkeypatch):
     texts = write(tmp_path, "--mismatch", "ota", monkeypatch=monkeypatch)
     assert not any("mm_ok=0" in line for line in devices(texts["wide_ota.spice"]))
-    for name in ("bias_ref.spice", "tail_bank.spice"):
+    for name in ("bias_ref.spice", "bias_ref2.spice", "tail_bank.spice"):
         lines = devices(texts[name])
         assert lines and all(line.endswith(" mm_ok=0") for line in lines)
 
@@ -46,7 +46,7 @@ def test_bias_split_switches_off_the_otas_only(tmp_path, monkeypatch):
     texts = write(tmp_path, "--mismatch", "bias", monkeypatch=monkeypatch)
     lines = devices(texts["wide_ota.spice"])
     assert lines and all(line.endswith(" mm_ok=0") for line in lines)
-    for name in ("bias_ref.spice", "tail_bank.spice"):
+    for name in ("bias_ref.spice", "bias_ref2.spice", "tail_bank.spice"):
         assert not any("mm_ok=0" in line for line in devices(texts[name]))
 
 

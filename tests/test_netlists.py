@@ -270,7 +270,7 @@ def generator():
         sys.path.pop(0)
 
 
-@pytest.mark.parametrize("name", ["bias_ref.spice", "tail_bank.spice", "wide_ota.spice"])
+@pytest.mark.parametrize("name", ["bias_ref.spice", "bias_ref2.spice", "tail_bank.spice", "wide_ota.spice"])
 def test_typed_out_netlist_matches_its_script(name):
     assert (ROOT / "spice" / name).read_text() == generator().texts()[name]
 
@@ -293,11 +293,17 @@ def owners(path):
             yield owner, positional[-1].lower()
 
 
+# Every capacitor is drawn: the node capacitors in node_cap, and band4's
+# 1 pF on the first section's LP in band4 itself.
+CAPACITOR_OWNERS = ("node_cap", "band4")
+
+
 @pytest.mark.parametrize("path", SPICE + BENCH_FILES, ids=lambda path: path.name)
-def test_node_capacitors_only_in_node_cap(path):
+def test_capacitors_only_in_drawn_cells(path):
     for owner, used in owners(path):
         if used == "cap_cmim":
-            assert owner == "node_cap", f"{path.name}: cap_cmim in {owner or 'the top level'}, not in node_cap"
+            assert owner in CAPACITOR_OWNERS, \
+                f"{path.name}: cap_cmim in {owner or 'the top level'}, not in {' or '.join(CAPACITOR_OWNERS)}"
 
 
 # Every run between blocks is drawn and extracted, so no netlist may carry
