@@ -10,6 +10,7 @@ FLOW_HOME  ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac500 ac2k ac8k thd2k tone8k noise8k psrr offset500 power8k step8k step500 \
            startup ota_char bias_char
+BAND4_BENCHES := band4_ac500 band4_ac8k band4_thd2k band4_noise8k band4_power8k band4_step500
 
 # runs outside CI, on the schematic unless VIEW= asks for the drawn cells
 VIEW        ?= --schematic
@@ -21,7 +22,7 @@ SPLITS      := ota bias
 
 .PHONY: setup sim netlists layout model logic cosim test pytest signoff margin widthterm qsplit crossings \
         modelcrossings \
-        $(BENCHES)
+        $(BENCHES) $(BAND4_BENCHES)
 
 # environment
 setup:
@@ -46,6 +47,10 @@ model:
 # one bench at one corner, for example: make ac500 CORNER=fast_hot
 $(BENCHES): layout model
 	signoff sim signoff/digsos.toml $@ --corner $(CORNER)
+
+# one band4 bench at one corner, for example: make band4_ac8k CORNER=tt
+$(BAND4_BENCHES): layout model
+	signoff sim signoff/band4.toml $@ --corner $(CORNER)
 
 # trim_ctrl testbench under Icarus, with the kit's model of its clock gate
 CELL_MODELS := $(FLOW_HOME)/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v
@@ -132,11 +137,16 @@ modelcrossings: layout model
 	    --out build/modelcrossings/run > build/modelcrossings/model.log 2>&1; \
 	status=$$?; grep -E "^model |^row" build/modelcrossings/model.log; exit $$status
 
-# datasheet plots, extracted, tt
+# datasheet plots, extracted, tt; band4's 2 kHz setting is a bench of
+# sweeps/band4model.toml, because no band4 row takes it
 .PHONY: datasheet
 datasheet: layout model
 	signoff sim -j 2 signoff/digsos.toml ac500 ac2k ac8k noise8k step8k psrr model \
 	    --corner tt --samples 0 --out build/datasheet
+	signoff sim -j 2 signoff/band4.toml band4_ac500 band4_ac8k \
+	    --corner tt --samples 0 --out build/datasheet/band4
+	signoff sim -j 2 sweeps/band4model.toml band4_ac2k \
+	    --corner tt --samples 0 --out build/datasheet/band4_2k
 	python3 doc/plots.py build/datasheet doc
 
 # Q against f0 at each setting's IQ/IF, and the IQ/IF for Q = 2, extracted;
@@ -265,16 +275,55 @@ outputload: layout model
 	    build/records/outputload/bp || status=1; \
 	exit $$status
 
+# band4 step on the 500 Hz setting under 30 samples of mismatch at every
+# corner, extracted; the record goes to doc/band4_mismatch.toml
+.PHONY: band4mismatch band4model band4sections
+band4mismatch: layout model
+	mkdir -p build/records/band4mismatch
+	@status=0; \
+	signoff sim -j $(JOBS) signoff/band4.toml band4_step500 --corner $(CORNERS) --samples 30 \
+	    --out build/records/band4mismatch/run > build/records/band4mismatch/step.log 2>&1 || status=1; \
+	grep -E "mismatch:|^row" build/records/band4mismatch/step.log; \
+	python3 sweeps/band4records.py mismatch build/records/band4mismatch/run doc/band4_mismatch.toml \
+	    --samples 30 || status=1; \
+	exit $$status
+
+# two model sections in cascade against band4 at every corner, extracted;
+# the record goes to doc/band4_model.toml
+band4model: layout model
+	mkdir -p build/records/band4model
+	@status=0; \
+	signoff sim -j $(JOBS) sweeps/band4model.toml band4model --corner $(CORNERS) --samples 0 \
+	    --out build/records/band4model/run > build/records/band4model/model.log 2>&1 || status=1; \
+	grep -E "^band4model " build/records/band4model/model.log; \
+	python3 sweeps/band4records.py model build/records/band4model/run doc/band4_model.toml || status=1; \
+	exit $$status
+
+# each section's f0, Q and peak shortfall inside band4 at every corner,
+# extracted, to doc/band4_sections.toml; then the shape rows' bounds that
+# sweeps/band4bounds.py derives from them
+band4sections: layout model
+	mkdir -p build/records/band4sections
+	@status=0; \
+	signoff sim -j $(JOBS) sweeps/band4model.toml band4_sections500 band4_sections8k --corner $(CORNERS) \
+	    --samples 0 --out build/records/band4sections/run > build/records/band4sections/sections.log 2>&1 \
+	    || status=1; \
+	python3 sweeps/band4records.py sections build/records/band4sections/run doc/band4_sections.toml \
+	    || status=1; \
+	python3 sweeps/band4bounds.py doc/band4_sections.toml || status=1; \
+	exit $$status
+
 # every record of the datasheet on the drawn section, one after another,
 # then the core-minutes of their runs
 RECORDS := psrrcorners crossings margin trimcrossings qtrack thdsweep powercodes commonmode \
-           qlimit qlimit8k codeends startups outputload
+           qlimit qlimit8k codeends startups outputload band4sections band4mismatch band4model
 RECORD_RUNS := build/records/psrr/run build/crossings/run build/margin/run \
                build/trimcrossings/crossings build/trimcrossings/mismatch build/qtrack/run \
                build/thdsweep/run build/operating/power build/operating/commonmode \
                build/operating/qlimit build/operating/qlimit8k build/records/codeends/ac \
                build/records/codeends/step build/records/startups/signed \
-               build/records/startups/added build/records/outputload/lp build/records/outputload/bp
+               build/records/startups/added build/records/outputload/lp build/records/outputload/bp \
+               build/records/band4sections/run build/records/band4mismatch/run build/records/band4model/run
 
 .PHONY: records
 records:

@@ -199,7 +199,7 @@ mean of its samples at tt.
 Run  Command                              Netlists          Scope
 ===  ===================================  ================  ===========================================================
 S    ``signoff run signoff/digsos.toml``  extracted         every section row, own corners, samples
-C    ``signoff run signoff/core.toml``    extracted         the five drawn cells and three macros alone
+C    ``signoff run signoff/core.toml``    extracted         the six drawn cells and five macros alone
 A    ``make datasheet``                   extracted         ac500, ac2k, ac8k, noise8k, step8k, psrr, model at tt
 R    ``make psrrcorners VIEW=``           extracted         psrr at tt, slow_cold and fast_hot
 X    ``make crossings VIEW=``             extracted         four crossings, no mismatch
@@ -327,7 +327,7 @@ fast_hot only, where the off switches leak most.
 
 The project also measures two layout rules of the kit on every drawn cell
 from the cells that run C extracted. No corner changes the geometry, so
-each has one figure, the worst over the five cells and three macros.
+each has one figure, the worst over the six cells and five macros.
 
 ==============  ====================================================  ==========================  ================
 Row             Rule                                                  Worst, all cells            Limit
@@ -337,7 +337,7 @@ rule_lub_count  N+ areas beyond 20 um of a substrate tie              0         
 rule_m1_wide    Metal1 beside a line wider than 0.3 um, run > 1 um    0.50 um                     at least 0.22 um
 rule_mx_wide    Metal2 to Metal5 beside a line wider than 0.39 um     0.90 um                     at least 0.24 um
 rule_m1_10um    Metal1, width and run above 10 um                     none within 2.4 um          at least 0.6 um
-rule_mx_10um    Metal2 to Metal5, width and run above 10 um           none within 2.4 um          at least 0.6 um
+rule_mx_10um    Metal2 to Metal5, width and run above 10 um           2.0 um (band4)              at least 0.6 um
 rule_tm2_wide   TopMetal2 beside a line wider than 5 um, run > 50 um  no such line within 20 um   at least 5 um
 ==============  ====================================================  ==========================  ================
 
@@ -406,7 +406,8 @@ The curves are drawn by doc/plots.py from the data files of
 ``make datasheet`` (run A), which runs ac500, ac2k, ac8k, noise8k, step8k,
 psrr and the model bench at tt with no mismatch, and from the records of
 runs Q, H and T, which their targets write to doc/qtrack.toml,
-doc/thd_amplitude.toml and doc/trim_record.toml.
+doc/thd_amplitude.toml and doc/trim_record.toml. Run A also runs band4's
+response at the three settings for section 12.3.
 
 .. figure:: datasheet_response.png
    :alt: Bandpass and lowpass response at the three settings
@@ -1024,3 +1025,318 @@ listed below with the bench that covers each.
        both settings (section 3).
      - ac500 and ac8k with 0, 0.5, 1 and 2 pF added on LP or on BP, three
        corners (run OL).
+
+12. Fourth-order band filter
+============================
+
+band4 is a fourth-order band filter built from two DIGSOS sections in
+cascade. IN drives the first section, and the first section's lowpass
+output LP1 drives the second section's input. LP and BP are the second
+section's outputs, and the band output is read differentially as BP − LP.
+One bias macro serves both sections from one pair of bias pins and one
+trim code, so band4 takes the pin currents of section 4 and the trim law of
+section 8.2. It draws 0.764 uW at tt on the 8 kHz setting at the reset
+code (band4_power8k, run B, extracted).
+
+12.1 Block diagram
+------------------
+
+Each section is an unchanged sos_core. The bias macro, bias2, holds
+bias_ref2 and two unchanged tail_banks, one a section. bias_ref2 is
+bias_ref with a second 1:1 pair of f_sink and q_sink outputs on the same
+input diodes, cascode gates and trim lines, so both pairs carry the
+trimmed pin currents and each section has the tail bank and diode loading
+that it was signed off with in digsos. Both pairs copy slightly lower than
+the single pair of bias_ref, because the input diodes also carry the gate
+current of the second pair. The trim takes this up at 27 C. A 1 pF
+cap_cmim to VSS is placed on LP1 and on BP1, because the first section's Q
+rests on the 1 pF output loads with which the section was signed off.
+
+::
+
+                       trim3..0, trimb3..0
+                              │
+                              ▼
+   IF ──►┌───────────┐ f_sink, q_sink   ┌───────────┐ tail1a, tail2a, tailqa
+   IQ ──►│ bias_ref2 │─────────────────►│ tail_bank │──────────────► sos_core 1
+         │           │ f_sink2, q_sink2 ├───────────┤ tail1b, tail2b, tailqb
+         │           │─────────────────►│ tail_bank │──────────────► sos_core 2
+         └───────────┘                  └───────────┘
+           k(c) = (43 + c)/50 on all four sinks                bias2
+
+   IN ──►┌────────────┐ LP1  ┌────────────┐──► LP
+         │ sos_core 1 │──┬──►│ sos_core 2 │
+         └─────┬──────┘  │   └────────────┘──► BP       band output BP − LP
+               │ BP1     │ LP1
+             1 pF      1 pF
+               │         │
+              VSS       VSS
+
+With D_i(s) the denominator of section i, the band response is the first
+section's lowpass times the second section's bandpass,
+
+.. math::
+
+   H_{band}(s) = \frac{BP - LP}{IN} = \frac{\tau_2 s}{D_1(s)\,D_2(s)},
+   \qquad D_i(s) = \tau_i^2 s^2 + \tau_i s/Q_i + 1 .
+
+For equal sections at Q = 2 the peak lies at 0.969 f0 with a gain of 4.06,
+so the band centre sits about 3 % below the sections' own f0. band4 has
+the pins of digsos in the same order (section 3). The signal pins are
+listed below.
+
+=====  =========  =======================================================
+Pin    Direction  Function
+=====  =========  =======================================================
+in     input      signal input of the first section, 0.5 V common mode
+lp     output     second section's LP, the fourth-order lowpass
+bp     output     second section's BP, the band output is BP − LP
+=====  =========  =======================================================
+
+12.2 Runs
+---------
+
+The figures of this section come from the runs below. The corners of run B
+are those of run S (section 6.1), and every run takes band4 at the pin
+currents of section 4.
+
+===  ===================================  ================  =====================================================
+Run  Command                              Netlists          Scope
+===  ===================================  ================  =====================================================
+B    ``signoff run signoff/band4.toml``   extracted         every band4 row, three corners, no mismatch
+A    ``make datasheet``                   extracted         band4_ac500, band4_ac2k and band4_ac8k at tt
+BS   ``make band4sections``               extracted         each section's f0, Q and peak shortfall in band4
+BM   ``make band4mismatch``               extracted         band4_step500, 30 samples, three corners
+BO   ``make band4model``                  extracted, model  two model sections in cascade against band4
+===  ===================================  ================  =====================================================
+
+Run B ended in SIGNOFF PASS, with every row met at every corner and its
+planted fault (band4_tap, the second section fed from BP1) caught by
+skirt_high_8k. At slow_cold the operating points of band4_ac500,
+band4_thd2k and the trim bench's 500 Hz runs converge only by ngspice's
+transient fallback, which is given 20 ms.
+
+band4's drawn cells (bias_ref2, bias2 and band4) are also checked by run C,
+with DRC, LVS and extraction, all passed, and the row band4_centre_500,
+481.7 Hz at tt against 350 to 650 Hz.
+
+12.3 Response
+-------------
+
+The figure shows the band response at the three settings. The 2 kHz
+setting has no row, so run A takes it from a bench of its own
+(band4_ac2k in sweeps/band4model.toml).
+
+.. figure:: datasheet_band4.png
+   :alt: band4 band response at the three settings
+
+   Magnitude of (BP − LP)/IN at the three settings, extracted, tt
+   (run A). The band centre is 482.2 Hz, 1926 Hz and 7677 Hz and the peak
+   gain 4.149, 4.156 and 4.017.
+
+The rows of signoff/band4.toml are listed below, each from run B on the
+extracted netlists at tt, slow_cold and fast_hot. Typical is the tt figure.
+The centre rows take the specification's ±30 % window of the section's f0
+on the band centre, at the reset code with no trim. The bounds of the
+shape rows (peak, band and skirts) are the extremes of the band response
+over a box of each section's Q, the ratio of their f0 and their peak
+shortfall, measured inside the extracted band4 (run BS). The DIGSOS design
+notes, section "Fourth-order band filter", derive them.
+
+===============  ==========================================  =======  =======  ========  ==============  =====  =============
+Row              Condition                                   Least    Typical  Greatest  Limit           Unit   Bench
+===============  ==========================================  =======  =======  ========  ==============  =====  =============
+centre_500       band centre, 500 Hz setting, no trim        463.2    482.2    482.2     350 to 650      Hz     band4_ac500
+centre_8k        band centre, 8 kHz setting, no trim         6934     7677     7723      5600 to 10400   Hz     band4_ac8k
+peak_500         band peak gain, 500 Hz setting              4.149    4.149    4.230     3.77 to 4.67           band4_ac500
+peak_8k          band peak gain, 8 kHz setting               3.590    4.017    4.350     3.22 to 4.85           band4_ac8k
+band_500         −3 dB band over the centre, 500 Hz          0.3131   0.3167   0.3167    0.300 to 0.326         band4_ac500
+band_8k          −3 dB band over the centre, 8 kHz           0.2976   0.3128   0.3346    0.287 to 0.344         band4_ac8k
+skirt_low_500    below the peak at centre/4, 500 Hz          23.81    23.81    23.99     22.9 to 24.6    dB     band4_ac500
+skirt_low_8k     below the peak at centre/4, 8 kHz           22.69    23.63    24.28     21.7 to 24.9    dB     band4_ac8k
+skirt_high_500   below the peak at 4 × centre, 500 Hz        47.99    47.99    48.21     at least 45.8   dB     band4_ac500
+skirt_high_8k    below the peak at 4 × centre, 8 kHz         51.23    53.05    54.35     at least 44.4   dB     band4_ac8k
+noise_band       band output, 1 Hz to 80 kHz, 8 kHz setting  170.8    199.7    237.0     at most 292     uVrms  band4_noise8k
+thd_lp           LP, 20 mVpp at 400 Hz, 2 kHz setting        −79.8    −79.8    −77.4     at most −40     dBc    band4_thd2k
+power            VDD and both pins, 8 kHz setting, tt        –        0.764    –         at most 1       uW     band4_power8k
+stability_500    band output after the step events           0.067    0.089    0.119     at most 1       mV     band4_step500
+trim_centre_500  centre after trim, 500 Hz, 27 C, 1.2 V      −1.46    +0.30    +0.30     −2 to 2         %      trim
+trim_centre_8k   centre after trim, 8 kHz, 27 C, 1.2 V       −1.09    −0.37    +0.26     −2 to 2         %      trim
+===============  ==========================================  =======  =======  ========  ==============  =====  =============
+
+Power is specified at tt only, so it has one figure. In thd_lp the least
+figure is the lowest distortion (tt) and the greatest the highest
+(fast_hot). At the reset code the band centre lies 3.6 % to
+7.4 % below 500 Hz and 3.5 % to 13.3 % below 8 kHz over the corners. The
+largest drop is at fast_hot on the 8 kHz setting, as for the section's f0
+(section 8.1).
+
+12.4 Power and noise
+--------------------
+
+The power row counts each bias pin at its own pin voltage, as for the
+section (section 6.5). At tt on the 8 kHz setting band4 draws 0.7227 uW
+from VDD and 0.0417 uW at the two pins, 0.764 uW in all (band4_power8k,
+run B). The VDD figure is about twice the section's 0.3652 uW, and the
+pins carry the same currents as the section's. band4_ac8k prints 36.58 nA
+and 37.96 nA at the pins at tt. Counted at 1.2 V they take 0.0894 uW, so
+band4 with its bias currents drawn from VDD takes 0.812 uW, and 0.849 uW
+with the trim register's largest leakage (36.9 nW, section 6.5). Run B
+takes power at tt only.
+
+The band output carries the first section's noise through the band
+response and the second section's through its own BP − LP. The noise row's
+292 uVrms is the section's 150 uVrms (noise_lp) times 1.951, the largest
+ratio of that sum to the section's lowpass noise over the 8 kHz box of the
+shape rows. Run B gives 199.7 uVrms at tt, 170.8 uVrms at slow_cold and
+237.0 uVrms at fast_hot from 1 Hz to 80 kHz, of which 17.9 to 21.4 uVrms
+lies below 1 kHz. That is 1.69 to 1.80 times the section's lowpass noise at
+the same corner (noise_lp, run S).
+
+12.5 Linear range and settling
+------------------------------
+
+band4_thd2k drives IN with 20 mVpp at 400 Hz on the 2 kHz setting and reads
+the THD of LP, the fourth-order lowpass. The 10 mV amplitude is the
+section's own 25 mV of thd2k over Q = 2.5, so the first section's LP1,
+which peaks near f0, stays within the swing that thd2k signs off at every
+frequency, and the second section sees the same swing. Row thd_lp holds
+the specification's −40 dBc at that amplitude. LP carries 10.70 mV at tt
+and slow_cold and 10.85 mV at fast_hot, with THD of −79.8 dBc, −79.2 dBc
+and −77.4 dBc (run B). The amplitude at which the THD of band4 reaches
+−40 dBc has not been run.
+
+band4_step500 starts both sections with BP and LP 0.4 V apart and then
+applies step500's events, +20 mV at 32 ms and −100 mV at 52 ms, judged by
+the peak-to-peak BP − LP over the last 8, 5 and 5 ms of the three
+intervals. The small steps are 20 ms apart against step500's 16 ms,
+because the band output of two sections decays as t·e^(−t/τ). The largest
+residual follows the −100 mV step at every corner, 0.089 mV at tt,
+0.067 mV at slow_cold and 0.119 mV at fast_hot, against the 1 mV of
+stability_500. The start settles within 1 mV of its final value after
+16.85 ms at tt, 17.26 ms at slow_cold and 13.78 ms at fast_hot (run B).
+
+12.6 Trim
+---------
+
+The trim bench searches the code on the band centre on the 500 Hz setting
+at 27 C and 1.2 V with the corner's process and capacitor, keeps of the two
+codes that bracket 500 Hz the one whose larger error over the 500 Hz and
+8 kHz settings is smaller, and holds it, as for the section (section 8.2).
+The drift is from 27 C and 1.2 V to the corner's own temperature and
+supply. The table gives the results of run B.
+
+=========  ====  =============  ============  =============  ============
+Corner     Code  Error, 500 Hz  Error, 8 kHz  Drift, 500 Hz  Drift, 8 kHz
+=========  ====  =============  ============  =============  ============
+tt         9     +0.30 %        −0.37 %       0              0
+slow_cold  14    −1.46 %        +0.26 %       +8.45 %        +9.34 %
+fast_hot   6     −0.88 %        −1.09 %       −8.45 %        −14.09 %
+=========  ====  =============  ============  =============  ============
+
+Both errors stay within ±2 % at every corner, the largest being −1.46 % on
+the 500 Hz setting at slow_cold. Because the band centre sits below the
+sections' f0 and bias_ref2 copies slightly low, band4 keeps codes two to
+three above the section's (7, 11 and 4 in section 8.2), and at slow_cold
+one code inside the top of the range. The section keeps code 13 at
+ff_hot_low, two codes below the top, so band4 may run out of range there.
+The crossings have not been run on band4.
+
+12.7 Records outside CI
+-----------------------
+
+Two records on band4 are made outside CI, on the extracted band4 at
+tt, slow_cold and fast_hot. ``make band4mismatch`` runs band4_step500 under
+30 samples of mismatch with fixed seeds and writes doc/band4_mismatch.toml
+(run BM), and ``make band4model`` runs two sections of fitted tanh OTAs in
+cascade against band4 and writes doc/band4_model.toml (run BO).
+
+The table gives the step record of run BM, over the samples of each
+corner that printed a figure. The residual is the largest peak-to-peak
+BP − LP over the last 8, 5 and 5 ms of the three intervals of
+band4_step500, as in stability_500, and the recovery is the time from the
+0.4 V start until BP − LP stays within 1 mV.
+
+=========  =======  =========  ========  ==================  ==================
+Corner     Figures  Over 1 mV  Residual  Residual, range     Recovery, range
+                               mean
+=========  =======  =========  ========  ==================  ==================
+tt         30       0          0.101 mV  0.034 to 0.389 mV   13.19 to 21.33 ms
+slow_cold  27       0          0.080 mV  0.021 to 0.394 mV   14.61 to 21.49 ms
+fast_hot   30       0          0.133 mV  0.048 to 0.377 mV   12.45 to 18.67 ms
+=========  =======  =========  ========  ==================  ==================
+
+Every sample that printed a figure settles. Three samples at slow_cold
+(5, 16 and 25) gave no figure. Their operating point falls back to
+ngspice's transient one, which drops the initial condition that starts
+both sections 0.4 V apart, so the first event is not applied and the step
+measurement stops there. These three stand as misses in signoff/pending
+(band4_step_mismatch). No row takes the step under mismatch.
+
+The model bench fits the OTAs on the drawn blocks at each corner, as for
+the section (section 10), and runs the model band filter beside the
+extracted band4. The table gives the model's band centre and peak gain
+against the transistors' (run BO, no mismatch).
+
+=========  ==============  ============  ==============  ============
+Corner     Centre, 500 Hz  Peak, 500 Hz  Centre, 8 kHz   Peak, 8 kHz
+=========  ==============  ============  ==============  ============
+tt         +0.97 %         −0.11 %       −0.10 %         −2.91 %
+slow_cold  +4.12 %         −6.52 %       −0.59 %         −2.69 %
+fast_hot   +1.13 %         +0.61 %       +2.26 %         −1.45 %
+=========  ==============  ============  ==============  ============
+
+The largest differences are at slow_cold on the 500 Hz setting, where the
+model's centre is 487.3 Hz against 468.0 Hz and its peak gain 3.954
+against 4.230. No row takes the model of band4.
+
+``make band4sections`` (run BS) writes doc/band4_sections.toml, each
+section's f0, Q and peak shortfall inside band4, from which
+sweeps/band4bounds.py derives the bounds of the shape rows.
+
+12.8 Layout
+-----------
+
+band4 is drawn as one macro. The two sos_cores sit side by side over bias2,
+with the 1 pF units of LP1 and BP1 in the gap between them, the two
+tail_banks under the cores and bias_ref2 at the bottom.
+
+.. figure:: band4_layout.png
+   :alt: Drawn band4 filter
+
+   band4, two sos_cores on the bias2 macro, from the GDS that
+   ``make layout`` writes. Drawn layout, no corner applies.
+
+The size of each new cell and macro is given below, from the GDS, with
+the wiring capacitance that Magic extracts beyond the devices in the
+netlists of run B.
+
+==========  ==================  ==========  ========
+Cell        Size                Area        Wiring
+==========  ==================  ==========  ========
+bias_ref2   276.35 × 573.93 um  158606 um²  7381 fF
+bias2       432.65 × 622.03 um  269121 um²  8587 fF
+band4       644.00 × 764.21 um  492151 um²  10346 fF
+==========  ==================  ==========  ========
+
+The rows of run C on band4's own cells are listed below, on the extracted
+cells at the three corners. bias2_char sets each output pair of bias_ref2
+against the other, bias2_tails reads the tails of both banks with the tail
+pins held at 0.95 V, and trim2_char runs bias_ref2 at every code.
+
+======================  ======================================================  ======  =======  ========  ============  ====  ===========
+Row                     Condition                                               Least   Typical  Greatest  Limit         Unit  Bench
+======================  ======================================================  ======  =======  ========  ============  ====  ===========
+bias_ref2_ratio         IQ/IF of the first pair, 500 Hz setting                 1.0017  1.0039   1.0155    0.97 to 1.03        bias2_char
+bias_ref2_ratio2        IQ/IF of the second pair, 500 Hz setting                1.0017  1.0039   1.0155    0.97 to 1.03        bias2_char
+bias_ref2_pair_copy     second pair's sink over the first's, 500 Hz setting     0.9999  1.0000   1.0000    0.995 to 1.005      bias2_char
+bias_ref2_pair_copy_8k  second pair's sink over the first's, 8 kHz setting      1.0000  1.0000   1.0000    0.995 to 1.005      bias2_char
+trim2_monotonic         smallest trim step of both pairs, 500 Hz setting        0.8933  0.9521   0.9521    above 0       1/50  trim2_char
+trim2_monotonic_8k      smallest trim step of both pairs, 8 kHz setting         0.8773  0.9300   0.9300    above 0       1/50  trim2_char
+trim2_off_state         off switches at codes 0 and 15, fast_hot                –       –        0.0977    below 0.25    step  trim2_char
+bias2_ratio_a           IQ/IF from the pins to the first bank, 500 Hz setting   1.0030  1.0070   1.0224    0.97 to 1.03        bias2_tails
+bias2_ratio_a_8k        IQ/IF from the pins to the first bank, 8 kHz setting    1.0026  1.0043   1.0119    0.97 to 1.03        bias2_tails
+bias2_ratio_b           IQ/IF from the pins to the second bank, 500 Hz setting  1.0031  1.0069   1.0225    0.97 to 1.03        bias2_tails
+bias2_ratio_b_8k        IQ/IF from the pins to the second bank, 8 kHz setting   1.0026  1.0043   1.0119    0.97 to 1.03        bias2_tails
+band4_centre_500        band centre, 500 Hz setting, tt                         –       481.7    –         350 to 650    Hz    band4_centre
+======================  ======================================================  ======  =======  ========  ============  ====  ===========

@@ -28,6 +28,11 @@ SETTINGS = [("ac500", "500 Hz", "tab:blue"),
             ("ac2k",  "2 kHz",  "tab:orange"),
             ("ac8k",  "8 kHz",  "tab:green")]
 
+# band4 runs inside the datasheet run folder, the 2 kHz setting from its own
+BAND_SETTINGS = [("band4",    "band4_ac500", "500 Hz", "tab:blue"),
+                 ("band4_2k", "band4_ac2k",  "2 kHz",  "tab:orange"),
+                 ("band4",    "band4_ac8k",  "8 kHz",  "tab:green")]
+
 # records of runs outside CI, committed beside this script
 RECORDS       = os.path.dirname(os.path.abspath(__file__))
 QTRACK_RECORD = "qtrack.toml"
@@ -146,6 +151,30 @@ def response(root, folder):
                    fontsize=10)
     axes.legend(fontsize=8, ncol=3, loc="upper center")
     save(handle, folder, "datasheet_response.png")
+
+
+def band_response(root, folder):
+    handle, axes = figure()
+    lowest = 0.0
+    span = []
+    for run, bench, setting, color in BAND_SETTINGS:
+        path = bench_file(os.path.join(root, run), bench, "ac.dat")
+        frequency, band = read(path, ["frequency", "band_mag"])
+        positive(path, "frequency", frequency)
+        band_db = decibels(path, "band_mag", band)
+        axes.semilogx(frequency, band_db, color=color, label=f"{setting} setting")
+        lowest = min(lowest, band_db.min())
+        span += [frequency.min(), frequency.max()]
+
+    # The peaks stand 12 dB up, so the top is raised to clear the legend.
+    axes.set_xlim(min(span), max(span))
+    axes.set_ylim(max(lowest, -60.0) - 2, 25)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("|(BP \u2212 LP)/IN| (dB)")
+    axes.set_title(f"band4 band response, extracted, {CORNER}, 500 Hz, 2 kHz and 8 kHz settings",
+                   fontsize=10)
+    axes.legend(fontsize=8, ncol=3, loc="upper center")
+    save(handle, folder, "datasheet_band4.png")
 
 
 def noise(root, folder):
@@ -306,10 +335,15 @@ def trim_plot(root, folder):
 # Main
 # ----------------------------------------------------------------------------
 
+PLOTS = (response, noise, step, thd, psrr, qtrack, thd_amplitude, trim_plot, band_response)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from the sign-off runs.")
     parser.add_argument("root", nargs="?", default="build/datasheet")
     parser.add_argument("folder", nargs="?", default="doc")
+    parser.add_argument("--only", action="append", metavar="PLOT", choices=[plot.__name__ for plot in PLOTS],
+                        help="draw this plot alone, may be repeated")
     arguments = parser.parse_args()
 
     try:
@@ -317,7 +351,9 @@ def main():
             raise PlotError(f"run folder {arguments.root} not found")
         if not os.path.isdir(arguments.folder):
             raise PlotError(f"output folder {arguments.folder} not found")
-        for plot in (response, noise, step, thd, psrr, qtrack, thd_amplitude, trim_plot):
+        for plot in PLOTS:
+            if arguments.only and plot.__name__ not in arguments.only:
+                continue
             plot(arguments.root, arguments.folder)
     except PlotError as error:
         print(f"plots.py: error: {error}", file=sys.stderr)

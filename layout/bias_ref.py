@@ -31,29 +31,41 @@ TIE = 0.78
 # its vss end, and the fold joints meet on the right. A segment row holds a
 # group-3 segment on the left and one of the smaller groups on the right,
 # with their sources bridged across the split spines between them.
+# bias_ref2 adds the second pair's fixed strings and copies to the same
+# folded rows, so that they share the input strings' centroid just as the
+# first pair's do, and its cascode, segment and switch rows follow the first
+# pair's.
 
 SPINE_GAP = 2.0          # last cascode contact to the first spine
 SPINE_CLEAR = 2.0        # last spine to the right segments
 
 
-def bias_strings():
+def output_pairs(pairs):
+    """Net prefix of every output side, the first pair's f and q first."""
+    return [side + tag for tag in ("", "2")[:pairs] for side in "fq"]
+
+
+def bias_strings(pairs=1):
     """(name, drain, gate, count, width) of every bottom string, in row order."""
+    tags = ("", "2")[:pairs]
     groups = []
     for index in range(cells.BIAS["strings"]):
         for side in "fq":
             letter = chr(ord("a") + index)
             width = cells.BIAS[f"w_{side}"]
-            groups.append([(f"{side}in{letter}", f"{side}_gate", cells.BIAS["count"], width),
-                           (f"{side}out{letter}", f"{side}_mid", cells.FIXED_STRINGS[index], width)])
+            groups.append([(f"{side}in{letter}", f"{side}_gate", cells.BIAS["count"], width)]
+                          + [(f"{side}out{tag}{letter}", f"{side}{tag}_mid", cells.FIXED_STRINGS[index], width)
+                             for tag in tags])
         if index == 0:
-            groups.append([(f"{side}copy", f"{side}_copy", cells.COPY_STRINGS[0], cells.BIAS[f"w_{side}"])
-                           for side in "fq"])
+            groups.append([(f"{side}copy{tag}", f"{side}{tag}_copy", cells.COPY_STRINGS[0], cells.BIAS[f"w_{side}"])
+                           for side in "fq" for tag in tags])
     return [(name, drain, f"{name[0]}_gate", count, width) for group in groups for name, drain, count, width in group]
 
 
-def bias_rows():
+def bias_rows(pairs=1):
     """Every row as a list of pieces (count, left net, right net) with its gate."""
-    strings = bias_strings()
+    strings = bias_strings(pairs)
+    owns = output_pairs(pairs)
     longest = max((count + 1) // 2 for _, _, _, count, _ in strings)
     rows = [dict(kind="dummy", w=cells.BIAS["w_f"], l=cells.BIAS["l"], gate="vss", pad="left",
                  pieces=[(longest, "vss", "vss")])]
@@ -66,12 +78,13 @@ def bias_rows():
     rows.append(dict(rows[0]))
 
     # cascodes, source on the left
-    for side, source, drain, count in (("f", "f_mid", "f_sink", cells.BIAS["cascode_count"]),
-                                       ("f", "f_gate", "if_pin", cells.BIAS["cascode_count"]),
-                                       ("q", "q_gate", "iq_pin", cells.BIAS["cascode_count"]),
-                                       ("q", "q_mid", "q_sink", cells.BIAS["cascode_count"]),
-                                       ("f", "f_copy", "f_split", cells.COPY_CASCODE),
-                                       ("q", "q_copy", "q_split", cells.COPY_CASCODE)):
+    cascode = cells.BIAS["cascode_count"]
+    cascodes = [("f", "f_mid", "f_sink", cascode), ("f", "f_gate", "if_pin", cascode),
+                ("q", "q_gate", "iq_pin", cascode), ("q", "q_mid", "q_sink", cascode)]
+    if pairs == 2:
+        cascodes += [("f", "f2_mid", "f_sink2", cascode), ("q", "q2_mid", "q_sink2", cascode)]
+    cascodes += [(own[0], f"{own}_copy", f"{own}_split", cells.COPY_CASCODE) for own in owns]
+    for side, source, drain, count in cascodes:
         pin = "if_pin" if side == "f" else "iq_pin"
         rows.append(dict(kind="cascode", w=cells.BIAS[f"cascode_w_{side}"], l=cells.BIAS["cascode_l"],
                          gate=pin, pad="right", pieces=[(count, source, drain)]))
@@ -81,21 +94,23 @@ def bias_rows():
     count = cells.SEGMENT["count"]
     others = [str(bit) for bit in reversed(range(bits - 1)) for _ in range(2 ** bit)] + ["s"]
     for other in others:
-        for side in "fq":
+        for own in owns:
+            side = own[0]
             pin = "if_pin" if side == "f" else "iq_pin"
             rows.append(dict(kind="segment", w=cells.SEGMENT[f"w_{side}"], l=cells.SEGMENT["l"], gate=pin,
-                             pad="right", pieces=[(count, f"{side}_group{bits - 1}", f"{side}_split"),
-                                                  (count, f"{side}_split", f"{side}_group{other}")]))
+                             pad="right", pieces=[(count, f"{own}_group{bits - 1}", f"{own}_split"),
+                                                  (count, f"{own}_split", f"{own}_group{other}")]))
 
     # steering pairs and the spare switch, group on the left
     for bit in reversed(range(bits)):
-        for side in "fq":
-            for rail, gate in ((f"{side}_sink", f"trim{bit}"), ("vdd", f"trimb{bit}")):
+        for own in owns:
+            sink = f"{own[0]}_sink{own[1:]}"
+            for rail, gate in ((sink, f"trim{bit}"), ("vdd", f"trimb{bit}")):
                 rows.append(dict(kind="switch", w=cells.SWITCH["w"], l=cells.SWITCH["l"], gate=gate,
-                                 pad="right", pieces=[(1, f"{side}_group{bit}", rail)]))
-    for side in "fq":
+                                 pad="right", pieces=[(1, f"{own}_group{bit}", rail)]))
+    for own in owns:
         rows.append(dict(kind="switch", w=cells.SWITCH["w"], l=cells.SWITCH["l"], gate="vdd", pad="right",
-                         pieces=[(1, f"{side}_groups", "vdd")]))
+                         pieces=[(1, f"{own}_groups", "vdd")]))
     return rows
 
 
@@ -112,9 +127,9 @@ def stub(sheet, x_from, x_to, y):
     sheet.box("Metal1", x_from, y - STUB / 2, x_to, y + STUB / 2)
 
 
-def bias_ref(layout):
-    sheet = Sheet(layout, "bias_ref")
-    rows = bias_rows()
+def bias_ref(layout, name="bias_ref", pairs=1):
+    sheet = Sheet(layout, name)
+    rows = bias_rows(pairs)
     units = {}
     for row in rows:
         key = (row["w"], row["l"])
@@ -127,7 +142,9 @@ def bias_ref(layout):
     right_edge = max(row["unit"].end + row["pieces"][0][0] * row["unit"].abut for row in long_rows)
     spine_base = max(row["unit"].end + row["pieces"][0][0] * row["unit"].abut
                      for row in rows if row["kind"] == "cascode") + SPINE_GAP
-    spines = {"f_split": spine_base, "q_split": spine_base + TRACK_PITCH}
+    owns = output_pairs(pairs)
+    spines = {f"{own}_split": spine_base + k * TRACK_PITCH for k, own in enumerate(owns)}
+    last_spine = max(spines.values())
 
     # rows, each above a channel that holds a tie strip and the row's gate bar
     ties = []
@@ -148,7 +165,7 @@ def bias_ref(layout):
             x = 0.0
             if index > 0:
                 x = snap(right_edge - unit.end - count * unit.abut)
-                assert x + unit.end > spines["q_split"] + SPINE_CLEAR, "right segments overlap the spines"
+                assert x + unit.end > last_spine + SPINE_CLEAR, "right segments overlap the spines"
             placed.append((device_row(sheet, unit, count, x, y), left_net, right_net))
         first, last = placed[0][0], placed[-1][0]
 
@@ -219,8 +236,10 @@ def bias_ref(layout):
         sheet.box("Metal3", x0, level - TRACK / 2, x1, level + TRACK / 2)
 
     # Metal2 tracks, ports labelled on them
-    ports = subckt_ports(cells.bias_ref())
+    ports = subckt_ports(cells.bias_ref(name, pairs))
+    sinks = [port for port in ports if "_sink" in port]
     labelled = set()
+    sheet.tracks, sheet.vias = {}, {}
     for (net, side), ys in taps.items():
         x = tracks[(net, side)]
 
@@ -235,9 +254,11 @@ def bias_ref(layout):
         low, high = min(ys) - 0.4, max(ys) + 0.4
         if net in bridge:
             high = max(high, bridge[net] + 0.4)
-        if net in ("f_sink", "q_sink"):
+        if net in sinks:
             low, high = low - 1.0, high + 1.0
         sheet.box("Metal2", x - TRACK / 2, low, x + TRACK / 2, high)
+        sheet.tracks[(net, side)] = (x, low, high)
+        sheet.vias[(net, side)] = vias
         if net in ports and net not in labelled:
             sheet.label("Metal2", net, x, (low + high) / 2)
             labelled.add(net)
@@ -257,3 +278,6 @@ def bias_ref(layout):
     assert labelled == set(ports), f"unlabelled ports: {set(ports) - labelled}"
     return sheet
 
+
+def bias_ref2(layout):
+    return bias_ref(layout, "bias_ref2", pairs=2)

@@ -26,10 +26,13 @@ DRAWERS = {
     "wide_ota":   "wide_ota",
     "wide_ota_q": "wide_ota",
     "bias_ref":   "bias_ref",
+    "bias_ref2":  "bias_ref",
     "tail_bank":  "tail_bank",
     "node_cap":   "node_cap",
     "sos_core":   "sos_core",
     "bias":       "bias",
+    "bias2":      "bias2",
+    "band4":      "band4",
     "digsos":     "digsos",
 }
 

@@ -6,6 +6,7 @@
 # Run with the kit's Python after make layout:
 #   $PYTHON_EXE layout/picture.py doc/core_layout.png
 #   $PYTHON_EXE layout/picture.py doc/digsos_layout.png digsos
+#   $PYTHON_EXE layout/picture.py doc/band4_layout.png band4
 
 import os
 import pathlib

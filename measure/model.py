@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from measure import ac, data, fit, noise, spectrum
+from measure import ac, band, data, fit, noise, spectrum
 from measure.runs import command_base, folder, simulate, table, write
 
 SETTINGS   = {"500": ("if_500", "iq_500", 500.0),
@@ -141,10 +141,53 @@ def errors(model, transistor):
     return figures
 
 
+# ----------------------------------------------------------------------------
+# Band filter
+# ----------------------------------------------------------------------------
+
+def band_response(path):
+    frequency, band_mag, _ = table(os.path.join(path, "ac.dat"), ["frequency", "band_mag", "lp_mag"])
+    return band.measure(frequency, band_mag)
+
+
+def band4(base, root):
+    # two model sections in cascade against the transistor band4
+    figures = {}
+    for tag in COMPARED:
+        path = folder(base, f"char_{tag}")
+        write(path, "setting.spice", setting_lines(tag))
+        simulate(path, "model/char.sp", root)
+        parameters = characterise(path, SETTINGS[tag][2])
+
+        model_path = folder(base, f"band4_model_{tag}")
+        write(model_path, "parameters.spice", model_lines(tag, parameters))
+        simulate(model_path, "model/band4.sp", root)
+        model = band_response(model_path)
+
+        path = folder(base, f"band4_transistor_{tag}")
+        write(path, "setting.spice", setting_lines(tag))
+        simulate(path, "model/band4_transistor.sp", root)
+        transistor = band_response(path)
+
+        figures[f"centre_{tag}_hz"] = model["centre_hz"]
+        figures[f"centre_transistor_{tag}_hz"] = transistor["centre_hz"]
+        figures[f"peak_{tag}"] = model["peak_gain"]
+        figures[f"peak_transistor_{tag}"] = transistor["peak_gain"]
+        figures[f"centre_error_{tag}_pct"] = 100 * (model["centre_hz"] / transistor["centre_hz"] - 1)
+        figures[f"peak_error_{tag}_pct"] = 100 * (model["peak_gain"] / transistor["peak_gain"] - 1)
+    figures["centre_error_pct"] = fit.largest([figures[f"centre_error_{tag}_pct"] for tag in COMPARED])
+    figures["peak_error_pct"] = fit.largest([figures[f"peak_error_{tag}_pct"] for tag in COMPARED])
+    return figures
+
+
 def main(arguments):
-    options = data.parser().parse_args(arguments)
+    parser = data.parser()
+    parser.add_argument("--band4", action="store_true")
+    options = parser.parse_args(arguments)
     base = command_base(options.file)
     root = os.getcwd()
+    if options.band4:
+        return band4(base, root)
     figures = {}
     model, transistor = {}, {}
 

@@ -5,7 +5,7 @@
 import os
 import re
 
-from measure import ac, data
+from measure import ac, band, data
 from measure.runs import command_base, folder, simulate, table, write
 
 CODES       = 16
@@ -16,6 +16,12 @@ SEARCHED    = "500"
 SETTINGS    = {"500": ("if_500", "iq_500", 500.0),
                "8k":  ("if_8k", "iq_8k", 8000.0)}
 ENDS        = (0, CODES - 1)
+
+# The band filter is trimmed by its centre frequency. Its Q at the code ends
+# is the sections' own, which digsos holds, so those runs are left out.
+#                           deck                         aimed        name      at the ends
+FILTERS     = {"section": ("benches/trim_ac.sp",       "f0_hz",     "f0",     "q"),
+               "band4":   ("benches/band4_trim_ac.sp", "centre_hz", "centre", None)}
 
 # The law steps f0 by 1.7 to 2.3 %, so a step under a tenth of that is taken
 # as a dead DAC bit rather than a small step.
@@ -119,11 +125,21 @@ def response(path):
     return ac.measure(frequency, bandpass)
 
 
+def band_response(path):
+    frequency, band_mag, _ = table(os.path.join(path, "ac.dat"), ["frequency", "band_mag", "lp_mag"])
+    return band.measure(frequency, band_mag)
+
+
+RESPONSES = {"section": response, "band4": band_response}
+
+
 class Runner:
-    def __init__(self, base, root, header):
+    def __init__(self, base, root, header, deck=DECK, measure=response):
         self.base = base
         self.root = root
         self.header = header
+        self.deck = deck
+        self.measure = measure
         self.done = {}
         self.count = 0
 
@@ -138,9 +154,9 @@ class Runner:
             os.remove(link)
             write(path, "header.spice", [self.header.rstrip("\n")])
         write(path, "setting.spice", setting_lines(tag, code))
-        simulate(path, DECK, self.root)
+        simulate(path, self.deck, self.root)
         self.count += 1
-        self.done[tag, code, condition] = response(path)
+        self.done[tag, code, condition] = self.measure(path)
         return self.done[tag, code, condition]
 
 
@@ -149,18 +165,21 @@ class Runner:
 # ----------------------------------------------------------------------------
 
 def main(arguments):
-    options = data.parser().parse_args(arguments)
+    parser = data.parser()
+    parser.add_argument("--filter", choices=sorted(FILTERS), default="section")
+    options = parser.parse_args(arguments)
+    deck, aimed, name, at_ends = FILTERS[options.filter]
     base = command_base(options.file)
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         original = handle.read()
     trimmed = trim_header(original)
-    runner = Runner(base, os.getcwd(), trimmed)
+    runner = Runner(base, os.getcwd(), trimmed, deck, RESPONSES[options.filter])
 
     # search at 27 C and 1.2 V
     # The search measures every setting at the kept code, so the f0 below
     # comes from the runs it made.
     def measured(tag):
-        return lambda code: runner.run(tag, code, "trim")["f0_hz"]
+        return lambda code: runner.run(tag, code, "trim")[aimed]
 
     held = [(measured(tag), SETTINGS[tag][2]) for tag in SETTINGS if tag != SEARCHED]
     code, _ = search(measured(SEARCHED), SETTINGS[SEARCHED][2], held=held)
@@ -174,19 +193,18 @@ def main(arguments):
         if trimmed == original:
             f0_own[tag] = f0_trim[tag]
         else:
-            f0_own[tag] = runner.run(tag, code, "own")["f0_hz"]
-        for end in ENDS:
-            q_own[tag, end] = runner.run(tag, end, "own")["q"]
+            f0_own[tag] = runner.run(tag, code, "own")[aimed]
+        for end in ENDS if at_ends else ():
+            q_own[tag, end] = runner.run(tag, end, "own")[at_ends]
 
     figures = {"code": code, "ac_runs": searched}
     for tag in SETTINGS:
         nominal = SETTINGS[tag][2]
-        figures[f"f0_error_{tag}_pct"] = 100 * (f0_trim[tag] / nominal - 1)
+        figures[f"{name}_error_{tag}_pct"] = 100 * (f0_trim[tag] / nominal - 1)
     for tag in SETTINGS:
         figures[f"drift_{tag}_pct"] = 100 * (f0_own[tag] / f0_trim[tag] - 1)
-    for tag in SETTINGS:
-        for end in ENDS:
-            figures[f"q_{tag}_c{end}"] = q_own[tag, end]
+    for tag, end in q_own:
+        figures[f"{at_ends}_{tag}_c{end}"] = q_own[tag, end]
     return figures
 
 

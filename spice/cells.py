@@ -109,6 +109,11 @@ SECOND_PAIR_NOTE = [
     "* current 1:1. digsos keeps the one-pair leaf: a second pair steered to a",
     "* dump at vdd would draw another IF + IQ from the supply, about 0.1 uW at",
     "* the 8 kHz setting, in a section that has no use for it.",
+    "* The input diodes also carry the gate current of the second pair's",
+    "* bottom devices, so both pairs copy lower than bias_ref's one pair, by",
+    "* 1.1 % at tt on both settings, 0.4 % at slow_cold, and 1.7 % and 3.7 % at",
+    "* fast_hot on the 500 Hz and 8 kHz settings. The trim takes this up at 27 C,",
+    "* and IQ/IF moves by less than 0.5 %.",
 ]
 
 CONTROL_NOTE = [

@@ -14,6 +14,7 @@ import pytest
 from conftest import ROOT, inputs
 
 CONFIGURATION = ROOT / "signoff" / "digsos.toml"
+BAND_CONFIGURATION = ROOT / "signoff" / "band4.toml"
 
 # kit devices and their port counts
 KIT_DEVICES = {
@@ -32,8 +33,8 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "
 # Configuration
 # ----------------------------------------------------------------------------
 
-def configuration():
-    with open(CONFIGURATION, "rb") as handle:
+def configuration(path=CONFIGURATION):
+    with open(path, "rb") as handle:
         result = tomllib.load(handle)
     include = result.get("include", [])
     for name in [include] if isinstance(include, str) else include:
@@ -45,18 +46,23 @@ def configuration():
 
 
 CONFIG = configuration()
-BENCHES = CONFIG.get("bench", [])
+BAND_CONFIG = configuration(BAND_CONFIGURATION)
+BENCHES = CONFIG.get("bench", []) + BAND_CONFIG.get("bench", [])
 DECKS = [bench for bench in BENCHES if "command" not in bench]
 COMMANDS = [bench for bench in BENCHES if "command" in bench]
 POSTED = [bench for bench in BENCHES if "post" in bench]
 NOISE = [bench for bench in POSTED if "measure.noise" in bench["post"].split()]
-ROWS = [row for row in CONFIG.get("spec", []) if row["figure"].split(".")[0] in {bench["name"] for bench in POSTED}]
+ROWS = [row for row in CONFIG.get("spec", []) + BAND_CONFIG.get("spec", []) if row["figure"].split(".")[0] in {bench["name"] for bench in POSTED}]
 
 
 def library_schematics():
-    library = CONFIG["library"]
-    overrides = {cell["name"]: cell["schematic"] for cell in CONFIG.get("cell", []) if "schematic" in cell}
-    return {cell: overrides.get(cell, library["schematic"].format(cell=cell)) for cell in library["cells"]}
+    schematics = {}
+    for config in (CONFIG, BAND_CONFIG):
+        library = config["library"]
+        overrides = {cell["name"]: cell["schematic"] for cell in config.get("cell", []) if "schematic" in cell}
+        schematics.update({cell: overrides.get(cell, library["schematic"].format(cell=cell))
+                           for cell in library["cells"]})
+    return schematics
 
 
 # ----------------------------------------------------------------------------
@@ -215,6 +221,12 @@ def test_model_decks_take_the_corner(deck):
 def test_model_bench_lists_every_leaf_cell():
     (bench,) = [bench for bench in COMMANDS if bench["name"] == "model"]
     assert sorted(bench["cell"]) == sorted(CONFIG["library"]["cells"])
+
+
+@pytest.mark.parametrize("bench", BAND_CONFIG.get("bench", []), ids=lambda bench: bench["name"])
+def test_band4_command_bench_lists_every_cell(bench):
+    if "command" in bench:
+        assert sorted(bench["cell"]) == sorted(BAND_CONFIG["library"]["cells"])
 
 
 @pytest.mark.parametrize("bench", POSTED, ids=lambda bench: bench["name"])

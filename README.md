@@ -48,6 +48,35 @@ common-centroid row. The mirror poles of each OTA add phase lag, which raises Q,
 below the ideal 1.5. In the drawing, bias_ref and tail_bank make up the bias macro, and the three OTAs
 with their node capacitors make up sos_core, whose tail pins the bias macro feeds.
 
+### Fourth-order band filter
+
+band4 is a fourth-order band filter of two sections in cascade. IN drives the first sos_core, whose LP1
+drives the second. LP and BP are the second section's outputs, and the band output is BP − LP, so the band
+response is the first section's lowpass times the second's bandpass. One bias macro, bias2, serves both
+sections: bias_ref2 is bias_ref with a second 1:1 pair of f_sink and q_sink outputs, and each pair feeds an
+unchanged tail_bank of its own. Both pairs share the pins and the trim code, so band4 takes the section's
+settings and trim law. 1 pF of cap_cmim on LP1 and on BP1 gives the first section the output loads with
+which the section was signed off.
+
+```
+                 trim3..0, trimb3..0, one code for both
+                             │
+                             ▼
+   IF ──►┌───────────┐ f_sink, q_sink   ┌───────────┐ tails a ──► sos_core 1
+   IQ ──►│ bias_ref2 │─────────────────►│ tail_bank │
+         │           │ f_sink2, q_sink2 ├───────────┤ tails b ──► sos_core 2
+         └───────────┘─────────────────►│ tail_bank │
+                        bias2           └───────────┘
+
+   IN ──►┌────────────┐ LP1  ┌────────────┐──► LP
+         │ sos_core 1 │──┬──►│ sos_core 2 │
+         └─────┬──────┘  │   └────────────┘──► BP       band output BP − LP
+               │ BP1     │ LP1
+             1 pF      1 pF
+               │         │
+              VSS       VSS
+```
+
 ## 2. Results
 
 The table below gives the worst figure of each row over the three corners of the sign-off (tt;
@@ -139,10 +168,13 @@ doc/core_layout.png, made by layout/picture.py). Their sizes are given in the ta
 | sos_core, macro | 302.0 × 130.2 um | 39314 um² | 820 fF |
 | bias, macro | 231.6 × 378.4 um | 87625 um² | 4390 fF |
 | digsos, the section | 302.0 × 520.6 um | 157224 um² | 5248 fF |
+| bias_ref2, with two output pairs | 276.4 × 573.9 um | 158606 um² | 7381 fF |
+| bias2, macro of band4 | 432.7 × 622.0 um | 269121 um² | 8587 fF |
+| band4, the band filter | 644.0 × 764.2 um | 492151 um² | 10346 fF |
 
 Sizes and wiring come from the extracted netlists of `signoff run signoff/core.toml`. A macro's wiring
 holds that of the leaves inside it, and the paths between the blocks of digsos add 28 fF to BP, 19 fF to
-LP and about 10 fF to each tail (doc/design_notes.rst, section 15.2).
+LP and about 10 fF to each tail (DIGSOS design notes, section 15.2).
 
 signoff/core.toml also holds trim_char on the extracted bias_ref alone: k at every code, the smallest step (0.91 of
 the nominal 1/50 at worst, so every code raises k) and the off-state error at fast_hot (0.093 of a step,
@@ -171,6 +203,53 @@ with the targets that `make records` runs, and their last runs add up to 210.6 c
 
 The split of the Q spread and the model against the transistors at two crossings are recorded there too,
 from runs that `make records` does not repeat.
+
+### Band filter, band4
+
+band4 is signed off by its own configuration, `signoff run signoff/band4.toml`, on the netlist that Magic
+extracted from the drawn band4, at the three corners of the section with no mismatch. The table gives the
+worst figure of each row over the corners. The run ends in SIGNOFF PASS, with every row met at every corner
+and its planted fault (band4_tap, the second section fed from BP1) caught by skirt_high_8k. The shape rows'
+bounds are derived in the DIGSOS design notes, section "Fourth-order band filter", and the DIGSOS datasheet,
+section 12, gives every figure.
+
+| Row | Limit | Worst | Corner | Testbench | From |
+|-----|-------|-------|--------|-----------|------|
+| centre_500 | 350 to 650 Hz, no trim | 463.2 Hz | fast_hot | band4_ac500 | extracted |
+| centre_8k | 5.6 to 10.4 kHz, no trim | 6934 Hz | fast_hot | band4_ac8k | extracted |
+| peak_500 | 3.77 to 4.67 | 4.149 to 4.230 | tt, slow_cold | band4_ac500 | extracted |
+| peak_8k | 3.22 to 4.85 | 3.590 to 4.350 | slow_cold, fast_hot | band4_ac8k | extracted |
+| band_500 | 0.300 to 0.326 | 0.3131 to 0.3167 | fast_hot, tt | band4_ac500 | extracted |
+| band_8k | 0.287 to 0.344 | 0.2976 to 0.3346 | fast_hot, slow_cold | band4_ac8k | extracted |
+| skirt_low_500 | 22.9 to 24.6 dB | 23.81 to 23.99 dB | tt, slow_cold | band4_ac500 | extracted |
+| skirt_low_8k | 21.7 to 24.9 dB | 22.69 to 24.28 dB | slow_cold, fast_hot | band4_ac8k | extracted |
+| skirt_high_500 | at least 45.8 dB | 47.99 dB | tt | band4_ac500 | extracted |
+| skirt_high_8k | at least 44.4 dB | 51.23 dB | slow_cold | band4_ac8k | extracted |
+| noise_band | at most 292 uVrms | 237.0 uVrms | fast_hot | band4_noise8k | extracted |
+| thd_lp | at most −40 dBc, 20 mVpp | −77.4 dBc | fast_hot | band4_thd2k | extracted |
+| power | at most 1 uW | 0.764 uW | tt | band4_power8k | extracted |
+| stability_500 | at most 1 mV | 0.119 mV | fast_hot | band4_step500 | extracted |
+| trim_centre_500 | ±2 % at 27 C after trim | −1.46 % | slow_cold | trim | extracted |
+| trim_centre_8k | ±2 % at 27 C, code held | −1.09 % | fast_hot | trim | extracted |
+
+The trim keeps code 9 at tt, 14 at slow_cold and 6 at fast_hot, two to three codes above the section's,
+because the band centre sits about 3 % below the sections' f0 and bias_ref2 copies slightly low. Two records
+on band4 are made outside CI on the extracted band4 at the three corners. `make band4model` sets two model
+sections in cascade against band4 into doc/band4_model.toml, and the model's band centre lies within −0.6 to
++4.1 % of the transistors' and its peak gain within −6.5 to +0.6 %, the largest differences being at
+slow_cold on the 500 Hz setting. `make band4mismatch` runs band4_step500 under 30 samples of mismatch into
+doc/band4_mismatch.toml. Every sample that printed a figure settles (at most 0.394 mV against 1 mV), and
+three samples at slow_cold gave no figure, because their operating point falls back to ngspice's transient
+one, which drops the initial condition of the 0.4 V start. They stand in signoff/pending
+(band4_step_mismatch). No row takes the step under mismatch. `make band4sections` measures each section inside band4 into
+doc/band4_sections.toml, the record behind the shape rows' bounds.
+
+band4 is drawn as one macro: the two sos_cores side by side over bias2, with the 1 pF loads in the gap
+between them, the two tail banks under the cores and bias_ref2 at the bottom (doc/band4_layout.png, made by
+layout/picture.py). Its cells are in `signoff run signoff/core.toml` beside the section's, with DRC, LVS,
+extraction and the row band4_centre_500.
+
+![Drawn band filter, band4](doc/band4_layout.png)
 
 ## 3. Pins
 
@@ -244,7 +323,8 @@ bash .ci/setup && make sim
 make test
 ```
 
-`make BENCH CORNER=NAME` runs one testbench at one corner, for example `make ac500 CORNER=fast_hot`.
+`make BENCH CORNER=NAME` runs one testbench at one corner, for example `make ac500 CORNER=fast_hot`, and
+the band filter's benches run the same way, for example `make band4_ac8k CORNER=tt`.
 `make layout` draws the core into build/layout/ and `make model` compiles model/ota.va into
 build/model/ota.osdi. `make logic` runs trim_ctrl's testbench, `make cosim` compiles the register for
 d_cosim, and `make flow` takes it through the OpenROAD flow into build/flow/ and checks the final netlist
@@ -252,25 +332,29 @@ against the RTL. The records outside CI are `make margin`, `make widthterm`, `ma
 `make psrrcorners`, `make crossings`, `make trimcrossings`, `make powercodes`, `make commonmode`,
 `make qlimit`, `make qlimit8k`, `make codeends`, `make startups` and `make outputload`, on the schematic
 unless `VIEW=` is given, and `make modelcrossings`, `make qtrack` and `make thdsweep` on the drawn cells.
+`make band4sections`, `make band4mismatch` and `make band4model` are band4's records, on the drawn band4.
 `make records` runs the datasheet's records one after another on the drawn section and then sums the
-core-minutes of their runs with sweeps/citime.py. `make pins` runs the section with either bias pin open. `make datasheet` runs the testbenches at tt and
-draws the datasheet's curves with doc/plots.py. `make trimcrossings` also writes doc/trim_record.toml, from
-which doc/plots.py draws f0 before and after trim.
+core-minutes of their runs with sweeps/citime.py. `make pins` runs the section with either bias pin open.
+`make datasheet` runs the testbenches at tt, with band4's response at its three settings, and draws the
+datasheet's curves with doc/plots.py. `make trimcrossings` also writes doc/trim_record.toml, from which
+doc/plots.py draws f0 before and after trim.
 
 ## 6. Sign-off
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists each
 row not met with its best figure and each part not built yet. CI runs `make test` and fails on SIGNOFF
-FAIL, so a row that was met and is missed fails CI. Both configurations end in SIGNOFF PASS:
+FAIL, so a row that was met and is missed fails CI. All three configurations end in SIGNOFF PASS:
 signoff/core.toml with its planted layout faults caught by LVS (cap_contact, one capacitor unit of
-node_cap left floating, and bp_open, one path of the BP run in sos_core left out), and signoff/digsos.toml with every row met
+node_cap left floating, and bp_open, one path of the BP run in sos_core left out), signoff/digsos.toml with every row met
 at every corner and its planted faults caught (otaq_swapped, the inputs of OTAQ swapped in sos_core's netlist
 and drawing alike, by q_8k, tail_ratio by model_q_500, and
 trim_bus, a code bus reversed inside trim_ctrl, by logic_failures and, with the register compiled again
-for d_cosim, by interface_order). signoff/pending holds the fourth-order band filter, which is later
-work, and trim_mismatch_bound, the bound that the trim search gives under mismatch on the drawn section
-(2.11 % against 2 %, a record outside CI that no row takes). The OpenROAD flow's own `make lvs` does not run on ihp-sg13g2, so the flow bench runs the
+for d_cosim, by interface_order), and signoff/band4.toml with every row met at every corner and its
+planted fault band4_tap, the second section fed from BP1, caught by skirt_high_8k. signoff/pending holds
+two records outside CI that no row takes: trim_mismatch_bound, the bound that the trim search gives under
+mismatch on the drawn section (2.11 % against 2 %), and band4_step_mismatch, three samples of band4's step
+under mismatch at slow_cold that print no figure. The OpenROAD flow's own `make lvs` does not run on ihp-sg13g2, so the flow bench runs the
 platform's KLayout LVS deck on the routed trim_ctrl itself (flow/lvs.py, row flow_lvs), beside eqy of the
 final netlist against the RTL (row flow_equivalent).
 
@@ -302,3 +386,27 @@ The repository is laid out as follows.
 | tests/ | pytest tests of the measurement and rule scripts and netlists, test inputs, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the open list |
 | doc/ | datasheet, design review, design notes, the plot script and its PNGs, and the layout pictures |
+
+The band filter adds the files below.
+
+| Path | Contents |
+|------|----------|
+| spice/bias_ref2.spice | bias_ref with a second 1:1 pair of trimmed outputs, typed out by cells.py |
+| spice/bias2.spice | band4's bias macro, bias_ref2 with two tail_banks |
+| spice/band4.spice | two sos_cores in cascade on bias2, with 1 pF on LP1 and BP1 |
+| layout/bias2.py, layout/band4.py | the drawn bias2 and band4 macros |
+| benches/band4_*.sp | band4's testbenches (ac500, ac8k, thd2k, noise8k, power8k, step500), the trim bench's AC deck and band4_centre of signoff/core.toml |
+| benches/band4_section.spice | the band4 fixture shared by its testbenches |
+| benches/bias2_*.sp | bias2_char and bias2_tails, the copies of both output pairs and the tails through bias2 |
+| benches/trim2_char.sp | trim law of both output pairs of bias_ref2 |
+| measure/band.py | band centre, peak gain, −3 dB band and skirts from (BP − LP)/IN |
+| measure/sections.py | each section's f0, Q and peak shortfall inside band4 |
+| model/band4*.sp* | the model band filter of two tanh-OTA sections and the decks that set it against band4 |
+| sweeps/band4*.py | band4records.py, which writes the band4 records, and band4bounds.py, which derives the shape rows' bounds |
+| sweeps/band4model.toml | configuration of band4's records and of its 2 kHz response |
+| sweeps/band4_sections*.sp | each section's response inside band4, 500 Hz and 8 kHz settings |
+| sweeps/band4_ac2k.sp | band4's response on the 2 kHz setting, for the datasheet's plot |
+| sweeps/band4_step500_iq.sp | band4_step500 at raised IQ, the case that its time step and intervals must fail |
+| signoff/band4.toml | band4's sign-off configuration |
+| doc/band4_*.toml | band4's records: sections, step under mismatch, model against the transistors |
+| doc/band4_layout.png, doc/datasheet_band4.png | the drawn band4 and its response at the three settings |

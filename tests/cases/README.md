@@ -38,3 +38,14 @@ The admittance cases are the model characterisation's inp.dat, inn.dat and go.da
 | admittance_inn.dat      | susceptance of each OTA with inn driven                        |
 | admittance_go.dat       | output conductance and susceptance of each OTA                 |
 | admittance_garbled.dat  | admittance_inp.dat with a letter O inside a number on line 16  |
+
+The band cases are AC runs of band4 on the 500 Hz setting at tt on the schematic, made before the 1 pF on BP1 was added, in the layout of the band4 benches' ac.dat. band_tap.dat comes from the same run with the band4_tap fault applied. Each broken case is band_good.dat with a single fault and must stop the band script with one line on stderr and no figure.
+
+| File               | Content                                                        |
+|--------------------|----------------------------------------------------------------|
+| band_good.dat      | band4 on the 500 Hz setting, centre near 500 Hz, peak near 4.8 |
+| band_tap.dat       | the same with the second section fed from BP1, shallow skirt   |
+| band_garbled.dat   | a letter O inside a number on line 40                          |
+| band_no_band.dat   | bp_mag in place of band_mag                                    |
+| band_short.dat     | sweep cut at 1.5 kHz, short of four times the centre           |
+| band_truncated.dat | last line cut short                                            |
