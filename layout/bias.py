@@ -92,18 +92,22 @@ def bias(layout):
     for k in range(3):
         sheet.via("Metal1", "Metal4", BANK_X + RAIL_END - 10.0 + 4.0 * k, rail, columns=4)
     sheet.label("Metal4", "vdd", x, TOP - 0.3)
+    bottom_pins(sheet, TRACKS, TRIM_X)
+    return sheet
 
-    # bottom pins
+
+def bottom_pins(sheet, tracks, first):
+    half = TRACK / 2
     for net, pin in (("if_pin", "if"), ("iq_pin", "iq")):
-        x, low, _ = TRACKS[net]
+        x, low, _ = tracks[net]
         sheet.box("Metal2", x - half, BOTTOM, x + half, low + TRACK)
         sheet.label("Metal2", pin, x, BOTTOM + 0.3)
 
     # Each trim line drops on its own track, then jogs left on Metal3 into
-    # subckt order below the bridged tracks.
+    # subckt order below the bridged tracks, from x = first.
     for k, net in enumerate(TRIMS):
-        source, low, _ = TRACKS[net]
-        target = TRIM_X + PITCH * k
+        source, low, _ = tracks[net]
+        target = first + PITCH * k
         y = JOG_Y + PITCH * k
         sheet.box("Metal2", source - half, y, source + half, low + TRACK)
         sheet.via("Metal2", "Metal3", source, y)
@@ -111,4 +115,3 @@ def bias(layout):
         sheet.via("Metal2", "Metal3", target, y)
         sheet.box("Metal2", target - half, BOTTOM, target + half, y)
         sheet.label("Metal2", net, target, BOTTOM + 0.3)
-    return sheet

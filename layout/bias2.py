@@ -3,6 +3,7 @@
 # bias2.py                  band4 bias macro, two tail banks
 # ============================================================================
 
+from bias import bottom_pins
 from bias_ref import bias_ref2
 from place import Sheet
 from tail_bank import tail_bank
@@ -101,23 +102,6 @@ def bias2(layout):
         sheet.via("Metal1", "Metal4", BANK_B_X + RAIL_START + 2.0 + 4.0 * k, rail, columns=4)
     sheet.label("Metal4", "vdd", x, top - 0.3)
 
-    # bottom pins
-    for net, pin in (("if_pin", "if"), ("iq_pin", "iq")):
-        x, low, _ = tracks[net]
-        sheet.box("Metal2", x - half, BOTTOM, x + half, low + TRACK)
-        sheet.label("Metal2", pin, x, BOTTOM + 0.3)
-
-    # Each trim line drops on its own track, then jogs left on Metal3 into
-    # subckt order below the bridged tracks, which start past q_sink2.
-    first = tracks["q_sink2"][0] + PITCH
-    for k, net in enumerate(TRIMS):
-        source, low, _ = tracks[net]
-        target = first + PITCH * k
-        y = JOG_Y + PITCH * k
-        sheet.box("Metal2", source - half, y, source + half, low + TRACK)
-        sheet.via("Metal2", "Metal3", source, y)
-        sheet.box("Metal3", target, y - half, source, y + half)
-        sheet.via("Metal2", "Metal3", target, y)
-        sheet.box("Metal2", target - half, BOTTOM, target + half, y)
-        sheet.label("Metal2", net, target, BOTTOM + 0.3)
+    # bottom pins, the trim pins past q_sink2's track
+    bottom_pins(sheet, tracks, tracks["q_sink2"][0] + PITCH)
     return sheet

@@ -2,11 +2,11 @@
 # band.py                   band filter centre, peak, band and skirts
 # ============================================================================
 
+import os
+
 import numpy as np
 
 from measure import ac, data
-
-HALF_POWER_DB = 10 * np.log10(2)
 
 # The skirts are read at a quarter and four times the measured centre
 # frequency, not at the sections' f0 or the setting's nominal one. The centre
@@ -17,29 +17,8 @@ SKIRT = 4.0
 
 
 def measure(frequency, band):
-    if np.any(frequency <= 0) or np.any(band <= 0):
-        raise data.MeasureError("frequency and band_mag must be positive")
-    decade = np.log10(frequency)
-    level = 20 * np.log10(band)
-
-    # peak, parabola in log f
-    top = int(np.argmax(level))
-    if top in (0, len(level) - 1):
-        raise data.MeasureError(f"band peak at the end of the sweep ({frequency[top]:g} Hz)")
-    curve = np.polyfit(decade[top - 1:top + 2], level[top - 1:top + 2], 2)
-    if curve[0] >= 0:
-        raise data.MeasureError(f"band peak near {frequency[top]:g} Hz is flat")
-    centre = -curve[1] / (2 * curve[0])
-    peak = np.polyval(curve, centre)
-
-    # half-power points
-    edge = peak - HALF_POWER_DB
-    below = np.flatnonzero(level[:top] < edge)
-    above = top + 1 + np.flatnonzero(level[top + 1:] < edge)
-    if not below.size or not above.size:
-        raise data.MeasureError("a -3 dB point of the band lies outside the sweep")
-    low = 10 ** ac.interpolate(decade, level, edge, below[-1], below[-1] + 1)
-    high = 10 ** ac.interpolate(decade, level, edge, above[0] - 1, above[0])
+    found = ac.peak(frequency, band, "band", "band_mag")
+    decade, level, centre, peak = found["decade"], found["level"], found["centre"], found["peak"]
 
     # skirts, linear in log f between points
     skirts = {}
@@ -49,11 +28,12 @@ def measure(frequency, band):
         skirts[name] = peak - float(np.interp(point, decade, level))
 
     # a second peak or a shoulder above the half-power level is no band
-    outside = np.concatenate((level[:below[-1] + 1], level[above[0]:]))
-    if np.any(outside >= edge):
+    outside = np.concatenate((level[:found["below"] + 1], level[found["above"]:]))
+    if np.any(outside >= found["edge"]):
         raise data.MeasureError("the band rises above its -3 dB level again outside its band")
 
     f_centre = 10 ** centre
+    low, high = 10 ** found["low"], 10 ** found["high"]
     return {"centre_hz": f_centre,
             "peak_gain": 10 ** (peak / 20),
             "band_hz": high - low,
@@ -62,6 +42,11 @@ def measure(frequency, band):
             "band_share": (high - low) / f_centre,
             "atten_low_db": skirts["low"],
             "atten_high_db": skirts["high"]}
+
+
+def response(path):
+    frequency, band_mag = data.read(data.locate(os.path.join(path, "ac.dat"), None), ["frequency", "band_mag"])
+    return measure(frequency, band_mag)
 
 
 def main(arguments):

@@ -145,11 +145,6 @@ def errors(model, transistor):
 # Band filter
 # ----------------------------------------------------------------------------
 
-def band_response(path):
-    frequency, band_mag, _ = table(os.path.join(path, "ac.dat"), ["frequency", "band_mag", "lp_mag"])
-    return band.measure(frequency, band_mag)
-
-
 def band4(base, root):
     # two model sections in cascade against the transistor band4
     figures = {}
@@ -162,12 +157,12 @@ def band4(base, root):
         model_path = folder(base, f"band4_model_{tag}")
         write(model_path, "parameters.spice", model_lines(tag, parameters))
         simulate(model_path, "model/band4.sp", root)
-        model = band_response(model_path)
+        model = band.response(model_path)
 
         path = folder(base, f"band4_transistor_{tag}")
         write(path, "setting.spice", setting_lines(tag))
         simulate(path, "model/band4_transistor.sp", root)
-        transistor = band_response(path)
+        transistor = band.response(path)
 
         figures[f"centre_{tag}_hz"] = model["centre_hz"]
         figures[f"centre_transistor_{tag}_hz"] = transistor["centre_hz"]

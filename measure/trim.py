@@ -125,12 +125,7 @@ def response(path):
     return ac.measure(frequency, bandpass)
 
 
-def band_response(path):
-    frequency, band_mag, _ = table(os.path.join(path, "ac.dat"), ["frequency", "band_mag", "lp_mag"])
-    return band.measure(frequency, band_mag)
-
-
-RESPONSES = {"section": response, "band4": band_response}
+RESPONSES = {"section": response, "band4": band.response}
 
 
 class Runner:
