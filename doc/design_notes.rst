@@ -2973,3 +2973,358 @@ which run alone, took about half a minute more, so a two-core CI machine
 needs about 52 minutes of its 120. The faults rerun their rows at every
 corner and are now the third largest share. Each fault's rows use the
 benches above, so they fell with them.
+
+17. Fourth-order band filter
+============================
+
+band4 is two sos_cores in cascade on one bias with two tail banks and one
+trim code. IN drives the first core, its LP1 drives the second core's IN,
+and LP and BP are the second core's outputs. The band output BP − LP is
+LP1 through the second section's own τs/D(s), so with equal sections it is
+τs/D(s)². The netlists are spice/bias_ref2.spice, spice/bias2.spice and
+spice/band4.spice. The macro is two sos_cores over the bias2 macro
+(layout/band4.py, 644.00 × 764.21 µm), and its rows are in signoff/band4.toml,
+a configuration of its own that takes no locked limits.
+
+17.1 Bias with two tail banks
+-----------------------------
+
+A shared tail bank would put four integrator tails and two Q tails on one
+F and one Q diode, which copies several percent low at fast_hot. Each
+section therefore keeps its own, unchanged tail_bank, fed by its own 1:1
+pair of f_sink and q_sink. The second pair is drawn in a second leaf,
+bias_ref2, which band4 alone uses. The other choice, one bias_ref whose
+second pair digsos steers to a dump at VDD, was not taken, because the
+dump would draw another IF + IQ from the supply in digsos (about 0.1 µW on
+the 8 kHz setting) and add the second pair's gate current to digsos's input
+diodes. digsos and its rows are therefore unchanged.
+
+The second pair repeats the first device for device on the same input
+diodes, cascode gates and trim lines. The input diodes also carry the gate
+current of the second pair's bottom devices, so both pairs copy lower than
+bias_ref's single pair: by 1.1 % at tt on both settings, 0.4 % at
+slow_cold, and 1.7 % and 3.7 % at fast_hot on the 500 Hz and 8 kHz
+settings (bias2_char against bias_char, extracted). The trim takes this up
+at 27 C, and IQ/IF moves by less than 0.5 %. The rows of bias_ref2 and
+bias2 in signoff/core.toml hold the pair-to-pair copy within ±0.5 % (worst
+0.99999), IQ/IF of each pair within ±3 % (worst 1.0155), both banks' tail
+ratios (worst 1.0225), the trim steps of both pairs (smallest 0.877 of a
+step) and the off-state leakage at fast_hot (0.0977 of a step). Under 30
+samples of mismatch at tt the pair-to-pair copy has a sigma of 0.34 % on F
+and 0.27 % on Q, worst 0.9923 (a run made once while the leaf was drawn,
+not held by the project).
+
+17.2 Design failure: the first section's BP unloaded
+----------------------------------------------------
+
+The first band4 netlist loaded LP1 with 1 pF, the load that the section
+was signed off with on LP, and left BP1 with its wiring alone. The
+section's damping rests on its output loads, since OTAQ sees the
+difference of the two integrator outputs, and with BP1 unloaded the first
+section ran at Q = 2.51 to 2.62 on the 500 Hz setting and up to 2.76 at
+8 kHz, past the Q loop's large-signal limit of 2.62, with its f0 4 to 7 %
+above the second's, and the band's peak and skirts moved with it.
+
+The fix is a second 1 pF cap_cmim on BP1 inside band4, drawn in the gap
+between the cores above the LP1 capacitor and reached on TopMetal2, so both
+sections see the loads of the signed-off section. After it, Q1 lies within
+2.14 to 2.19 at 500 Hz and 2.03 to 2.32 at 8 kHz, and f01/f02 within 0.999
+to 1.025 (Table 17.1). The planted fault band4_tap keeps both capacitors.
+
+17.3 Bounds of the shape rows
+-----------------------------
+
+The peak gain, the −3 dB band and the attenuations at a quarter and four
+times the centre have no limit in the specification, so their rows hold
+the response that τ2·s/(D1(s)·D2(s)) gives with each section's own Q and f0
+as measured inside band4. ``make band4sections`` runs
+sweeps/band4_sections500.sp and sweeps/band4_sections8k.sp (in
+sweeps/band4model.toml) on the extracted band4 at the three corners, with
+no mismatch. Each deck reads the first section from IN to LP1 and BP1 and
+the second from LP1 to LP and BP, and measure/sections.py takes each
+section's f0 from the peak of its own BP − LP and its Q as f0 over that
+output's −3 dB band, both exact for τs/D(s). The peak shortfall k of each
+section, from the OTAs' finite gain and the gm lag, is its measured peak
+over the ideal one at its Q: the first section's on LP1, which is what the
+band output carries of it, and the second's on its band output. The record
+is doc/band4_sections.toml, and Table 17.1 gives it.
+
+.. table:: Table 17.1 Sections inside band4, extracted, no mismatch (make band4sections)
+
+   =======  ==========  ======  ======  =======  ======  ======
+   Setting  Corner      Q1      Q2      f01/f02  k1      k2
+   =======  ==========  ======  ======  =======  ======  ======
+   500 Hz   tt          2.141   2.025   1.016    0.953   0.985
+   500 Hz   slow_cold   2.143   2.049   1.006    0.960   0.987
+   500 Hz   fast_hot    2.193   2.031   1.025    0.940   0.979
+   8 kHz    tt          2.184   2.027   1.007    0.921   0.970
+   8 kHz    slow_cold   2.026   1.921   0.999    0.932   0.976
+   8 kHz    fast_hot    2.323   2.097   1.016    0.909   0.964
+   =======  ==========  ======  ======  =======  ======  ======
+
+sweeps/band4bounds.py reads the record, takes the span of each figure over
+the corners of a setting and widens it by 3 % on each Q, 0.01 on f01/f02
+and 0.01 on k = k1·k2, for what the ideal response leaves out. On a grid of
+five points a side over Q1, Q2 and f01/f02 it measures the ideal response
+with measure/band.py, the same script that the benches use. The peak is
+scaled by the span of k, and so is the attenuation at a quarter of the
+centre, which lies below the peak. Far above the band the gm lag adds
+attenuation that the ideal response does not have (0.7 to 0.8 dB at
+500 Hz and 5 to 6 dB at 8 kHz at the measured points), so the attenuation
+at four times the centre keeps only its floor. The bounds are rounded
+inwards. Table 17.2 gives them with the figures of ``signoff run
+signoff/band4.toml``.
+
+.. table:: Table 17.2 Shape rows, bounds and extracted figures over three corners
+
+   ===============  ======  ======  ===============  ==============
+   Row              Least   Most    Least figure     Most figure
+   ===============  ======  ======  ===============  ==============
+   peak_500         3.77    4.67    4.149            4.230
+   peak_8k          3.22    4.85    3.590            4.350
+   band_500         0.300   0.326   0.3131           0.3167
+   band_8k          0.287   0.344   0.2976           0.3346
+   skirt_low_500    22.9    24.6    23.81 dB         23.99 dB
+   skirt_low_8k     21.7    24.9    22.69 dB         24.28 dB
+   skirt_high_500   45.8            47.99 dB         48.21 dB
+   skirt_high_8k    44.4            51.23 dB         54.35 dB
+   ===============  ======  ======  ===============  ==============
+
+The noise row follows from the section's own LP limit of 150 µVrms. With
+the same white input-referred noise in each section, the band output
+carries the first section's noise through the whole band response and the
+second's through its own BP − LP. Over the section's LP noise this is
+sqrt(∫|H_lp1·H_band2|² + ∫|H_band2|²) / sqrt(∫|H_lp2|²), at most 1.951
+over the 8 kHz box, and the row is 1.951 × 150 = 292 µVrms. The extracted
+figure is 171 to 237 µVrms.
+
+17.4 Benches
+------------
+
+The benches share benches/band4_section.spice, which drives IN through
+10 kΩ, feeds the pins from mirror-like sources as the section's benches
+do, and loads LP and BP with 1 pF each. band4_ac500 and band4_ac8k sweep
+from below a quarter to beyond five times f0 at 100 points a decade, and
+measure/band.py reads the centre from a parabola through the peak in log
+f, the band from the half-power points and the skirts at a quarter and
+four times the measured centre. band4_noise8k integrates the band output
+from 1 Hz to 80 kHz. band4_power8k takes the supply and both pin currents
+from a transient, as power8k.
+
+band4_thd2k drives IN with 20 mVpp at 400 Hz on the 2 kHz setting. That is
+the section's own 25 mV amplitude over Q = 2.5, so LP1 stays within the
+swing that thd2k signs off at every frequency, its peak near f0 included,
+and the second section sees the same swing. It uses thd2k's step. The
+figure is −77.4 to −79.8 dBc against the −40 dBc row.
+
+band4_step500 applies step500's events, edges and step (1/24 of a period,
+section 16.1) with both sections started with BP and LP 0.4 V apart, and
+judges the peak-to-peak BP − LP in the last quarter of each interval, as
+step500. The first interval keeps step500's 32 ms for the overload
+recovery. The small steps follow 20 ms apart instead of 16 ms, because the
+band output of two sections decays as t·e^(−t/τ) and needs 12.5 decay
+times (2Q/ω0) to leave what 10 leave one section, which is 20 ms at
+Q = 2.5 on the 500 Hz setting. The residual is then 0.067 to 0.119 mV at
+the three corners (``signoff sim signoff/band4.toml band4_step500``,
+extracted), after the −100 mV step in each.
+
+The case that must fail is the same bench with IQ raised at fixed IF
+(sweeps/band4_step500_iq.sp in sweeps/band4model.toml, extracted, tt).
+Table 17.3 gives its residuals with the intervals above, and with 16 ms
+for the small steps from the same bench before the change. At IQ + 4 % the
+bench passes. At + 8 % the 0.4 V start has not settled by the first step
+and leaves 52.5 mV, and at + 16 % BP − LP is not within 1 mV by then, so
+no residual is printed. The row fails both, in the first interval, which
+the change did not touch. The section alone fails at + 12 % (section
+16.1), so band4's Q loops are caught at a smaller rise.
+
+.. table:: Table 17.3 band4_step500 at raised IQ, residual in mV, extracted, tt
+
+   ========  ==========  ==========  ==========  ==========  ==============
+   IQ        First       Second      Third       Recovery    Small steps
+   ========  ==========  ==========  ==========  ==========  ==============
+   1.00      0.021       0.014       0.089       16.8 ms     20 ms
+   1.04      0.213       0.052       0.279       20.6 ms     20 ms
+   1.08      52.5        0.172       0.666       30.2 ms     20 ms
+   1.08      52.5        0.584       2.181       30.2 ms     16 ms
+   1.16      none        none        none        none        20 ms
+   ========  ==========  ==========  ==========  ==========  ==============
+
+17.5 Design failure: step500's intervals on the band output
+------------------------------------------------------------
+
+band4_step500 first used step500's intervals of 16 ms for the small steps.
+Nominal residuals were 0.47 to 0.65 mV, and with 30 samples of mismatch at
+each corner (``make band4mismatch``, a record since replaced) one sample,
+the same draw at every
+corner, left 1.25 mV at tt, 1.09 mV at slow_cold and 1.35 mV at fast_hot
+after the −100 mV step, with recoveries of 21.3, 21.5 and 18.7 ms from
+the 0.4 V start. The residual in those windows was the smooth decay of
+the cascade, whose t·e^(−t/τ) tail is about σt larger than one section's
+at the same time, and not a ringing Q loop. The intervals were set for
+the cascade's decay as above. The step row's 1 mV, the windows' share of
+the interval, the events and the time step were kept.
+
+17.6 Operating point at slow_cold
+---------------------------------
+
+On the 500 Hz setting at slow_cold every operating point of band4 fails
+gmin and source stepping and falls back to the transient one, also in the
+trim search at 27 C with the ss process. With digsos's ``optran 1 1 1 10u
+20m 0`` the transient from where gmin stepping left off settles: a run of
+100 ms agreed with it within 10 µV at every tail and output. The starting
+state matters, because a 5 ms transient left the second section's tails
+13 mV and LP 15 mV off, and a 40 ms one without the stepping left the pin
+nodes 2 mV off, and they moved the centre by −1 % and +4 %. A run with
+50 µs steps took half the time and agreed within 10 µV on band4_ac500,
+but at 0 C and 1.08 V on code 14 of the trim search and in band4_thd2k it
+stopped with "timestep too small", so band4 keeps digsos's 10 µs. Each
+such run takes 1.5 to 2.5 minutes against 20 s for the others. These runs
+were made on copies of the band4_ac500 and trim decks and are not held by
+the project.
+
+17.7 Trim
+---------
+
+The trim bench's search runs on band4 with the rule that fits both
+settings (section 13.3): the code is searched on the band centre at 500 Hz
+at 27 C and 1.2 V with the corner's process and capacitors and then held
+for 8 kHz. measure/trim.py takes ``--filter band4`` and reads the centre of
+benches/band4_trim_ac.sp with measure/band.py. Table 17.4 gives the code
+and the errors.
+
+.. table:: Table 17.4 Trim of band4, extracted (``signoff run signoff/band4.toml``)
+
+   ==========  ====  ==============  ==============  ===========  ===========  ========
+   Corner      Code  Error, 500 Hz   Error, 8 kHz    Drift 500    Drift 8k     AC runs
+   ==========  ====  ==============  ==============  ===========  ===========  ========
+   tt          9     +0.30 %         −0.37 %         0            0            7
+   slow_cold   14    −1.46 %         +0.26 %         +8.45 %      +9.34 %      8
+   fast_hot    6     −0.88 %         −1.09 %         −8.45 %      −14.09 %     7
+   ==========  ====  ==============  ==============  ===========  ===========  ========
+
+The errors are at 27 C and 1.2 V against 500 Hz and 8 kHz, and the drift
+is the move of the centre from there to the corner's own temperature and
+supply with the code held. The codes lie two or three steps above the
+section's (7, 11 and 4 in the DIGSOS datasheet, section 8), because the
+band centre lies 2 to 4 % below the sections' f0 and the second pair's
+gate current lowers both copies (section 17.1).
+
+17.8 Planted fault
+------------------
+
+tests/faults/band4_tap.patch, a deliberate test bug, takes the second
+section's input from BP1 instead of LP1 in spice/band4.spice and in the
+drawn wiring, so the copy still passes LVS. The band then falls off at
+first order from the first section above f0, and the attenuation at four
+times the centre drops to 38.9 dB at 500 Hz and 41.7 dB at 8 kHz (tt,
+extracted). band4.toml names skirt_high_8k as the row that catches it, the
+cheaper run.
+
+17.9 Records outside CI
+-----------------------
+
+Three records run outside CI on the extracted band4, all with fixed seeds.
+``make band4sections`` writes doc/band4_sections.toml (section 17.3).
+``make band4mismatch`` runs band4_step500 with 30 samples of mismatch at
+each corner and writes doc/band4_mismatch.toml. ``make band4model``
+characterises the OTAs on the drawn blocks at each corner, sets two model
+sections in cascade against band4 and writes the centre-frequency and
+peak-gain errors to doc/band4_model.toml.
+
+Table 17.5 gives the step record with the intervals of section 17.4. Every
+sample that printed a figure settles, the largest residual being that of
+the 0.4 V start in the first interval. Samples 5, 16 and 25 at slow_cold
+print none. Their operating point fails and ngspice's transient fallback,
+which the 20 ms optran gives, does not hold the .ic that starts both
+sections 0.4 V apart, so BP − LP moved by under 0.01 mV at the first event
+and measure/step.py stopped there. Three variants on sample 5 (with
+.nodeset at the .ic values, and with 1000 DC iterations and 50 gmin steps)
+failed the same way. The three samples stay in the record as misses, and
+the record stands in signoff/pending. A start that does not rest on .ic has
+not been tried.
+
+.. table:: Table 17.5 band4_step500 under 30 samples of mismatch, extracted (make band4mismatch)
+
+   ==========  =======  =========  ==================  ==================
+   Corner      Figures  Over 1 mV  Residual            Recovery
+   ==========  =======  =========  ==================  ==================
+   tt          30       0          0.034 to 0.389 mV   13.2 to 21.3 ms
+   slow_cold   27       0          0.021 to 0.394 mV   14.6 to 21.5 ms
+   fast_hot    30       0          0.048 to 0.377 mV   12.5 to 18.7 ms
+   ==========  =======  =========  ==================  ==================
+
+Table 17.6 gives the model record, made with the 10 µs optran of
+section 17.6. The model's OTAs are fitted on bias_ref
+chains as for the section (section 10.1), and its two sections carry the
+drawn 1 pF on LP1 and BP1 at the capacitor corner and the wire values of
+band4's extraction.
+
+.. table:: Table 17.6 Model band filter against band4, error in % of the transistors', extracted (make band4model)
+
+   ==========  ==============  ============  ==============  ============
+   Corner      Centre, 500 Hz  Peak, 500 Hz  Centre, 8 kHz   Peak, 8 kHz
+   ==========  ==============  ============  ==============  ============
+   tt          +0.97           −0.11         −0.10           −2.91
+   slow_cold   +4.12           −6.52         −0.59           −2.69
+   fast_hot    +1.13           +0.61         +2.26           −1.45
+   ==========  ==============  ============  ==============  ============
+
+The model is farthest off at slow_cold on the 500 Hz setting, where
+band4's centre is 468.0 Hz against 482.2 Hz at tt and the model's 487.3 Hz.
+There, one model section gives f0 = 502.1 Hz against the drawn section's
+502.9 Hz, while band4's sections run at 484 and 481 Hz (Table 17.1), so
+the difference lies in band4 rather than in the model. A 100 ms transient
+operating point gives the same centre within 0.01 %. band4's tail gates
+sit 1.1 mV from digsos's there (0.7331 V against 0.7342 V), and
+bias2_tails, with the tails held at 0.95 V, puts bias2's copies 0.4 %
+below bias's. The tail currents inside band4 were not measured, and the
+cause is not settled. No row
+takes the model of band4.
+
+17.10 Sign-off time
+-------------------
+
+``.ci/run`` on a clean clone with an empty HOME exited 0 in 47 minutes
+48 seconds on eight cores, with SIGNOFF PASS on signoff/band4.toml,
+signoff/core.toml and signoff/digsos.toml and 643 pytest tests passed.
+Table 17.7 gives the core-minutes of band4's configuration and of the
+benches that band4's cells add to core.toml, from sweeps/citime.py on the
+run folders, each job on one core. The DRC and extraction of the three new
+cells in core.toml are not split out.
+
+.. table:: Table 17.7 Core-minutes added by band4 in the clean-clone run
+
+   =====================  =====  ===========
+   Bench                  Runs   Core-min
+   =====================  =====  ===========
+   trim (band4.toml)      3      19.0
+   band4_thd2k            3      5.6
+   band4_step500          3      3.0
+   band4_ac500            3      2.9
+   band4 faults           5      1.6
+   band4 extraction       8      0.9
+   band4_ac8k             3      0.9
+   band4_noise8k          3      0.8
+   band4_power8k          1      0.3
+   trim2_char             3      6.8
+   bias2_char             3      1.3
+   bias2_tails            3      0.7
+   band4_centre           1      0.2
+   total                         44.0
+   =====================  =====  ===========
+
+The whole run took 228.2 core-minutes: band4.toml 35.1, core.toml 36.4 and
+digsos.toml 156.6. The machine was slower than that of section 16.8: the
+benches that did not change took 1.7 to 1.9 times as long (ota_char 6.5
+core-minutes against 3.9, ac8k 15.1 against 8.1, step8k 32.4 against 18.8),
+and core.toml and digsos.toml without the benches of band4's cells 184
+against 103.5. At section 16.8's speed the whole run would be about 130
+core-minutes. On this machine the jobs take at least 114.1 minutes on two
+cores, and the set-up, the layout, the model and the tests, which run
+alone, took under a minute more, so a two-core CI machine as slow as this
+one needs about 115 of its 120 minutes. The trim search of band4 is the
+largest new cost. Its slow_cold runs fall back to the transient operating
+point (section 17.6) and take 1.5 to 2.5 minutes each, and the search runs
+one AC run after another, so at slow_cold it spans 14.6 of the 16.3
+minutes of band4's rows.

@@ -338,15 +338,26 @@ it is named.
        ``signoff run signoff/core.toml``, with rows sos_core_cap_bp,
        sos_core_cap_lp, bias_ratio and bias_ratio_8k and the planted fault
        bp_open. digsos is one of each, and the section rows of
-       ``signoff run signoff/digsos.toml`` simulate its extraction. The
-       band filter on two cores is not built: fourth_order in
-       ``signoff/pending``.
+       ``signoff run signoff/digsos.toml`` simulate its extraction.
+       band4 is two sos_cores over one bias2 macro, drawn with explicit
+       paths, and passes DRC, LVS and extraction in ``signoff run
+       signoff/core.toml`` with its row band4_centre_500 (tt). Its band
+       rows (centre, peak, band and skirts at both settings, noise, THD,
+       power, step and trim) are in ``signoff run signoff/band4.toml`` on
+       its extraction, with the planted fault band4_tap (DIGSOS design
+       notes, section 17).
    * - T4
      - A shared tail bank would put more gate area on each diode node and
        copy several percent low at fast_hot.
      - bias_ref gains a second 1:1 output pair feeding a second, unchanged
        tail_bank.
-     - Not built: fourth_order in ``signoff/pending``.
+     - bias_ref2, a second leaf with both pairs for band4 alone, and bias2
+       with two tail banks. Rows bias_ref2_ratio, bias_ref2_ratio2,
+       bias_ref2_pair_copy, bias_ref2_pair_copy_8k, trim2_monotonic,
+       trim2_monotonic_8k, trim2_off_state and bias2_ratio_a/b on both
+       settings in ``signoff run signoff/core.toml`` (benches bias2_char,
+       bias2_tails and trim2_char, extracted, three corners); band4's power
+       row in ``signoff run signoff/band4.toml``.
    * - T5
      - CI time would pass 50 minutes with the band filter's sampled runs,
        the trim search, trim_char, the flow and a segmented bias_ref.
@@ -354,10 +365,16 @@ it is named.
        uses sixteen segments of a 16/50 copy, and CI is timed again before
        each landing.
      - The CI time stated in the README, from a clean clone with an empty
-       HOME. Not yet held: the clean-clone run with the trim register took
-       72 minutes 21 seconds on eight cores and 510 core-minutes, past
-       50 minutes, and on two cores past CI's 120-minute limit (DIGSOS
-       design notes, section 14.5).
+       HOME. The clean-clone run with the trim register took 72 minutes
+       21 seconds on eight cores and 510 core-minutes (DIGSOS design notes,
+       section 14.5), and after the repairs of section 7 below 18 minutes
+       15 seconds and 103.5 core-minutes. band4's sampled step and its
+       model comparison run outside CI (``make band4mismatch`` and ``make
+       band4model``) and its nominal rows in CI. With band4 the clean-clone run
+       took 47 minutes 48 seconds on eight cores and 228.2 core-minutes on a
+       machine 1.7 to 1.9 times slower than that run's, at least 114.1
+       minutes on two cores, inside 120 with little to spare (DIGSOS design
+       notes, section 17.10).
 
 The plan's minor note on the trim logic's clock is covered by the flow
 bench. Row flow_gated_flops holds every flip-flop of the final netlist
@@ -516,5 +533,8 @@ or row was changed.
        off with, so it would run near Q = 1.85.
      - The band filter draws 1 pF of cap_cmim on the first section's LP,
        or sets its rows from the first section with its own load.
-     - The band filter's rows, with the band filter itself in
-       signoff/pending (fourth_order) as later work.
+     - band4 draws 1 pF of cap_cmim on LP1 and, after the first section
+       ran at Q = 2.5 to 2.76 with its BP unloaded, also on BP1 (DIGSOS
+       design notes, section 17.2). Each section's Q inside band4 is the
+       record of ``make band4sections``, from which band4's shape rows are
+       derived.

@@ -358,16 +358,16 @@ under mismatch at slow_cold that print no figure. The OpenROAD flow's own `make 
 platform's KLayout LVS deck on the routed trim_ctrl itself (flow/lvs.py, row flow_lvs), beside eqy of the
 final netlist against the RTL (row flow_equivalent).
 
-`.ci/run` was run on a clean clone with an empty HOME, with the benches on the time steps of the DIGSOS
-design notes, section 16, and exited 0 in 18 minutes 15 seconds on eight cores, with SIGNOFF PASS on both
-configurations and 519 pytest tests passed. Its jobs add up to 103.5 core-minutes (sweeps/citime.py on
-the run folders of build/signoff/core and build/signoff/digsos), of which step500 and step8k take 42 %.
-ota_char took 3.9 core-minutes in that run against 4.0 in the clean-clone run of the code before the
-time steps changed, which took 244.6 core-minutes, so the two machines ran at about the same speed. On
-two cores the jobs take at least 51.7 minutes, and the set-up, the drawing of the layout, the model and
-the tests, which run alone, took about half a minute more on this machine, so CI needs about 52 minutes
-there, inside its 120. The design notes,
-section 16.8, give the table by bench.
+`.ci/run` was run on a clean clone with an empty HOME and exited 0 in 47 minutes 48 seconds on eight
+cores, with SIGNOFF PASS on all three configurations and 643 pytest tests passed. Its jobs add up to 228.2
+core-minutes (sweeps/citime.py on the run folders of build/signoff/band4, build/signoff/core and
+build/signoff/digsos): band4.toml 35.1, core.toml 36.4 and digsos.toml 156.6. That machine ran the
+unchanged benches 1.7 to 1.9 times slower than the one that timed the run before band4 (ota_char 6.5
+core-minutes against 3.9), so the two runs do not compare directly. On two cores its jobs take at least
+114.1 minutes, and the set-up, the drawing of the layout, the model and the tests, which run alone, took
+under a minute more, so a two-core CI machine as slow as that one needs about 115 of its 120 minutes.
+band4's trim search is its largest cost, 19.0 core-minutes. The DIGSOS design notes, sections 16.8 and
+17.10, give the tables by bench.
 
 ## 7. Files
 
