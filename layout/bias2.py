@@ -3,7 +3,7 @@
 # bias2.py                  band4 bias macro, two tail banks
 # ============================================================================
 
-from bias import bottom_pins
+from bias import BUS_END, BUS_WIDTH, BUSES, PITCH, RAIL_END, RAIL_Y, TRACK, bottom_pins
 from bias_ref import bias_ref2
 from place import Sheet
 from tail_bank import tail_bank
@@ -22,24 +22,11 @@ from tail_bank import tail_bank
 BANK_A_X = 42.0
 BANK_B_X = 228.0
 BANK_GAP = 28.1          # reference top to bank origin, as in bias
-BOTTOM = 0.77
 
-# tail_bank Metal3 buses, y before the mirror, and their ends
-BUSES = {"f_diode": 20.27, "q_diode": 21.77, "tail1": 23.27, "tail2": 24.77, "tailq": 26.27}
+# tail_bank Metal3 bus and rail starts, beside the ends that bias gives
 BUS_START = 15.25
-BUS_END = 147.55
-BUS_WIDTH = 0.6
-RAIL_Y = 18.27           # vdd well-tie rail, after the mirror
 RAIL_START = 1.0
-RAIL_END = 159.0
 BANK_TOP = 20.0
-
-TRACK = 0.36
-PITCH = 1.4
-
-# bottom pins left to right, in subckt order
-TRIMS = ("trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb0")
-JOG_Y = 10.0             # first Metal3 jog
 
 
 def bias2(layout):

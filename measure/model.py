@@ -141,6 +141,14 @@ def errors(model, transistor):
     return figures
 
 
+def characterised(base, root, tag):
+    # the OTAs on the drawn blocks at one setting, fitted into the model
+    path = folder(base, f"char_{tag}")
+    write(path, "setting.spice", setting_lines(tag))
+    simulate(path, "model/char.sp", root)
+    return characterise(path, SETTINGS[tag][2])
+
+
 # ----------------------------------------------------------------------------
 # Band filter
 # ----------------------------------------------------------------------------
@@ -149,10 +157,7 @@ def band4(base, root):
     # two model sections in cascade against the transistor band4
     figures = {}
     for tag in COMPARED:
-        path = folder(base, f"char_{tag}")
-        write(path, "setting.spice", setting_lines(tag))
-        simulate(path, "model/char.sp", root)
-        parameters = characterise(path, SETTINGS[tag][2])
+        parameters = characterised(base, root, tag)
 
         model_path = folder(base, f"band4_model_{tag}")
         write(model_path, "parameters.spice", model_lines(tag, parameters))
@@ -186,12 +191,8 @@ def main(arguments):
     figures = {}
     model, transistor = {}, {}
 
-    for tag, (_, _, nominal) in SETTINGS.items():
-        # block characterisation
-        path = folder(base, f"char_{tag}")
-        write(path, "setting.spice", setting_lines(tag))
-        simulate(path, "model/char.sp", root)
-        parameters = characterise(path, nominal)
+    for tag in SETTINGS:
+        parameters = characterised(base, root, tag)
 
         # model section
         model_path = folder(base, f"model_{tag}")

@@ -17,11 +17,6 @@ SETTINGS    = {"500": ("if_500", "iq_500", 500.0),
                "8k":  ("if_8k", "iq_8k", 8000.0)}
 ENDS        = (0, CODES - 1)
 
-# The band filter is trimmed by its centre frequency. Its Q at the code ends
-# is the sections' own, which digsos holds, so those runs are left out.
-#                           deck                         aimed        name      at the ends
-FILTERS     = {"section": ("benches/trim_ac.sp",       "f0_hz",     "f0",     "q"),
-               "band4":   ("benches/band4_trim_ac.sp", "centre_hz", "centre", None)}
 
 # The law steps f0 by 1.7 to 2.3 %, so a step under a tenth of that is taken
 # as a dead DAC bit rather than a small step.
@@ -125,11 +120,15 @@ def response(path):
     return ac.measure(frequency, bandpass)
 
 
-RESPONSES = {"section": response, "band4": band.response}
+# The band filter is trimmed by its centre frequency. Its Q at the code ends
+# is the sections' own, which digsos holds, so those runs are left out.
+#                           deck                         read           aimed        name      at the ends
+FILTERS     = {"section": (DECK,                       response,      "f0_hz",     "f0",     "q"),
+               "band4":   ("benches/band4_trim_ac.sp", band.response, "centre_hz", "centre", None)}
 
 
 class Runner:
-    def __init__(self, base, root, header, deck=DECK, measure=response):
+    def __init__(self, base, root, header, deck, measure):
         self.base = base
         self.root = root
         self.header = header
@@ -163,12 +162,12 @@ def main(arguments):
     parser = data.parser()
     parser.add_argument("--filter", choices=sorted(FILTERS), default="section")
     options = parser.parse_args(arguments)
-    deck, aimed, name, at_ends = FILTERS[options.filter]
+    deck, measure, aimed, name, at_ends = FILTERS[options.filter]
     base = command_base(options.file)
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         original = handle.read()
     trimmed = trim_header(original)
-    runner = Runner(base, os.getcwd(), trimmed, deck, RESPONSES[options.filter])
+    runner = Runner(base, os.getcwd(), trimmed, deck, measure)
 
     # search at 27 C and 1.2 V
     # The search measures every setting at the kept code, so the f0 below

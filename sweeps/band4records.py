@@ -34,6 +34,17 @@ def number(value):
     return f"{value:.4g}"
 
 
+def logged(log, names):
+    # the figures that a run's log printed, every one of names among them
+    if not os.path.isfile(log):
+        raise RecordError(f"{log} not found")
+    printed = figures(log)
+    absent = [name for name in names if name not in printed]
+    if absent:
+        raise RecordError(f"{log} prints no {', '.join(absent)}")
+    return printed
+
+
 # ----------------------------------------------------------------------------
 # Mismatch
 # ----------------------------------------------------------------------------
@@ -118,13 +129,7 @@ def model(run, output, count):
                     "OTAs in cascade against band4, no mismatch. Errors are the model's",
                     "centre frequency and peak gain in % of the transistors'. Do not edit."])
     for corner in CORNERS:
-        log = os.path.join(run, "spec", MODEL, corner, "command.log")
-        if not os.path.isfile(log):
-            raise RecordError(f"{log} not found")
-        printed = figures(log)
-        absent = [name for name in MODEL_FIGURES if name not in printed]
-        if absent:
-            raise RecordError(f"{log} prints no {', '.join(absent)}")
+        printed = logged(os.path.join(run, "spec", MODEL, corner, "command.log"), MODEL_FIGURES)
         print(f"{corner:10s} " + "   ".join(f"{name} {number(printed[name])}" for name in MODEL_FIGURES
                                             if "error" in name))
         lines.append(f"[{corner}]")
@@ -152,13 +157,8 @@ def sections(run, output, count):
                     "Do not edit."])
     for tag in SETTINGS:
         for corner in CORNERS:
-            log = os.path.join(run, "spec", f"band4_sections{tag}", corner, "post.log")
-            if not os.path.isfile(log):
-                raise RecordError(f"{log} not found")
-            printed = figures(log)
-            absent = [name for name in SECTION_FIGURES if name not in printed]
-            if absent:
-                raise RecordError(f"{log} prints no {', '.join(absent)}")
+            printed = logged(os.path.join(run, "spec", f"band4_sections{tag}", corner, "post.log"),
+                             SECTION_FIGURES)
             print(f"{tag:4s} {corner:10s} " + "   ".join(f"{name} {number(printed[name])}"
                                                       for name in SECTION_FIGURES))
             lines.append(f'["{tag}".{corner}]')

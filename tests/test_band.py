@@ -142,17 +142,17 @@ def test_cases_keep_the_wrdata_layout():
 
 def test_trim_reads_the_band_centre(tmp_path):
     shutil.copy(CASES / "band_good.dat", tmp_path / "ac.dat")
-    figures = trim.RESPONSES["band4"](str(tmp_path))
+    figures = trim.FILTERS["band4"][1](str(tmp_path))
     assert figures["centre_hz"] == pytest.approx(500.7, rel=0.002)
 
 
 def test_trim_refuses_a_section_run_for_the_band(tmp_path):
     shutil.copy(CASES / "trim_ac_good.dat", tmp_path / "ac.dat")
     with pytest.raises(data.MeasureError, match="band_mag missing"):
-        trim.RESPONSES["band4"](str(tmp_path))
+        trim.FILTERS["band4"][1](str(tmp_path))
 
 
 def test_trim_filters_name_their_decks():
-    for deck, aimed, _, _ in trim.FILTERS.values():
+    for deck, _, aimed, _, _ in trim.FILTERS.values():
         assert (CASES.parent.parent / deck).is_file()
         assert aimed in ("f0_hz", "centre_hz")
