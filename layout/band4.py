@@ -102,36 +102,22 @@ def band4(layout):
     sheet.box("Metal3", -inner - 0.5, lp_y - PIN / 2, RISER_X + PIN / 2, lp_y + PIN / 2)
     sheet.box("Metal3", RISER_X - PIN / 2, lp_y - PIN / 2, inner + 0.5, lp_y + PIN / 2)
 
-    # 1 pF on LP1, top plate up from the riser on TopMetal2
+    # 1 pF on LP1, and on BP1 above it with its riser at the gap's left side,
+    # so that its TopMetal2 keeps clear of LP1's
     cap = sheet.pcell("cmim", w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
-    cap_y = base + CAP_Y
-    sheet.place(cap, CAP_X, cap_y)
-    middle_x, middle_y = CAP_X + CAP_SIDE / 2, cap_y + CAP_SIDE / 2
-    sheet.via("TopMetal1", "TopMetal2", middle_x, middle_y, top_columns=2, top_rows=2)
-    # The stack's own Metal4 is under the area rule (M4.d), so it gets a pad.
-    sheet.via("Metal3", "TopMetal2", RISER_X, lp_y)
-    sheet.box("Metal4", RISER_X - 0.25, lp_y - 0.25, RISER_X + 0.25, lp_y + 0.25)
-    sheet.box("TopMetal2", RISER_X - STRAP / 2, lp_y - 1.5, RISER_X + STRAP / 2, middle_y + STRAP / 2)
-    sheet.box("TopMetal2", middle_x, middle_y - STRAP / 2, RISER_X + STRAP / 2, middle_y + STRAP / 2)
+    middle_y = base + CAP_Y + CAP_SIDE / 2
+    upper_y = middle_y + CAP_SIDE + CAP_GAP
+    load(sheet, cap, middle_y, RISER_X, lp_y)
+    bp_y = core_pins["bp"].y + lift
+    load(sheet, cap, upper_y, BP_RISER, bp_y)
+    sheet.box("Metal3", -inner - 0.5, bp_y - PIN / 2, BP_RISER + PIN / 2, bp_y + PIN / 2)
 
     # bottom plates to the first core's vss side strap
     plate_x = CAP_X + 3.0
-    for plate_y in (middle_y, middle_y + CAP_SIDE + CAP_GAP):
+    for plate_y in (middle_y, upper_y):
         sheet.via("Metal4", "Metal5", plate_x, plate_y, columns=3, rows=3)
         sheet.box("Metal4", -inner - SIDE_STRAP / 2, plate_y - PLATE / 2, plate_x + 1.0,
                   plate_y + PLATE / 2)
-
-    # 1 pF on BP1 above the first, top plate from a riser at the gap's left
-    # side, so that its TopMetal2 keeps clear of LP1's
-    bp_y = core_pins["bp"].y + lift
-    upper_y = middle_y + CAP_SIDE + CAP_GAP
-    sheet.place(cap, CAP_X, cap_y + CAP_SIDE + CAP_GAP)
-    sheet.via("TopMetal1", "TopMetal2", middle_x, upper_y, top_columns=2, top_rows=2)
-    sheet.box("Metal3", -inner - 0.5, bp_y - PIN / 2, BP_RISER + PIN / 2, bp_y + PIN / 2)
-    sheet.via("Metal3", "TopMetal2", BP_RISER, bp_y)
-    sheet.box("Metal4", BP_RISER - 0.25, bp_y - 0.25, BP_RISER + 0.25, bp_y + 0.25)
-    sheet.box("TopMetal2", BP_RISER - STRAP / 2, bp_y - 1.5, BP_RISER + STRAP / 2, upper_y + STRAP / 2)
-    sheet.box("TopMetal2", BP_RISER - STRAP / 2, upper_y - STRAP / 2, middle_x, upper_y + STRAP / 2)
 
     # pins: in at the left edge, lp and bp at the right, vss on the core row's
     # bus at the left, vdd at the channel's right end, the bias pins and trim
@@ -150,6 +136,19 @@ def band4(layout):
 # ----------------------------------------------------------------------------
 # Pieces
 # ----------------------------------------------------------------------------
+
+def load(sheet, cap, plate_y, riser_x, net_y):
+    """1 pF centred at plate_y in the gap, its top plate reached on TopMetal2 from a riser on the net."""
+    middle_x = CAP_X + CAP_SIDE / 2
+    sheet.place(cap, CAP_X, plate_y - CAP_SIDE / 2)
+    sheet.via("TopMetal1", "TopMetal2", middle_x, plate_y, top_columns=2, top_rows=2)
+    # The stack's own Metal4 is under the area rule (M4.d), so it gets a pad.
+    sheet.via("Metal3", "TopMetal2", riser_x, net_y)
+    sheet.box("Metal4", riser_x - 0.25, net_y - 0.25, riser_x + 0.25, net_y + 0.25)
+    sheet.box("TopMetal2", riser_x - STRAP / 2, net_y - 1.5, riser_x + STRAP / 2, plate_y + STRAP / 2)
+    sheet.box("TopMetal2", min(middle_x, riser_x - STRAP / 2), plate_y - STRAP / 2,
+              max(middle_x, riser_x + STRAP / 2), plate_y + STRAP / 2)
+
 
 def span(cell, layer, point):
     """x extent of a macro's metal under one of its edge labels."""
