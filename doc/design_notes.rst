@@ -3285,46 +3285,52 @@ takes the model of band4.
 17.10 Sign-off time
 -------------------
 
-``.ci/run`` on a clean clone with an empty HOME exited 0 in 47 minutes
-48 seconds on eight cores, with SIGNOFF PASS on signoff/band4.toml,
+``.ci/run`` on a clean clone with an empty HOME exited 0 in 45 minutes
+11 seconds on eight cores, with SIGNOFF PASS on signoff/band4.toml,
 signoff/core.toml and signoff/digsos.toml and 643 pytest tests passed.
-Table 17.7 gives the core-minutes of band4's configuration and of the
-benches that band4's cells add to core.toml, from sweeps/citime.py on the
-run folders, each job on one core. The DRC and extraction of the three new
-cells in core.toml are not split out.
+Table 17.7 gives the core-minutes of each bench from sweeps/citime.py on
+the three run folders, each job on one core. band4.toml took 34.0 of them,
+core.toml 34.5 and digsos.toml 145.5.
 
-.. table:: Table 17.7 Core-minutes added by band4 in the clean-clone run
+.. table:: Table 17.7 Core-minutes by bench in the clean-clone run with band4
 
-   =====================  =====  ===========
-   Bench                  Runs   Core-min
-   =====================  =====  ===========
-   trim (band4.toml)      3      19.0
-   band4_thd2k            3      5.6
-   band4_step500          3      3.0
-   band4_ac500            3      2.9
-   band4 faults           5      1.6
-   band4 extraction       8      0.9
-   band4_ac8k             3      0.9
-   band4_noise8k          3      0.8
-   band4_power8k          1      0.3
-   trim2_char             3      6.8
-   bias2_char             3      1.3
-   bias2_tails            3      0.7
-   band4_centre           1      0.2
-   total                         44.0
-   =====================  =====  ===========
+   ==================  ==============  =====  ===========  ======
+   Bench               Configuration   Runs   Core-min     Share
+   ==================  ==============  =====  ===========  ======
+   step500             digsos          90     38.8         18.1 %
+   step8k              digsos          93     29.4         13.8 %
+   faults              all three       51     23.9         11.1 %
+   trim                band4           3      18.1         8.5 %
+   ac8k                digsos          93     13.7         6.4 %
+   ac500               digsos          93     13.3         6.2 %
+   model               digsos          3      10.0         4.7 %
+   trim2_char          core            3      6.2          2.9 %
+   ota_char            core            3      6.1          2.9 %
+   offset500           digsos          30     5.9          2.8 %
+   band4_thd2k         band4           3      5.4          2.5 %
+   trim                digsos          3      5.1          2.4 %
+   rules               core            3      4.3          2.0 %
+   trim_char           core            3      4.3          2.0 %
+   drc                 core            1      4.1          1.9 %
+   tone8k              digsos          3      3.7          1.7 %
+   band4_ac500         band4           3      2.9          1.4 %
+   band4_step500       band4           3      2.9          1.3 %
+   the rest                            89     16.0         7.5 %
+   total                               577    214.1        100 %
+   ==================  ==============  =====  ===========  ======
 
-The whole run took 228.2 core-minutes: band4.toml 35.1, core.toml 36.4 and
-digsos.toml 156.6. The machine was slower than that of section 16.8: the
-benches that did not change took 1.7 to 1.9 times as long (ota_char 6.5
-core-minutes against 3.9, ac8k 15.1 against 8.1, step8k 32.4 against 18.8),
-and core.toml and digsos.toml without the benches of band4's cells 184
-against 103.5. At section 16.8's speed the whole run would be about 130
-core-minutes. On this machine the jobs take at least 114.1 minutes on two
-cores, and the set-up, the layout, the model and the tests, which run
-alone, took under a minute more, so a two-core CI machine as slow as this
-one needs about 115 of its 120 minutes. The trim search of band4 is the
-largest new cost. Its slow_cold runs fall back to the transient operating
-point (section 17.6) and take 1.5 to 2.5 minutes each, and the search runs
-one AC run after another, so at slow_cold it spans 14.6 of the 16.3
-minutes of band4's rows.
+band4 adds 42.3 core-minutes: its own configuration and, in core.toml,
+trim2_char, bias2_char, bias2_tails and band4_centre (8.3), besides the DRC
+and extraction of its three cells, which are not split out. The machine
+was slower than that of section 16.8. The benches that did not change took
+1.56 to 1.69 times as long (ota_char 6.1 core-minutes against 3.9, step8k
+29.4 against 18.8, ac8k 13.7 against 8.1), and core.toml and digsos.toml
+without the benches of band4's cells 171.7 against 103.5. At section
+16.8's speed the whole run would be about 130 core-minutes. On this
+machine the jobs take at least 107.0 minutes on two cores, and the set-up,
+the layout, the model and the tests, which run alone, took under a minute
+more, so a two-core CI machine as slow as this one needs about 108 of its
+120 minutes. The trim search of band4 is the largest new cost. Its
+slow_cold runs fall back to the transient operating point (section 17.6)
+and take 1.5 to 2.5 minutes each, and the search runs one AC run after
+another, so at slow_cold it spans 14 of the 15.7 minutes of band4's rows.

@@ -371,8 +371,8 @@ it is named.
        15 seconds and 103.5 core-minutes. band4's sampled step and its
        model comparison run outside CI (``make band4mismatch`` and ``make
        band4model``) and its nominal rows in CI. With band4 the clean-clone run
-       took 47 minutes 48 seconds on eight cores and 228.2 core-minutes on a
-       machine 1.7 to 1.9 times slower than that run's, at least 114.1
+       took 45 minutes 11 seconds on eight cores and 214.1 core-minutes on a
+       machine about 1.6 times slower than that run's, at least 107.0
        minutes on two cores, inside 120 with little to spare (DIGSOS design
        notes, section 17.10).
 

@@ -358,16 +358,16 @@ under mismatch at slow_cold that print no figure. The OpenROAD flow's own `make 
 platform's KLayout LVS deck on the routed trim_ctrl itself (flow/lvs.py, row flow_lvs), beside eqy of the
 final netlist against the RTL (row flow_equivalent).
 
-`.ci/run` was run on a clean clone with an empty HOME and exited 0 in 47 minutes 48 seconds on eight
-cores, with SIGNOFF PASS on all three configurations and 643 pytest tests passed. Its jobs add up to 228.2
+`.ci/run` was run on a clean clone with an empty HOME and exited 0 in 45 minutes 11 seconds on eight
+cores, with SIGNOFF PASS on all three configurations and 643 pytest tests passed. Its jobs add up to 214.1
 core-minutes (sweeps/citime.py on the run folders of build/signoff/band4, build/signoff/core and
-build/signoff/digsos): band4.toml 35.1, core.toml 36.4 and digsos.toml 156.6. That machine ran the
-unchanged benches 1.7 to 1.9 times slower than the one that timed the run before band4 (ota_char 6.5
-core-minutes against 3.9), so the two runs do not compare directly. On two cores its jobs take at least
-114.1 minutes, and the set-up, the drawing of the layout, the model and the tests, which run alone, took
-under a minute more, so a two-core CI machine as slow as that one needs about 115 of its 120 minutes.
-band4's trim search is its largest cost, 19.0 core-minutes. The DIGSOS design notes, sections 16.8 and
-17.10, give the tables by bench.
+build/signoff/digsos): band4.toml 34.0, core.toml 34.5 and digsos.toml 145.5. step500 and step8k take
+32 % of them, the faults 11 % and band4's trim search 8.5 %. That machine ran the unchanged benches 1.56
+to 1.69 times slower than the one that timed the run before band4 (ota_char 6.1 core-minutes against 3.9),
+so the two runs do not compare directly. On two cores its jobs take at least 107.0 minutes, and the set-up,
+the drawing of the layout, the model and the tests, which run alone, took under a minute more, so a
+two-core CI machine as slow as that one needs about 108 of its 120 minutes. The DIGSOS design notes,
+sections 16.8 and 17.10, give the tables by bench.
 
 ## 7. Files
 
