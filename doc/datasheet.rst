@@ -747,7 +747,10 @@ Condition               Value                                       Run, extract
 Supply                  1.08 to 1.32 V                              every row of run S at slow_cold and fast_hot
 Temperature             0 to 70 C                                   every row of run S at slow_cold and fast_hot
 Input common mode       0.3 to 0.6 V, THD within 2 dB of 0.5 V      run CM, 8 kHz setting, slow_cold and fast_hot
-Input common mode       0.2 to 0.7 V, THD at most −40 dBc           run CM: −40.9 dBc at 0.2 V at fast_hot
+Input common mode       0.2 to 0.7 V, THD at most −40 dBc, at       run CM, 8 kHz setting, 50 mVpp at 1.6 kHz: −40.9 dBc
+                        slow_cold and fast_hot only. At 70 C with   at 0.2 V at fast_hot
+                        slow or typical transistors 0.2 V fails
+                        −40 dBc.
 Input amplitude         50 mVpp at 400 Hz, 2 kHz setting            thd2k, run S: −72.7 dBc at worst
 Input amplitude         at most 111 mV peak for −40 dBc at 400 Hz   model, 2 kHz setting, run S and modelcrossings
 Input steps             +20 mV and −100 mV from 0.5 V               step8k and step500, run S: settle at every sample
@@ -763,13 +766,14 @@ THD at 50 mVpp rises from −73.9 dBc at 0.5 V to −62.0 dBc at 0.65 V and
 −41.3 dBc at 0.7 V, and the section fails at 0.8 V (−5.3 dBc). At
 fast_hot THD is −73.1 dBc at 0.3 V and −74.8 to −75.0 dBc from 0.5 to
 0.8 V. The lowpass gain at f0/5 is 1.020 to 1.039 at every level from 0.2
-to 0.7 V. Below 0.3 V fast_hot degrades first: THD is −40.9 dBc at 0.2 V
-(−56.6 dBc at slow_cold), and at 0.1 V the section no longer works at
-either corner (−14.0 and −19.4 dBc, lowpass gain 0.47 and 0.76). The
-input amplitude at −40 dBc is 161.3, 147.3 and 160.2 mV peak on the
-extracted transistors at tt, slow_cold and fast_hot, and 161.6, 147.5 and
-160.1 mV on the model (run H). The model gives 111.1 mV at ff_hot_low
-(section 10), and the lowest figure is the one given above.
+to 0.7 V. Of the two corners run, fast_hot degrades first below 0.3 V:
+THD is −40.9 dBc at 0.2 V (−56.6 dBc at slow_cold), and at 0.1 V the
+section no longer works at either corner (−14.0 and −19.4 dBc, lowpass
+gain 0.47 and 0.76). At 70 C, slow and typical transistors fail −40 dBc
+at 0.2 V. The input amplitude at −40 dBc is 161.3, 147.3 and 160.2 mV
+peak on the extracted transistors at tt, slow_cold and fast_hot, and
+161.6, 147.5 and 160.1 mV on the model (run H). The model gives 111.1 mV
+at ff_hot_low (section 10), and the lowest figure is the one given above.
 
 Near f0 a ripple on VDD reaches LP at about unity gain (+0.9 to +1.4 dB on
 the 8 kHz setting and +0.4 to +0.5 dB on the 500 Hz setting over the

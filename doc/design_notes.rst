@@ -2064,12 +2064,14 @@ Common mode  THD, slow_cold    Gain, slow_cold   THD, fast_hot     Gain, fast_ho
 0.30 V       −73.3 dBc         1.031             −73.1 dBc         1.038
 ===========  ================  ================  ================  ================
 
-Below 0.3 V fast_hot degrades first, the reverse of the upper end. No run
-has isolated the device that limits it. At 0.2 V
+Of the two corners run, fast_hot degrades first below 0.3 V, the reverse
+of the upper end. No run has isolated the device that limits it. At 0.2 V
 THD is −40.9 dBc at fast_hot, inside −40 dBc by 0.9 dB, and at 0.1 V the
 section no longer works (gain 0.47 and LP 23 mV above the input at
-fast_hot). The input common-mode range is therefore 0.2 to 0.7 V for the
-specification's −40 dBc and 0.3 to 0.6 V for full linearity.
+fast_hot). At slow_cold and fast_hot the input common-mode range is
+therefore 0.2 to 0.7 V for the specification's −40 dBc and 0.3 to 0.6 V
+for full linearity. The lower end does not hold over the whole operating
+range: at 70 C, slow and typical transistors fail −40 dBc at 0.2 V.
 
 **THD against amplitude.** ``make thdsweep`` now runs at slow_cold and
 fast_hot as well as tt (2 kHz setting, 400 Hz tone, extracted transistors

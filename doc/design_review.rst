@@ -457,7 +457,7 @@ limit was eased, and no sample count, corner or row was dropped.
 The trim register, the repairs K1 to K5 and the section drawn as macros
 were read and run on the extracted netlists, with the run folders of a
 clean-clone CI run (DIGSOS plan: design review, section 8). Findings L1 to
-L7 follow. No limit was eased, and no event, window, sample count, corner
+L8 follow. No limit was eased, and no event, window, sample count, corner
 or row was changed.
 
 .. list-table::
@@ -538,3 +538,8 @@ or row was changed.
        design notes, section 17.2). Each section's Q inside band4 is the
        record of ``make band4sections``, from which band4's shape rows are
        derived.
+   * - L8
+     - The datasheet gave THD at most −40 dBc from 0.2 V input common mode
+       over 0 to 70 C; at 70 C slow and typical transistors fail.
+     - The claim names its two corners and that failure.
+     - Datasheet, section 9.1.
